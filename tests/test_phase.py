@@ -83,3 +83,41 @@ def test_tester_record(tmp_path):
             handle.write(",".join(f"{value:.12e}" for value in row) + "\n")
     error = record_error_deg(read_tester_csv(path), F0_TARGET_HZ, 0.0)
     assert error == pytest.approx(expected_error_deg(1.01), abs=0.02)
+
+
+def dead_output_record(vout_of):
+    time, vin3, vout = tone_record(F0_TARGET_HZ, F0_TARGET_HZ, 90.0)
+    return Record(time, vin3, vout_of(time, vout))
+
+
+def test_output_stuck_at_mid_supply_fails():
+    record = dead_output_record(lambda time, vout: np.full_like(vout, 0.9))
+    with pytest.raises(MeasurementError, match="vout: fit leaves"):
+        record_error_deg(record, F0_TARGET_HZ, 0.0)
+
+
+def test_output_of_noise_alone_fails():
+    generator = np.random.default_rng(7)
+    record = dead_output_record(lambda time, vout: 0.9 + 0.3e-3 * generator.standard_normal(vout.size))
+    with pytest.raises(MeasurementError, match="vout: fit leaves"):
+        record_error_deg(record, F0_TARGET_HZ, 0.0)
+
+
+def test_output_60_db_down_fails():
+    record = dead_output_record(lambda time, vout: 0.9 + 1e-3 * (vout - 0.9))
+    with pytest.raises(MeasurementError, match="band-pass peak of 0.001"):
+        record_error_deg(record, F0_TARGET_HZ, 0.0)
+
+
+def test_output_60_db_up_fails():
+    record = dead_output_record(lambda time, vout: 0.9 + 1e3 * (vout - 0.9))
+    with pytest.raises(MeasurementError, match="band-pass peak of 1e\\+03"):
+        record_error_deg(record, F0_TARGET_HZ, 0.0)
+
+
+@pytest.mark.parametrize("ratio", [0.75, 1.3])
+def test_live_band_pass_off_centre_passes(ratio):
+    # far from the pole the gain falls as cos(error), which the check must accept
+    time, vin3, vout = tone_record(ratio * F0_TARGET_HZ, F0_TARGET_HZ, 0.0, offset_deg=-4.0)
+    error = record_error_deg(Record(time, vin3, vout), F0_TARGET_HZ, -4.0)
+    assert error == pytest.approx(expected_error_deg(ratio), abs=0.02)

@@ -5,6 +5,13 @@ from .record import RecordError
 
 FAILED_READING_DEG = 90.0
 
+# the band-pass gives |vout/vin3| = G cos(error) about its centre, with a peak gain G near 0.97
+# at every corner; a reading whose implied G falls outside this range has no live band-pass behind it
+PEAK_GAIN_RANGE = (0.5, 2.0)
+
+# rms of what the fitted tone leaves, against the tone's own rms
+RESIDUAL_LIMIT = 0.1
+
 
 class MeasurementError(RuntimeError):
     """A reading that cannot decide a trim bit."""
@@ -16,8 +23,8 @@ def wrap_deg(angle):
     return 180.0 if wrapped == -180.0 else wrapped
 
 
-def fit_phasor(time, signal, frequency):
-    """Least-squares sine at a known frequency: returns the complex amplitude.
+def fit_tone(time, signal, frequency):
+    """Least-squares sine at a known frequency: the complex amplitude and the residual rms.
 
     The phasor p gives signal(t) = Re(p exp(j w t)) + offset + drift t.
     """
@@ -28,8 +35,22 @@ def fit_phasor(time, signal, frequency):
     omega = 2.0 * np.pi * frequency
     centre = time - time.mean()
     basis = np.column_stack([np.cos(omega * time), -np.sin(omega * time), np.ones_like(time), centre])
-    (real, imaginary, _, _), *_ = linalg.lstsq(basis, signal)
-    return complex(real, imaginary)
+    coefficients, *_ = linalg.lstsq(basis, signal)
+    residual = signal - basis @ coefficients
+    return complex(coefficients[0], coefficients[1]), float(np.sqrt(np.mean(residual**2)))
+
+
+def fit_phasor(time, signal, frequency):
+    return fit_tone(time, signal, frequency)[0]
+
+
+def clean_tone(name, phasor, residual_rms):
+    """A fitted tone that stands well above what the fit leaves."""
+    tone_rms = abs(phasor) / np.sqrt(2.0)
+    if not residual_rms <= RESIDUAL_LIMIT * tone_rms:
+        raise MeasurementError(
+            f"{name}: fit leaves {residual_rms:.3g} V rms against a tone of {tone_rms:.3g} V rms: failed measurement"
+        )
 
 
 def settled(record, frequency, periods):
@@ -59,6 +80,24 @@ def inverted_bp_error_deg(vin3, vout, offset_deg):
     return float(error)
 
 
+def band_pass_gain_check(vin3, vout, error_deg):
+    """The tone's amplitude ratio must be one that a live band-pass gives at this phase error."""
+    low, high = PEAK_GAIN_RANGE
+    gain = abs(vout) / abs(vin3)
+    expected = np.cos(np.radians(error_deg))
+    if not low * expected <= gain <= high * expected:
+        raise MeasurementError(
+            f"gain {gain:.3g} at a phase error of {error_deg:.1f} deg implies a band-pass peak of "
+            f"{gain / max(expected, 1e-12):.3g}, outside {low:g} to {high:g}: failed measurement"
+        )
+
+
 def record_error_deg(record, frequency, offset_deg, periods=4):
     time, vin3, vout = settled(record, frequency, periods)
-    return inverted_bp_error_deg(fit_phasor(time, vin3, frequency), fit_phasor(time, vout, frequency), offset_deg)
+    vin3_phasor, vin3_residual = fit_tone(time, vin3, frequency)
+    vout_phasor, vout_residual = fit_tone(time, vout, frequency)
+    clean_tone("vin3", vin3_phasor, vin3_residual)
+    clean_tone("vout", vout_phasor, vout_residual)
+    error = inverted_bp_error_deg(vin3_phasor, vout_phasor, offset_deg)
+    band_pass_gain_check(vin3_phasor, vout_phasor, error)
+    return error
