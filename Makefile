@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block offset-300 clean
+.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 clean
 
 check: test signoff
 
@@ -35,6 +35,14 @@ bias-block:
 
 buffer-block:
 	signoff sim bench/blocks/buffer.toml buffer_block --corner $(CORNER)
+
+# each block bench at the four supply and temperature crossings of every corner, outside CI
+crossings:
+	mkdir -p build
+	signoff sim bench/blocks/crossings.toml dvcc_block dvcc_loop ota_block bias_block buffer_block \
+		--corner tt,ss_cold,ff_hot,ss_passives_low,ff_passives_high \
+		--at temp=-20,85 --at vdd=1.62,1.98 --out build/crossings > build/crossings.log
+	$(PYTHON) -m tolquad.crossings build/crossings.log doc/crossings.rst "commit $$(git rev-parse --short HEAD)"
 
 offset-300:
 	signoff sim signoff/tolquad.toml dc --corner tt --samples 300
