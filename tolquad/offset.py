@@ -13,9 +13,16 @@ LOG = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "spec" / "ac" / "tt" / "ru
 
 def main():
     LOG.unlink(missing_ok=True)
-    result = subprocess.run(COMMAND, cwd=ROOT, check=False)
+    result = subprocess.run(COMMAND, cwd=ROOT, check=False, capture_output=True, text=True)
+    sys.stdout.write(result.stdout)
     if result.returncode != 0:
+        sys.stderr.write(result.stderr)
         print("offset: the ac bench failed", file=sys.stderr)
+        return 1
+    # signoff's closing line names which cells ran extracted and which as schematic
+    netlists = [line for line in result.stdout.splitlines() if line.startswith("Not a sign-off.")]
+    if len(netlists) != 1:
+        print("offset: signoff sim did not say which netlists ran", file=sys.stderr)
         return 1
     try:
         text = LOG.read_text()
@@ -31,7 +38,8 @@ def main():
         json.dumps(
             {
                 "phase_offset_deg": round(value, 3),
-                "source": "schematic, typical corner, code 31",
+                "source": "typical corner, code 31",
+                "netlists": netlists[0].removeprefix("Not a sign-off. ").split("; runs in")[0],
                 "run": " ".join(COMMAND),
                 "generated_by": "python3 -m tolquad.offset (make phase-offset)",
             },
