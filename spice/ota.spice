@@ -2,7 +2,7 @@
 
 * tail
 xdiode ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 36 um2 holds the tail copy near 1 %
-xtail tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as xdiode
+xtail tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=6 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 7% over xdiode, so gm and gx meet at q = 1 with f0 at code 31 near 61 khz
 
 * input pair
 xinp drainp inp tail tail sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ w/l 100 keeps ic under 0.01 at code 63
@@ -19,7 +19,7 @@ xturn turn turn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=20 ad=0.2175 as=0.2175 
 * o1 is made 15.6% stronger than o2, set on the whole filter at tt, to cancel the
 * quadrature part of the notch residue that the loop's excess phase leaves at f0
 xsource1 o1 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=16.18 l=3.5 ad=4.692 as=4.692 pd=32.94 ps=32.94 $ 1.156 times xloadn
-xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.867 l=20 ad=0.2514 as=0.2514 pd=2.314 ps=2.314 $ 1.156 times xturn
+xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=17.3 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ xturn at 1/1.156 of its length, since the narrow-width terms would spoil a ratio of widths
 
 * o2
 xsource2 o2 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=3.5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as xloadn

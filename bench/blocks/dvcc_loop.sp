@@ -8,10 +8,10 @@ vss vss 0 0
 vbias vbias 0 {vdd}
 
 * inputs and held ports
-vref vref 0 {vdd/2}
+vref vref 0 {0.62*vdd}
 vy2 y2 0 {vdd/2}
 vy1 y1 y2 0
-vx x 0 {vdd/2}
+vx x 0 {0.62*vdd}
 vz z 0 {vdd/2}
 
 iib1 vbias ib1 {ib1_c31}

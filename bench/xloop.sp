@@ -1,0 +1,77 @@
+tolquad x loop saturation at code 63
+.param code=63
+.param vcm={vdd/2}
+.include spice/dvcccta.spice
+.include spice/tolquad.spice
+.include bench/fixture.sp
+
+xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 tolquad
+
+vs1 s1 0 dc {vcm}
+vs2 s2 0 dc {vcm}
+vs3 s3 0 dc {vcm}
+
+* temper is no vector inside .control, so the thermal voltage comes from a node
+bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
+
+.control
+op
+let ut4 = 4*v(thermal)
+
+* drain to source of every loop device, its diodes and the ib1 copies that feed it, from
+* net names only, since the drawn core renumbers its devices
+let margin = v(vdd) - v(xdut.xcore.xdvcc.a) - ut4
+let worst = margin
+let margin = v(vdd) - v(xdut.xcore.xdvcc.n1) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.a) - v(xdut.xcore.xdvcc.n1) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.n1) - v(xdut.xcore.w) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.zdrain) - v(xdut.xcore.xdvcc.n2) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.n2) - v(xdut.vref) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.w) - v(xdut.xcore.xdvcc.d1) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.d1) - v(xdut.xcore.xdvcc.b) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.vref) - v(xdut.xcore.xdvcc.p2) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.p2) - v(xdut.xcore.xdvcc.zsink) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.d1) - v(xdut.xcore.xdvcc.sinkbase) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.sinkbase) - ut4
+if margin < worst
+  let worst = margin
+end
+let margin = v(xdut.xcore.xdvcc.b) - ut4
+if margin < worst
+  let worst = margin
+end
+
+let sat_margin_mv = 1e3*worst
+echo "sat_margin_mv = $&sat_margin_mv"
+.endc
+.end
