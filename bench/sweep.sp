@@ -12,17 +12,32 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm} ac 1
 
 .control
+* the operating point is most of each code's time: klu and a short first newton
+* pass cut it, and the trim pins are altered in place, since a reset re-reads the deck
+option klu itl1=20
 save v(vout)
 setplot new
 set results = $curplot
 let f0 = vector(64)
+let level = @vsupply[pwl]
+let supply = level[1]
 
 * band-pass centre from the -3 dB points at each code
+* the first code is swept over the whole band, each later one only around its
+* neighbour's -3 dB points, on the same 300-a-decade grid from 15 kHz
+let start = 15e3
+let stop = 250e3
 let code = 0
 while code < 64
-  alterparam code = $&code
-  reset
-  ac dec 300 15k 250k
+  let weight = 1
+  let bit = 0
+  while bit < 6
+    let high = supply*(floor(code/weight) - 2*floor(code/(2*weight)))
+    alter vtrim$&bit dc = $&high
+    let weight = 2*weight
+    let bit = bit + 1
+  end
+  ac dec 300 $&start $&stop
   set sweep = $curplot
   let mag = db(v(vout))
   meas ac peak_db max mag
@@ -31,6 +46,8 @@ while code < 64
   meas ac f_high when rel=-3.0103 fall=1
   setplot $results
   let f0[code] = sqrt({$sweep}.f_low*{$sweep}.f_high)
+  let start = 15e3*10^(floor(300*log10(0.93*{$sweep}.f_low/15e3))/300)
+  let stop = 1.08*{$sweep}.f_high
   destroy $sweep
   let code = code + 1
 end

@@ -11,10 +11,17 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # tuning, set at tt on the whole filter
-UNIT_WIDTH = 7.44
+FIXED_UNITS = 195
+SUM_WIDTH = 20.5
 IB1_WIDTH = 6.8
 IB2_UNITS = 4
-FIXED_UNITS = 91
+
+# f0 follows the product (n1 + code)(n2 + code): n1 is fixed_units, n2 is 16 per second_fixed unit
+DAC_UNIT = (4, 12)
+BANK_UNITS = 32
+FIRST_FIXED_REFS = 4
+SECOND_FIXED = 12
+SUM_UNITS = 16
 
 # below w = 7 um the pfet models' width terms make a width ratio drift with temperature,
 # so the ratioed mirrors use 12/12 units and every width stays above 7 um
@@ -24,7 +31,6 @@ MIRROR_UNIT = 12
 REFERENCE_CASCODE = (8, 1)
 UNIT_CASCODE = (2, 1)
 PFET_CASCODE = (6, 2)
-NOMINAL_UNITS = FIXED_UNITS + 31
 
 
 def geometry(width, fingers=1, extension=0.29):
@@ -68,6 +74,45 @@ def capacitors(prefix, node, reason):
     ]
 
 
+def split(width, unit=MIRROR_UNIT, least=7):
+    """Whole mirror units plus one remainder device no narrower than least."""
+    count = int(width // unit)
+    rest = round(width - count * unit, 3)
+    if 0 < rest < least and count:
+        count -= 1
+        rest += unit
+    return [unit] * count + ([rest] if rest > 0 else [])
+
+
+def bank(name):
+    """Diode bank of a dac, with the start-up kick on its gate bus."""
+    bus = f"bus{name}"
+    width, length = DAC_UNIT
+    lines = []
+    for index in range(1, BANK_UNITS + 1):
+        reason = f"bank unit, {BANK_UNITS} keep the bus time constant near 15 us" if index == 1 else "bank unit"
+        lines.append(device(f"xbank{name}{index}", f"bank{name}base", bus, "vss", "vss", NFET, width, length, reason))
+    lines.append(ncascode(f"xbank{name}c", bus, bus, f"bank{name}base", BANK_UNITS, "lvt, 2/1 per unit keeps the units above 4 ut", UNIT_CASCODE))
+    lines.append("* the bus carries about 16 pf, so it is kicked up until it is some 60 mv short of its level")
+    lines.append(device(f"xkickp{name}", f"kick{name}", "divide", "vdd", "vdd", PFET, 0.42, 16, "about 6 na pull-up"))
+    lines.append(device(f"xsense{name}", f"kick{name}", bus, "vss", "vss", NFET, 40, 0.5, "w/l 80, holds the kick's gate near 5 mv once the bus is up"))
+    lines.append(device(f"xkick{name}", "vdd", f"kick{name}", bus, "vss", NFET, 1, 0.5, "off with its gate near 0 v once the bus is up"))
+    return lines
+
+
+def bits(name):
+    """Binary-weighted units of a dac, each bit a separate group of unit instances."""
+    width, length = DAC_UNIT
+    lines = []
+    for bit in range(6):
+        for index in range(1, 2**bit + 1):
+            reason = "dac unit 4/12, 1.4 % current sigma at tt" if bit == 0 else "dac unit"
+            lines.append(device(f"xbit{name}{bit}_{index}", f"cell{name}{bit}", f"bus{name}", "vss", "vss", NFET, width, length, reason))
+        lines.append(device(f"xon{name}{bit}", f"dac{name}", f"steer{bit}", f"cell{name}{bit}", "vss", NFET, 0.42, 0.5, "switch in triode, drop of a few mv"))
+        lines.append(device(f"xoff{name}{bit}", "vdd", f"dump{bit}", f"cell{name}{bit}", "vss", NFET, 0.42, 0.5, "switch"))
+    return lines
+
+
 def netlist():
     lines = [
         "* typed out by spice/bias.py; edit the script, not this file",
@@ -99,46 +144,62 @@ def netlist():
     add(pcascode("xibufc", "ibuf", "fixed", "ibuftop", 8, "same density as xfixedpc"))
 
     add("")
-    add("* unit current")
+    add("* trim inputs, shared by both dacs")
+    for bit in range(6):
+        add(device(f"xdump{bit}", f"dump{bit}", f"trim{bit}", "vss", "vss", NFET, 0.42, 0.5, "minimum, static"))
+        add(device(f"xdumpp{bit}", f"dump{bit}", f"trim{bit}", "vdd", "vdd", PFET, 0.42, 0.5, "minimum, static"))
+        add(device(f"xsteer{bit}", f"steer{bit}", f"dump{bit}", "vss", "vss", NFET, 0.42, 0.5, "minimum, static"))
+        add(device(f"xsteerp{bit}", f"steer{bit}", f"dump{bit}", "vdd", "vdd", PFET, 0.42, 0.5, "minimum, static"))
+
+    add("")
+    add("* first dac: its unit current")
     add(device("xdividen", "dividebase", "iref", "vss", "vss", NFET, 2, 8, "reference unit, 62.5 na"))
     add(ncascode("xdividenc", "divide", "iref", "dividebase", 1, "same density as xrefc"))
     for index in range(1, 5):
         add(device(f"xdividep{index}", "dividetop", "divide", "vdd", "vdd", PFET, MIRROR_UNIT, MIRROR_UNIT, "mirror unit, 15.6 na each"))
     add(pcascode("xdividepc", "divide", "divide", "dividetop", 4, "same density as xfixedpc"))
-    add("* the dac unit is 1/16 of this device's current, so its width sets f0 at every code")
-    add(device("xunitp", "unittop", "divide", "vdd", "vdd", PFET, UNIT_WIDTH * MIRROR_UNIT / 6, MIRROR_UNIT, "unit_width/6 of a mirror unit"))
-    add(pcascode("xunitpc", "unit", "divide", "unittop", UNIT_WIDTH / 6, "same density as xdividepc"))
-    for index in range(1, 17):
-        add(device(f"xunitn{index}", "unitbase", "unit", "vss", "vss", NFET, 1, 8, "dac unit"))
-    add(ncascode("xunitnc", "unit", "unit", "unitbase", 16, "lvt, 2/1 per unit keeps the dac units above 4 ut", UNIT_CASCODE))
+    add("* the bank takes 1/fixed_units of the reference units' current a unit, so this width sets n1")
+    source_width = BANK_UNITS * FIRST_FIXED_REFS * 4 * MIRROR_UNIT / FIXED_UNITS
+    for index, width in enumerate(split(source_width), 1):
+        add(device(f"xsourcea{index}", "sourceatop", "divide", "vdd", "vdd", PFET, width, MIRROR_UNIT, "share of the bank current"))
+    add(pcascode("xsourceac", "busa", "divide", "sourceatop", source_width / MIRROR_UNIT, "same density as xdividepc"))
+    lines += bank("a")
 
     add("")
-    add("* fixed part of the dac")
-    add("* separate instances: the models bin on total width, so fingers would not match a unit")
-    for index in range(1, FIXED_UNITS + 1):
-        reason = "dac unit 1/8, 8 um2 keeps the steps monotonic" if index == 1 else "dac unit"
-        add(device(f"xpart{index}", "dac", "unit", "vss", "vss", NFET, 1, 8, reason))
-
-    for bit in range(6):
-        add("")
-        add(f"* bit {bit}")
-        add(device(f"xdump{bit}", f"dump{bit}", f"trim{bit}", "vss", "vss", NFET, 0.42, 0.5, "minimum, static"))
-        add(device(f"xdumpp{bit}", f"dump{bit}", f"trim{bit}", "vdd", "vdd", PFET, 0.42, 0.5, "minimum, static"))
-        add(device(f"xsteer{bit}", f"steer{bit}", f"dump{bit}", "vss", "vss", NFET, 0.42, 0.5, "minimum, static"))
-        add(device(f"xsteerp{bit}", f"steer{bit}", f"dump{bit}", "vdd", "vdd", PFET, 0.42, 0.5, "minimum, static"))
-        for index in range(1, 2**bit + 1):
-            add(device(f"xbit{bit}_{index}", f"cell{bit}", "unit", "vss", "vss", NFET, 1, 8, "dac unit"))
-        add(device(f"xon{bit}", "dac", f"steer{bit}", f"cell{bit}", "vss", NFET, 0.42, 0.5, "switch in triode, drop of a few mv"))
-        add(device(f"xoff{bit}", "vdd", f"dump{bit}", f"cell{bit}", "vss", NFET, 0.42, 0.5, "switch"))
+    add("* first dac")
+    for index in range(1, FIRST_FIXED_REFS + 1):
+        add(device(f"xfixeda{index}", "daca", "iref", "vss", "vss", NFET, 2, 8, "reference unit, the fixed part n1"))
+    lines += bits("a")
+    add(ncascode("xdaca", "suma", "busa", "daca", FIXED_UNITS + 31, "same density as xbankac at code 31", UNIT_CASCODE))
+    for index in range(1, SUM_UNITS + 1):
+        add(device(f"xsuma{index}", "sumatop", "suma", "vdd", "vdd", PFET, 6, 6, "mirror unit 6/6, small for a fast start"))
+    add(pcascode("xsumac", "suma", "suma", "sumatop", SUM_UNITS, "same density as xfixedpc"))
 
     add("")
-    add("* dac cascode")
-    add(ncascode("xdac", "sum", "unit", "dac", NOMINAL_UNITS, "same density as xunitnc at code 31", UNIT_CASCODE))
+    add("* second dac: bank and fixed part both follow the first dac")
+    for index in range(1, 3):
+        add(device(f"xsourceb{index}", "sourcebtop", "suma", "vdd", "vdd", PFET, 6, 6, "two units feed the bank"))
+    add(pcascode("xsourcebc", "busb", "suma", "sourcebtop", 2, "same density as xsumac"))
+    lines += bank("b")
+    for index in range(1, SECOND_FIXED + 1):
+        add(device(f"xcopyb{index}", "copybtop", "suma", "vdd", "vdd", PFET, 6, 6, "n2 is 16 per unit against the two bank units"))
+    add(pcascode("xcopybc", "fixedb", "suma", "copybtop", SECOND_FIXED, "same density as xsumac"))
+    for index in range(1, 5):
+        add(device(f"xfixedbd{index}", "fixedbbase", "fixedb", "vss", "vss", NFET, 2, 8, "reference unit size, about 50 na"))
+    add(ncascode("xfixedbdc", "fixedb", "fixedb", "fixedbbase", 4, "same density as xrefc"))
+    for index in range(1, 5):
+        add(device(f"xfixedb{index}", "dacb", "fixedb", "vss", "vss", NFET, 2, 8, "same as xfixedbd1, the fixed part n2"))
+
+    add("")
+    add("* second dac")
+    lines += bits("b")
+    add(ncascode("xdacb", "sum", "busb", "dacb", SECOND_FIXED * 16 + 31, "same density as xbankbc at code 31", UNIT_CASCODE))
 
     add("")
     add("* trimmed outputs")
-    add(device("xsum", "sumtop", "sum", "vdd", "vdd", PFET, MIRROR_UNIT, MIRROR_UNIT, "mirror unit, w/l 1 leaves xdac 0.35 v at ss cold"))
-    add(pcascode("xsumc", "sum", "sum", "sumtop", 1, "same density as xfixedpc"))
+    add("* the output diode's width sets f0 at every code")
+    add(device("xsum", "sumtop", "sum", "vdd", "vdd", PFET, SUM_WIDTH, MIRROR_UNIT, "sum_width, about 2 mirror units"))
+    add(pcascode("xsumc", "sum", "sum", "sumtop", SUM_WIDTH / MIRROR_UNIT, "same density as xfixedpc"))
     add("* ib1 against the four ib2 units sets q; trim it with this width")
     add(device("xib1", "ib1top", "sum", "vdd", "vdd", PFET, IB1_WIDTH * MIRROR_UNIT / 6, MIRROR_UNIT, "ib1_width/6 of a mirror unit"))
     add(pcascode("xib1c", "ib1", "sum", "ib1top", IB1_WIDTH / 6, "same density as xsumc"))

@@ -1,0 +1,95 @@
+Trim DAC
+========
+
+The 6-bit trim code scales IB1 and IB2 together through two current DACs in cascade. The first DAC's output current is the unit current of the second, so the output follows the product of two linear functions of the code,
+
+   I(code) = I(0) (N1 + code)(N2 + code) / (N1 N2)
+
+with N1 = 195 and N2 = 192. f0 follows I(code) to a power a a little below 1, set by the moderate-inversion compression of gX and gm. The relative step between adjacent codes is then a (1/(N1 + code) + 1/(N2 + code)), which is largest at code 0 and falls by a quarter towards code 63, while the span grows as the square of each factor.
+
+Why two DACs
+------------
+
+A single linear DAC with a fixed part of N units gives a largest step of a/N at code 0 and a span of (1 + 63/N)^a. The specification asks for 77/46 = 1.674 with no step over 1.1%. At a = 1 that leaves only N = 91 to 92, with a code-0 step of 1.09%, and unit mismatch alone pushes that step over the limit in a fraction of parts. At the filter's measured a of 0.93 no N meets both. The product form reaches a span of 1.69 with a largest nominal step of 0.99% at a = 0.93, which leaves room for mismatch at the carries.
+
+Structure
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Stage
+     - Devices
+     - Current at tt
+   * - first unit source
+     - reference unit into the divide mirror, then a pfet share of it (width set by FIXED_UNITS)
+     - 41 nA into bank A
+   * - bank A
+     - 32 units, lvt cascode, start-up kick
+     - 1.28 nA a unit
+   * - DAC A
+     - fixed part of 4 reference units (N1 = 195 units' worth), 63 binary units, switches
+     - 250 to 331 nA
+   * - mirror A
+     - 16 pfet 6/6 units; 2 feed bank B, 12 make the fixed part of DAC B
+     - 15.6 to 20.7 nA a unit
+   * - bank B
+     - 32 units, lvt cascode, start-up kick
+     - 0.98 to 1.30 nA a unit
+   * - DAC B
+     - fixed part through an nfet mirror of 4 reference-size units (N2 = 16 x 12 = 192), 63 binary units, switches
+     - 188 to 333 nA
+   * - output mirror
+     - pfet diode of width SUM_WIDTH, then ib1 (IB1_WIDTH) and ib2 (IB2_UNITS) as before
+     - ib1 0.118 to 0.209 uA
+
+Every DAC and bank unit is a separate nfet_01v8 instance of w 4, l 12 (48 um2), because the kit's models bin on total width and fingers would not match a unit. A run of 60 such devices as diodes at 1.5 nA (tt, one seed) gives a current sigma of 1.36%; the kit's threshold slope alone predicts 1.23% at tt and 1.44% at ss_cold. Both trim inverters per bit drive the switches of both DACs. The fixed parts come from the reference at a higher current level, so their errors, and those of the banks and mirrors, are common to every code: they move N1 or N2 by a few percent and the overall gain, both of which the trim takes out, but no step. Only the binary units set the carry errors, at codes 3, 7, 15 and 31 in both DACs.
+
+Each unit's drain is held near 0.1 to 0.15 V by an lvt cascode whose gate is the DAC's gate bus, at the same current density as the bank's own cascode, so the bank and the units see the same drain voltage.
+
+Start-up
+--------
+
+Each gate bus carries about 16 pF of gate capacitance and would charge from its bank current alone in well over 100 us. A kick device (xkicka, xkickb) sources current into the bus until a sense device of w/l 80 on the bus pulls the kick's gate down against a 6 nA pull-up, some 60 mV short of the bus's final level; the bank then settles the rest with a time constant near 15 us. Once the bus is up, the kick's gate sits 4 to 10 mV above ground and the device is off by several hundred millivolts.
+
+Tuning
+------
+
+FIXED_UNITS sets N1 through the width of the first unit source, and SUM_WIDTH sets f0 at every code without changing the shape. N2 is fixed by whole units. When the filter's exponent a changes, N1 is set first for a span of about 1.69 at tt, then SUM_WIDTH centres codes 0 and 63 on 46 and 77 kHz. IB1_WIDTH and IB2_UNITS, which set Q, are not touched by either.
+
+Compression
+-----------
+
+The table follows the span from the DAC to f0 for the DAC as it stood before this design (a linear DAC with N = 91), at tt. The gX and gm ratios are from the dvcc and ota block benches driven at the currents that the filter's own bias block delivers at codes 0 and 63 (0.1216 and 0.2052 uA into ib1, 0.433 and 0.730 uA into ib2), which are about 25% above the block benches' default sources. The exponent is the natural logarithm of each ratio over that of the DAC ratio.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 30
+
+   * - Quantity
+     - Code 63 over code 0
+     - Exponent
+     - Bench, corner
+   * - DAC output, ib1 and ib2
+     - 1.6870 and 1.6862
+     - 1
+     - macro operating point at codes 0 and 63, tt
+   * - gX
+     - 1.6389
+     - 0.944
+     - dvcc block, tt
+   * - gm
+     - 1.6591
+     - 0.969
+     - ota block, tt
+   * - sqrt(gX gm)
+     - 1.6490
+     - 0.957
+     - from the two rows above
+   * - f0
+     - 1.6252
+     - 0.929
+     - sweep, tt
+
+The largest loss is in gX, where Iq/IB1 falls from 0.998 to 0.990 and the implied slope factor rises from 1.55 to 1.59 between codes 0 and 63. The filter loses a further 1.4% between sqrt(gX gm) and f0. The ideal DAC ratio (154/91 = 1.692) loses only 0.3% in the bias block.
