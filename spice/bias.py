@@ -11,8 +11,8 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # tuning, set at tt on the whole filter
-FIXED_UNITS = 195
-SUM_WIDTH = 20.5
+FIXED_UNITS = 190
+SUM_WIDTH = 20.9
 IB1_WIDTH = 6.8
 IB2_UNITS = 4
 
@@ -29,7 +29,7 @@ MIRROR_UNIT = 12
 
 # lvt cascodes, w and l per unit of current
 REFERENCE_CASCODE = (8, 1)
-UNIT_CASCODE = (2, 1)
+UNIT_CASCODE = (4, 1)
 PFET_CASCODE = (6, 2)
 
 
@@ -92,7 +92,7 @@ def bank(name):
     for index in range(1, BANK_UNITS + 1):
         reason = f"bank unit, {BANK_UNITS} keep the bus time constant near 15 us" if index == 1 else "bank unit"
         lines.append(device(f"xbank{name}{index}", f"bank{name}base", bus, "vss", "vss", NFET, width, length, reason))
-    lines.append(ncascode(f"xbank{name}c", bus, bus, f"bank{name}base", BANK_UNITS, "lvt, 2/1 per unit keeps the units above 4 ut", UNIT_CASCODE))
+    lines.append(ncascode(f"xbank{name}c", bus, bus, f"bank{name}base", BANK_UNITS, "lvt, 4/1 per unit holds the units near 0.12 v, above 4 ut", UNIT_CASCODE))
     lines.append("* the bus carries about 16 pf, so it is kicked up until it is some 60 mv short of its level")
     lines.append(device(f"xkickp{name}", f"kick{name}", "divide", "vdd", "vdd", PFET, 0.42, 16, "about 6 na pull-up"))
     lines.append(device(f"xsense{name}", f"kick{name}", bus, "vss", "vss", NFET, 40, 0.5, "w/l 80, holds the kick's gate near 5 mv once the bus is up"))

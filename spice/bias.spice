@@ -81,8 +81,8 @@ xdividepc divide divide dividetop vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 
 * the bank takes 1/fixed_units of the reference units' current a unit, so this width sets n1
 xsourcea1 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ share of the bank current
 xsourcea2 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ share of the bank current
-xsourcea3 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=7.508 l=12 ad=2.177 as=2.177 pd=15.6 ps=15.6 $ share of the bank current
-xsourceac busa divide sourceatop vdd sky130_fd_pr__pfet_01v8_lvt w=15.75 l=2 ad=4.567 as=4.567 pd=32.08 ps=32.08 $ same density as xdividepc
+xsourcea3 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=8.337 l=12 ad=2.418 as=2.418 pd=17.25 ps=17.25 $ share of the bank current
+xsourceac busa divide sourceatop vdd sky130_fd_pr__pfet_01v8_lvt w=16.17 l=2 ad=4.689 as=4.689 pd=32.92 ps=32.92 $ same density as xdividepc
 xbanka1 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit, 32 keep the bus time constant near 15 us
 xbanka2 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
 xbanka3 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
@@ -115,7 +115,7 @@ xbanka29 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16
 xbanka30 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
 xbanka31 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
 xbanka32 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
-xbankac busa busa bankabase vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ lvt, 2/1 per unit keeps the units above 4 ut
+xbankac busa busa bankabase vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=7 ad=21.21 as=21.21 pd=148.6 ps=148.6 $ lvt, 4/1 per unit holds the units near 0.12 v, above 4 ut
 * the bus carries about 16 pf, so it is kicked up until it is some 60 mv short of its level
 xkickpa kicka divide vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 6 na pull-up
 xsensea kicka busa vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 80, holds the kick's gate near 5 mv once the bus is up
@@ -201,7 +201,7 @@ xbita5_31 cella5 busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 p
 xbita5_32 cella5 busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dac unit
 xona5 daca steer5 cella5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch in triode, drop of a few mv
 xoffa5 vdd dump5 cella5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-xdaca suma busa daca vss sky130_fd_pr__nfet_01v8_lvt w=452 l=1 nf=23 ad=68.39 as=68.39 pd=478.6 ps=478.6 $ same density as xbankac at code 31
+xdaca suma busa daca vss sky130_fd_pr__nfet_01v8_lvt w=884 l=1 nf=45 ad=131 as=131 pd=917 ps=917 $ same density as xbankac at code 31
 xsuma1 sumatop suma vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit 6/6, small for a fast start
 xsuma2 sumatop suma vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit 6/6, small for a fast start
 xsuma3 sumatop suma vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit 6/6, small for a fast start
@@ -256,7 +256,7 @@ xbankb29 bankbbase busb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16
 xbankb30 bankbbase busb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
 xbankb31 bankbbase busb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
 xbankb32 bankbbase busb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
-xbankbc busb busb bankbbase vss sky130_fd_pr__nfet_01v8_lvt w=64 l=1 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ lvt, 2/1 per unit keeps the units above 4 ut
+xbankbc busb busb bankbbase vss sky130_fd_pr__nfet_01v8_lvt w=128 l=1 nf=7 ad=21.21 as=21.21 pd=148.6 ps=148.6 $ lvt, 4/1 per unit holds the units near 0.12 v, above 4 ut
 * the bus carries about 16 pf, so it is kicked up until it is some 60 mv short of its level
 xkickpb kickb divide vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 6 na pull-up
 xsenseb kickb busb vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ w/l 80, holds the kick's gate near 5 mv once the bus is up
@@ -360,12 +360,12 @@ xbitb5_31 cellb5 busb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 p
 xbitb5_32 cellb5 busb vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dac unit
 xonb5 dacb steer5 cellb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch in triode, drop of a few mv
 xoffb5 vdd dump5 cellb5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-xdacb sum busb dacb vss sky130_fd_pr__nfet_01v8_lvt w=446 l=1 nf=23 ad=67.48 as=67.48 pd=472.4 ps=472.4 $ same density as xbankbc at code 31
+xdacb sum busb dacb vss sky130_fd_pr__nfet_01v8_lvt w=892 l=1 nf=45 ad=132.2 as=132.2 pd=925.2 ps=925.2 $ same density as xbankbc at code 31
 
 * trimmed outputs
 * the output diode's width sets f0 at every code
-xsum sumtop sum vdd vdd sky130_fd_pr__pfet_01v8 w=20.5 l=12 ad=5.945 as=5.945 pd=41.58 ps=41.58 $ sum_width, about 2 mirror units
-xsumc sum sum sumtop vdd sky130_fd_pr__pfet_01v8_lvt w=10.25 l=2 ad=2.972 as=2.972 pd=21.08 ps=21.08 $ same density as xfixedpc
+xsum sumtop sum vdd vdd sky130_fd_pr__pfet_01v8 w=20.9 l=12 ad=6.061 as=6.061 pd=42.38 ps=42.38 $ sum_width, about 2 mirror units
+xsumc sum sum sumtop vdd sky130_fd_pr__pfet_01v8_lvt w=10.45 l=2 ad=3.03 as=3.03 pd=21.48 ps=21.48 $ same density as xfixedpc
 * ib1 against the four ib2 units sets q; trim it with this width
 xib1 ib1top sum vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=12 ad=3.944 as=3.944 pd=27.78 ps=27.78 $ ib1_width/6 of a mirror unit
 xib1c ib1 sum ib1top vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ same density as xsumc
