@@ -6,9 +6,4 @@ xdvcc y1 y2 w w x z vref ib1 ibd vdd vss dvcc
 * o1 damps z, o2 integrates onto lp
 xota z vref2 z lp ib2 vdd vss ota
 
-* wire-load estimates until the core is drawn
-cwire_z z vss 30f
-cwire_lp lp vss 30f
-cwire_w w vss 10f
-
 .ends dvcccta
