@@ -1,14 +1,23 @@
 CORNER ?= tt
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block offset-300 clean
+.PHONY: check test layout signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block offset-300 clean
 
-check: test signoff
+check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/dvcccta.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dvcccta.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/dvcccta.gds || { tail -20 build/layout/magic.log; exit 1; }
+	klayout -zz -r layout/plot.py
 
 signoff:
 	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status

@@ -264,6 +264,19 @@ proc group_kind {instance fingers} {
     return [list nwell $body 0.4]
 }
 
+# model, finger width, length and nets of one entry of the plan
+proc finger {instance entry} {
+    global device count
+    set name [string trimleft $entry -]
+    lassign $device($instance.$name) model w l nf d g s
+    set fw [ongrid [expr {double($w) / $count($instance.$name)}]]
+    if {[string index $entry 0] eq "-"} {
+        set rail [expr {[string index $model 0] eq "n" ? "vss" : "vdd"}]
+        lassign [list $rail $rail $rail] d g s
+    }
+    return [list $model $fw $l $d $g $s]
+}
+
 proc spacing {kind1 kind2} {
     if {$kind1 eq "isolated" && $kind2 eq "isolated"} {return 5.8}
     if {$kind1 eq "isolated" || $kind2 eq "isolated"} {
@@ -286,63 +299,39 @@ proc stub {channel net x y} {
     dict lappend stubs $channel [list $net $x $y]
 }
 
-# first pass sizes every row; the second draws it
-set rowy 0.0
-set rowindex 0
-set rowtops {}
-set rowbottoms {}
+# row extents from the diffusion baseline, and the nets that reach each channel
 set maxx 0.0
 foreach row $plan {
-    # row extent relative to the diffusion baseline at 0
     set low 0.0
     set high 0.0
+    set upnets {}
+    set downnets {}
     foreach group $row {
         lassign $group instance fingers
         lassign [group_kind $instance $fingers] kind body margin
-        set tallest 0.0
-        set deepest 0.0
+        lappend upnets $body
+        if {$kind eq "isolated"} {lappend upnets vdd}
         foreach finger $fingers {
-            set name [string trimleft $finger -]
-            lassign $device($instance.$name) model w l
-            set fw [expr {double($w) / $count($instance.$name)}]
-            set tallest [expr {max($tallest, $fw + 0.13)}]
-            set deepest [expr {max($deepest, [gate_to_contact $model] + 0.665)}]
+            lassign [finger $instance $finger] model fw l d g s
+            set high [expr {max($high, $fw + 0.13 + $ring_margin + $margin)}]
+            set low [expr {max($low, [gate_to_contact $model] + 0.665 + $ring_margin + $margin)}]
+            lappend upnets $d $s
+            lappend downnets $g
         }
-        set high [expr {max($high, $tallest + $ring_margin + $margin)}]
-        set low [expr {max($low, $deepest + $ring_margin + $margin)}]
     }
     lappend rowlow $low
     lappend rowhigh $high
+    lappend upchannel [expr {[llength [lsort -unique $upnets]] * $track_pitch + $channel_margin}]
+    lappend downchannel [expr {[llength [lsort -unique $downnets]] * $track_pitch + $channel_margin}]
 }
 
-# tracks per channel are known only after placement, so rows are placed with
-# room for every net of the row in each channel and packed afterwards
-set rowindex 0
-set baseline 0.0
-foreach row $plan {
-    set nets {}
-    foreach group $row {
-        lassign $group instance fingers
-        foreach finger $fingers {
-            set name [string trimleft $finger -]
-            lassign $device($instance.$name) model w l nf d g s b
-            lappend nets $d $g $s $b
-        }
-    }
-    set nets [lsort -unique $nets]
-    lappend nets vdd
-    set channel [expr {[llength [lsort -unique $nets]] * $track_pitch + 2 * $channel_margin}]
-    lappend rowchannel $channel
-}
-
-set baseline [expr {[lindex $rowlow 0] + [lindex $rowchannel 0]}]
+set baseline [expr {[lindex $rowlow 0] + [lindex $downchannel 0]}]
 set rowindex 0
 foreach row $plan {
     set x 0.0
     set previous ""
     set low [lindex $rowlow $rowindex]
     set high [lindex $rowhigh $rowindex]
-    lappend baselines $baseline
     foreach group $row {
         lassign $group instance fingers
         lassign [group_kind $instance $fingers] kind body margin
@@ -354,14 +343,8 @@ foreach row $plan {
         set cursor $left
         set top 0.0
         set bottom 0.0
-        foreach finger $fingers {
-            set name [string trimleft $finger -]
-            lassign $device($instance.$name) model w l nf d g s b
-            set fw [ongrid [expr {double($w) / $count($instance.$name)}]]
-            if {[string index $finger 0] eq "-"} {
-                set rail [expr {[string index $model 0] eq "n" ? "vss" : "vdd"}]
-                lassign [list $rail $rail $rail] d g s
-            }
+        foreach entry $fingers {
+            lassign [finger $instance $entry] model fw l d g s
             set pitch [finger_width $l]
             set centre [expr {$cursor + $pitch / 2.0}]
             lassign [place_finger $model $fw $l $centre $baseline] dx dy sx sy gx gy
@@ -410,10 +393,10 @@ foreach row $plan {
 
     # channels above and below the row
     set nextlow [expr {$rowindex + 1 < [llength $plan] ? [lindex $rowlow [expr {$rowindex + 1}]] : 0}]
-    set nextchannel [expr {$rowindex + 1 < [llength $plan] ? [lindex $rowchannel [expr {$rowindex + 1}]] : 0}]
+    set nextchannel [expr {$rowindex + 1 < [llength $plan] ? [lindex $downchannel [expr {$rowindex + 1}]] : 0}]
     dict set channels down$rowindex [list [expr {$baseline - $low - $channel_margin}] -1]
     dict set channels up$rowindex [list [expr {$baseline + $high + $channel_margin}] 1]
-    set baseline [expr {$baseline + $high + [lindex $rowchannel $rowindex] + $nextchannel + $nextlow + 1.0}]
+    set baseline [expr {$baseline + $high + [lindex $upchannel $rowindex] + $nextchannel + $nextlow + 1.0}]
     incr rowindex
 }
 
