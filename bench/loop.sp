@@ -3,6 +3,11 @@ tolquad loop gains of the dvcc input loop and the output buffer
 .param vcm={vdd/2}
 .include bench/fixture.sp
 
+* the drawn core ties w to wf inside, so the dda loop is opened on the dvcc and
+* ota schematics
+.include spice/dvcc.spice
+.include spice/ota.spice
+
 vs1 s1 0 dc {vcm}
 vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm}
@@ -12,9 +17,6 @@ xbias iref trim0 trim1 trim2 trim3 trim4 trim5 ib1 ibd ib2 ibuf vref vref2 vdd 0
 xdvcc y1 vin2 w wf vref z vref ib1 ibd vdd 0 dvcc
 xota z vref2 z lp ib2 vdd 0 ota
 xbuffer lp inn vout ibuf vdd 0 buffer
-cwire_z z 0 30f
-cwire_lp lp 0 30f
-cwire_w w 0 10f
 xc1_1 z vin3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1_2 z vin3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1_3 z vin3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

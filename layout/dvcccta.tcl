@@ -401,7 +401,6 @@ foreach row $plan {
 }
 
 # tracks: one a net in each channel, stacked away from the row
-set spinenets {}
 dict for {channel entries} $stubs {
     lassign [dict get $channels $channel] edge direction
     set nets [lsort -unique [lmap entry $entries {lindex $entry 0}]]
@@ -421,64 +420,100 @@ dict for {channel entries} $stubs {
     }
 }
 
-# spines on metal4 to the right of the rows, one for every net that spans
-# channels or reaches a capacitor
-set capnets {}
-foreach {instance name w l top bottom} $caps {
-    lappend capnets [top_net $instance $top] [top_net $instance $bottom]
-}
-set spinex [expr {$maxx + 2.0}]
-set spines [dict create]
-dict for {net list} $netchannels {
-    if {[llength $list] > 1 && [lsearch $capnets $net] < 0} {
-        dict set spines $net $spinex
-        set spinex [expr {$spinex + $spine_pitch}]
+# spines on metal4, one for every net that spans channels or reaches a
+# capacitor, each as near the middle of its stubs as the other spines allow
+set lowest 1e9
+dict for {channel entries} $tracky {
+    dict for {net y} $entries {
+        set lowest [expr {min($lowest, $y)}]
+        dict lappend netx $net {*}[dict get $trackx $channel,$net]
+        dict lappend nety $net $y
     }
 }
 
-# capacitors below the lowest channel, their plates met by their spines
-set lowest 1e9
-dict for {channel entries} $tracky {
-    dict for {net y} $entries {set lowest [expr {min($lowest, $y)}]}
+proc middle {values} {
+    set sorted [lsort -real $values]
+    return [lindex $sorted [expr {[llength $sorted] / 2}]]
 }
-set capspine {}
+
+set taken {}
+proc claim {net x y1 y2} {
+    global taken spines
+    lappend taken [list $x $y1 $y2]
+    dict set spines $net $x
+}
+
+proc clear {x y1 y2} {
+    global taken spine_pitch
+    foreach spine $taken {
+        lassign $spine sx sy1 sy2
+        if {abs($x - $sx) < $spine_pitch - 0.01 && $y1 < $sy2 + 1.0 && $sy1 < $y2 + 1.0} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc free_slot {x y1 y2} {
+    global spine_pitch
+    set base [expr {round($x / $spine_pitch)}]
+    for {set step 0} {$step < 1000} {incr step} {
+        foreach sign {1 -1} {
+            set candidate [expr {($base + $sign * $step) * $spine_pitch}]
+            if {[clear $candidate $y1 $y2]} {return $candidate}
+        }
+    }
+    error "no room for a spine near $x"
+}
+
+# capacitors below the lowest channel, their plates met by their spines
+set spines [dict create]
+set capnets {}
 foreach {instance name w l top bottom} $caps {
     set topnet [top_net $instance $top]
     set bottomnet [top_net $instance $bottom]
-    set topx [expr {$spinex + 2.0}]
-    set bottomx [expr {$topx + $w / 2.0 + 1.4}]
-    set cx [expr {$topx + 0.73}]
+    lappend capnets $topnet $bottomnet
     set cy [expr {$lowest - 4.0 - $l / 2.0}]
+    set y2 [tcl::mathfunc::max {*}[dict get $nety $topnet] {*}[dict get $nety $bottomnet]]
+    set topx [free_slot [middle [dict get $netx $topnet]] $cy $y2]
+    set bottomx [expr {$topx + $w / 2.0 + 1.4}]
+    if {![clear $bottomx $cy $y2]} {error "capacitor $name has no room for its spines"}
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     box values 0 0 0 0
-    getcell $cell child 0 0 parent [ongrid $cx]um [ongrid $cy]um
-    dict set spines $topnet $topx
-    dict set spines $bottomnet $bottomx
-    dict set capspine $topnet $cy
-    dict set capspine $bottomnet $cy
-    set spinex [expr {$bottomx + $w / 2.0 + 2.0}]
+    getcell $cell child 0 0 parent [ongrid [expr {$topx + 0.73}]]um [ongrid $cy]um
+    claim $topnet $topx $cy [tcl::mathfunc::max {*}[dict get $nety $topnet]]
+    claim $bottomnet $bottomx $cy [tcl::mathfunc::max {*}[dict get $nety $bottomnet]]
+    dict lappend nety $topnet $cy
+    dict lappend nety $bottomnet $cy
+}
+
+dict for {net list} $netchannels {
+    if {[llength $list] > 1 && [lsearch $capnets $net] < 0} {
+        set ys [dict get $nety $net]
+        set y1 [tcl::mathfunc::min {*}$ys]
+        set y2 [tcl::mathfunc::max {*}$ys]
+        claim $net [free_slot [middle [dict get $netx $net]] $y1 $y2] $y1 $y2
+    }
 }
 
 # draw tracks and spines
 dict for {channel entries} $tracky {
     dict for {net y} $entries {
         set xs [dict get $trackx $channel,$net]
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {[dict exists $spines $net]} {
             set sx [dict get $spines $net]
-            set x2 [expr {max($x2, $sx + 0.3)}]
+            lappend xs $sx
             via3_at $sx $y
-            dict lappend spiney $net $y
         }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         if {$x2 - $x1 < 1.0} {set x2 [expr {$x1 + 1.0}]}
         rect m3 $x1 [expr {$y - $track_width / 2.0}] $x2 [expr {$y + $track_width / 2.0}]
         dict set labelat $net [list m3 [expr {($x1 + $x2) / 2.0}] $y]
     }
 }
 dict for {net x} $spines {
-    set ys [dict get $spiney $net]
-    if {[dict exists $capspine $net]} {lappend ys [dict get $capspine $net]}
+    set ys [dict get $nety $net]
     set y1 [tcl::mathfunc::min {*}$ys]
     set y2 [tcl::mathfunc::max {*}$ys]
     rect m4 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
