@@ -289,7 +289,7 @@ proc spacing {kind1 kind2} {
 
 drc off
 snap internal
-load dvcccta -force
+load dvcccta_cells -force
 box values 0 0 0 0
 
 # channel contents: channel name -> list of {net x y}
@@ -536,6 +536,8 @@ dict for {net place} $labelat {
     label $net c $layer
 }
 
-select top cell
+# the generator cells are flattened into the one top cell
+flatten dvcccta
+load dvcccta
 gds write [file join $outdir dvcccta.gds]
 quit -noprompt
