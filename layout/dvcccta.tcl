@@ -78,6 +78,8 @@ set plan {
     {
         {xota {xdiode xtail}}
         {xota {-xturn xsink1 xturn xsink2 -xturn}}
+    }
+    {
         {xota {xloadp xcopy}}
         {xota {-xloadn xsource1 xsource2 xloadn xloadn xsource2 xsource1 -xloadn}}
         {xota {xinp xinn xinn xinp xinp xinn xinn xinp}}
