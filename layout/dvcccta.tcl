@@ -302,7 +302,6 @@ proc stub {channel net x y} {
 }
 
 # row extents from the diffusion baseline, and the nets that reach each channel
-set maxx 0.0
 foreach row $plan {
     set low 0.0
     set high 0.0
@@ -391,14 +390,14 @@ foreach row $plan {
         }
         set x [expr {$rx2 + $margin}]
     }
-    set maxx [expr {max($maxx, $x)}]
 
     # channels above and below the row
     set nextlow [expr {$rowindex + 1 < [llength $plan] ? [lindex $rowlow [expr {$rowindex + 1}]] : 0}]
     set nextchannel [expr {$rowindex + 1 < [llength $plan] ? [lindex $downchannel [expr {$rowindex + 1}]] : 0}]
     dict set channels down$rowindex [list [expr {$baseline - $low - $channel_margin}] -1]
     dict set channels up$rowindex [list [expr {$baseline + $high + $channel_margin}] 1]
-    set baseline [expr {$baseline + $high + [lindex $upchannel $rowindex] + $nextchannel + $nextlow + 1.0}]
+    set between [expr {max([lindex $upchannel $rowindex] + $nextchannel + 1.0, 6.0)}]
+    set baseline [expr {$baseline + $high + $between + $nextlow}]
     incr rowindex
 }
 
