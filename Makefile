@@ -1,17 +1,19 @@
 CORNER ?= tt
 PYTHON ?= python3
-PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test layout signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block offset-300 clean
+.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block offset-300 clean
 
 check: test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+.PHONY: layout
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/dvcccta.gds
