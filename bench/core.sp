@@ -5,13 +5,13 @@ tolquad core, the drawn dvcccta with c1 and c2, band-pass at lp
 vsupply vdd 0 {vdd}
 
 * bias block outputs at tt and code 31, read from the operating point of the
-* whole filter in the ac bench (signoff sim signoff/tolquad.toml ac --corner tt --samples 0).
+* bias block bench (make bias-block, tt).
 * the currents are ptat like the reference they are mirrored from, and vref and
-* vref2 follow vdd/2 as the bias block's do
-bib1 vdd ib1 i = 162.8n*(temper+273.15)/300.15
-bibd vdd ibd i = 497.3n*(temper+273.15)/300.15
-bib2 vdd ib2 i = 579.6n*(temper+273.15)/300.15
-vref vref 0 dc {0.49982*vdd}
+* vref2 follow the supply as the bias block's divider taps do
+bib1 vdd ib1 i = 164.1n*(temper+273.15)/300.15
+bibd vdd ibd i = 497.4n*(temper+273.15)/300.15
+bib2 vdd ib2 i = 584.5n*(temper+273.15)/300.15
+vref vref 0 dc {0.6233*vdd}
 vref2 vref2 0 dc {vdd/2}
 
 * inputs through the preamp's 1 kohm

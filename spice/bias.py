@@ -208,16 +208,21 @@ def netlist():
     add(pcascode("xib2c", "ib2", "sum", "ib2top", IB2_UNITS, "same density as xsumc"))
 
     add("")
-    add("* vref2 divider")
-    add("xtop vdd vref2 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 800 kohm, 400 kohm with 12 pf settles in 5 us")
-    add("xbottom vref2 vss vss sky130_fd_pr__res_high_po w=0.35 l=800 $ same as xtop")
+    add("* divider of eight equal units: vref2 at 4/8 of vdd, the vref tap at 5/8")
+    add("* the x loop's pfets hang from x, so x (at vref) must sit near 1.0 v at 1.62 v for their headroom at ss cold")
+    add("xtop1 vdd top1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm unit, eight make the 1.6 mohm divider")
+    add("xtop2 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1")
+    add("xtop3 top2 vreftap vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1")
+    add("xtap vreftap vref2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1, vref2 sits one unit below the tap")
+    for index in range(1, 5):
+        add(f"xbottom{index} {'vref2' if index == 1 else f'bottom{index - 1}'} {'vss' if index == 4 else f'bottom{index}'} vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1")
     lines += capacitors("xcap", "vref2", "3 pf, four make 12 pf for 19 uv")
 
     add("")
     add("* vref follower")
     for index in range(1, 9):
         add(device(f"xfollowt{index}", "follow", "iref", "vss", "vss", NFET, 2, 8, "reference unit, eight give 0.5 ua"))
-    add(device("xfollowp", "mirror", "vref2", "follow", "vss", NFET, 4, 2, "offset under 2 mv"))
+    add(device("xfollowp", "mirror", "vreftap", "follow", "vss", NFET, 4, 2, "offset under 2 mv"))
     add(device("xfollown", "vref", "vref", "follow", "vss", NFET, 4, 2, "same as xfollowp"))
     add(device("xmirror", "mirror", "mirror", "vdd", "vdd", PFET, 4, 4, "w/l 1 for headroom at ss cold"))
     add(device("xmirrorout", "vref", "mirror", "vdd", "vdd", PFET, 4, 4, "same as xmirror"))

@@ -375,9 +375,16 @@ xib2_3 ib2top sum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=2
 xib2_4 ib2top sum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror unit, separate for matching
 xib2c ib2 sum ib2top vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ same density as xsumc
 
-* vref2 divider
-xtop vdd vref2 vss sky130_fd_pr__res_high_po w=0.35 l=800 $ 800 kohm, 400 kohm with 12 pf settles in 5 us
-xbottom vref2 vss vss sky130_fd_pr__res_high_po w=0.35 l=800 $ same as xtop
+* divider of eight equal units: vref2 at 4/8 of vdd, the vref tap at 5/8
+* the x loop's pfets hang from x, so x (at vref) must sit near 1.0 v at 1.62 v for their headroom at ss cold
+xtop1 vdd top1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kohm unit, eight make the 1.6 mohm divider
+xtop2 top1 top2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1
+xtop3 top2 vreftap vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1
+xtap vreftap vref2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1, vref2 sits one unit below the tap
+xbottom1 vref2 bottom1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1
+xbottom2 bottom1 bottom2 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1
+xbottom3 bottom2 bottom3 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1
+xbottom4 bottom3 vss vss sky130_fd_pr__res_high_po w=0.35 l=200 $ same as xtop1
 xcap1 vss vref2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 3 pf, four make 12 pf for 19 uv
 xcap2 vss vref2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xcap1
 xcap3 vss vref2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ same as xcap1
@@ -392,7 +399,7 @@ xfollowt5 follow iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 xfollowt6 follow iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit, eight give 0.5 ua
 xfollowt7 follow iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit, eight give 0.5 ua
 xfollowt8 follow iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference unit, eight give 0.5 ua
-xfollowp mirror vref2 follow vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset under 2 mv
+xfollowp mirror vreftap follow vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ offset under 2 mv
 xfollown vref vref follow vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xfollowp
 xmirror mirror mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ w/l 1 for headroom at ss cold
 xmirrorout vref mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as xmirror
