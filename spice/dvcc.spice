@@ -1,10 +1,10 @@
 .subckt dvcc y1 y2 w wf x z vref ib1 ibd vdd vss
 
 * dda bias
-xmd0 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=5 l=6 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 0.5 uA input diode, long l for tail matching
-xmd1 tail1 ibd vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=6 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 0.35 uA tail, matched to xmd2 so both pairs have equal gm
-xmd2 tail2 ibd vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=6 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 0.35 uA tail, matched to xmd1
-xmd3 w ibd vss vss sky130_fd_pr__nfet_01v8 w=10.5 l=6 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16 $ 1.05 uA, so xmo runs at three times xml2
+xmd0 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA input diode, 120 um2 so the tails match
+xmd1 tail1 ibd vss vss sky130_fd_pr__nfet_01v8 w=7 l=12 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.35 uA tail, its ratio to xmd2 sets the dda gain and so gx; 84 um2 for q
+xmd2 tail2 ibd vss vss sky130_fd_pr__nfet_01v8 w=7 l=12 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ matched to xmd1
+xmd3 w ibd vss vss sky130_fd_pr__nfet_01v8 w=21 l=12 nf=2 ad=3.045 as=6.09 pd=21.58 ps=43.16 $ 1.05 uA, so xmo runs at three times xml2
 
 * dda input pairs
 xmi1 sum y1 tail1 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd=52.64 ps=59.22 $ weak inversion, 96 um2 for offset; regular vt since vref sits above the y inputs
@@ -13,8 +13,8 @@ xmi3 sum vref tail2 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd
 xmi4 diode wf tail2 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd=52.64 ps=59.22 $ matched to xmi1
 
 * dda load and second stage
-xml1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ short l keeps vsg low enough for the pair at ss, -20 C
-xml2 sum diode vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matched to xml1
+xml1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ w/l 8 as before at 72 um2, since the load's offset passes to the input at 1.3 mV/mV
+xml2 sum diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matched to xml1
 xmo w sum vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ three times xml2 at three times its current, so sum sits at the diode voltage
 xmc sum vdd miller vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, about 1/gm of xmo to null the miller zero
 xcc miller w sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF miller, unity gain near 1.2 MHz for 55 degrees at every corner

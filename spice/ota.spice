@@ -1,8 +1,8 @@
 .subckt ota inp inn o1 o2 ib2 vdd vss
 
 * tail
-xdiode ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 36 um2 holds the tail copy near 1 %
-xtail tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=6.4 l=6 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 7% over xdiode, so gm and gx meet at q = 1 with f0 at code 31 near 61 khz
+xdiode ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 144 um2, the tail copy sets gm2 and so q
+xtail tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=12 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 7% over xdiode, so gm and gx meet at q = 1 with f0 at code 31 near 61 khz
 
 * input pair
 xinp drainp inp tail tail sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ w/l 100 keeps ic under 0.01 at code 63
