@@ -4,49 +4,51 @@ file mkdir $outdir
 
 # devices of each subcircuit: name model w l nf drain gate source body
 set tables(dvcc) {
-    xmd0  nfet_01v8      5     6    1  ibd    ibd    vss     vss
-    xmd1  nfet_01v8      3.5   6    1  tail1  ibd    vss     vss
-    xmd2  nfet_01v8      3.5   6    1  tail2  ibd    vss     vss
-    xmd3  nfet_01v8      10.1  6    2  w      ibd    vss     vss
-    xmi1  nfet_01v8_lvt  24    2    4  sum    y1     tail1   vss
-    xmi2  nfet_01v8_lvt  24    2    4  diode  y2     tail1   vss
-    xmi3  nfet_01v8_lvt  24    2    4  sum    vref   tail2   vss
-    xmi4  nfet_01v8_lvt  24    2    4  diode  wf     tail2   vss
-    xml1  pfet_01v8      16    2    2  diode  diode  vdd     vdd
-    xml2  pfet_01v8      16    2    2  sum    diode  vdd     vdd
-    xmo   pfet_01v8      48    2    6  w      sum    vdd     vdd
-    xmc   nfet_01v8      0.42  4    1  sum    vdd    miller  vss
-    xmb0  nfet_01v8      2     8    1  ib1    ib1    vss     vss
-    xmb1  nfet_01v8      2     8    1  b      ib1    vss     vss
-    xmb2  nfet_01v8      2     8    1  pbias  ib1    vss     vss
-    xmb3  nfet_01v8      2     8    1  zgate  ib1    vss     vss
-    xmb4  pfet_01v8      2     4    1  pbias  pbias  vdd     vdd
-    xmb5  pfet_01v8      2     4    1  a      pbias  vdd     vdd
-    xmb6  pfet_01v8      2     4    1  ng     pbias  vdd     vdd
-    xmb7  nfet_01v8      1     12   1  vcp    ib1    vss     vss
-    xmn1  nfet_01v8      30    0.3  4  n1     a      w       w
-    xmn2  nfet_01v8      30    0.3  4  n2     a      x       x
-    xmp1  pfet_01v8_lvt  75    0.5  6  b      b      w       w
-    xmp2  pfet_01v8_lvt  75    0.5  6  p2     b      x       x
-    xnc1  nfet_01v8_lvt  30    0.3  2  a      a      n1      n1
-    xnc2  nfet_01v8_lvt  30    0.3  2  zdrain a      n2      n2
-    xmr1  pfet_01v8_lvt  25    0.5  2  r1     r1     w       w
-    xmr2  pfet_01v8_lvt  30    0.5  3  vcp    vcp    r1      r1
-    xmc2a pfet_01v8_lvt  30    0.5  3  zsink  vcp    p2      p2
-    xmc2b pfet_01v8_lvt  30    0.5  3  zsink  vcp    p2      p2
-    xmc2c pfet_01v8_lvt  30    0.5  3  zsink  vcp    p2      p2
-    xmz1  pfet_01v8      0.5   8    1  zdrain zgate  vdd     vdd
-    xmz2  pfet_01v8      0.5   8    1  z      zgate  vdd     vdd
-    xmz3  nfet_01v8      2     1    1  vdd    zdrain zgate   vss
-    xmf   pfet_01v8_lvt  40    0.5  4  vss    zsink  ng      ng
-    xnz4  nfet_01v8_lvt  4     0.5  1  zsink  ng     q4      vss
-    xnz5  nfet_01v8_lvt  4     0.5  1  z      ng     q5      vss
-    xmz4  nfet_01v8      1     2.5  1  q4     ng     vss     vss
-    xmz5  nfet_01v8      1     2.5  1  q5     ng     vss     vss
+    xmd0  nfet_01v8      5     6    1  ibd      ibd    vss      vss
+    xmd1  nfet_01v8      3.5   6    1  tail1    ibd    vss      vss
+    xmd2  nfet_01v8      3.5   6    1  tail2    ibd    vss      vss
+    xmd3  nfet_01v8      10.5  6    2  w        ibd    vss      vss
+    xmi1  nfet_01v8      48    2    8  sum      y1     tail1    vss
+    xmi2  nfet_01v8      48    2    8  diode    y2     tail1    vss
+    xmi3  nfet_01v8      48    2    8  sum      vref   tail2    vss
+    xmi4  nfet_01v8      48    2    8  diode    wf     tail2    vss
+    xml1  pfet_01v8      16    2    2  diode    diode  vdd      vdd
+    xml2  pfet_01v8      16    2    2  sum      diode  vdd      vdd
+    xmo   pfet_01v8      48    2    6  w        sum    vdd      vdd
+    xmc   nfet_01v8      0.42  4    1  sum      vdd    miller   vss
+    xmb0  nfet_01v8      8.8   8    1  ib1base  ib1    vss      vss
+    xmbc0 nfet_01v8_lvt  18    1    1  ib1      ib1    ib1base  vss
+    xmb1  nfet_01v8      8     8    1  sinkbase ib1    vss      vss
+    xmbc1 nfet_01v8_lvt  16    1    1  d1       ib1    sinkbase vss
+    xmb2  nfet_01v8      8     8    1  pbase    ib1    vss      vss
+    xmbc2 nfet_01v8_lvt  16    1    1  pbias    ib1    pbase    vss
+    xmb3  nfet_01v8      8     8    1  zgate    ib1    vss      vss
+    xmb7  nfet_01v8      2     16   1  b        ib1    vss      vss
+    xmb4  pfet_01v8      12    6    1  ptop     pbias  vdd      vdd
+    xmb4c pfet_01v8_lvt  12    1    1  pbias    pbias  ptop     vdd
+    xmb5  pfet_01v8      12    6    1  n1       pbias  vdd      vdd
+    xmb8  pfet_01v8      4     16   1  a        pbias  vdd      vdd
+    xmb6  pfet_01v8      4     2    1  ng       pbias  vdd      vdd
+    xmn1  nfet_01v8      45    0.45 4  n1       a      w        w
+    xmn2  nfet_01v8      45    0.45 4  n2       a      x        x
+    xmp1  pfet_01v8      100   0.5  8  d1       b      w        w
+    xmp2  pfet_01v8      100   0.5  8  p2       b      x        x
+    xnc1  nfet_01v8_lvt  15    0.3  1  a        a      n1       n1
+    xnc2  nfet_01v8_lvt  120   0.3  8  zdrain   a      n2       n2
+    xpc1  pfet_01v8_lvt  1     8    1  b        b      d1       d1
+    xpc2  pfet_01v8_lvt  1     1    1  zsink    b      p2       p2
+    xmz1  pfet_01v8      2     8    1  zdrain   zgate  vdd      vdd
+    xmz2  pfet_01v8      2     8    1  z        zgate  vdd      vdd
+    xmz3  nfet_01v8      0.42  8    1  vdd      zdrain zgate    vss
+    xmf   pfet_01v8_lvt  40    0.5  4  vss      zsink  ng       ng
+    xnz4  nfet_01v8_lvt  4     0.5  1  zsink    ng     q4       vss
+    xnz5  nfet_01v8_lvt  4     0.5  1  z        ng     q5       vss
+    xmz4  nfet_01v8      2     5    1  q4       ng     vss      vss
+    xmz5  nfet_01v8      2     5    1  q5       ng     vss      vss
 }
 set tables(ota) {
     xdiode   nfet_01v8  6      6    1  ib2     ib2     vss   vss
-    xtail    nfet_01v8  6      6    1  tail    ib2     vss   vss
+    xtail    nfet_01v8  6.4    6    1  tail    ib2     vss   vss
     xinp     nfet_01v8  100    1    4  drainp  inp     tail  tail
     xinn     nfet_01v8  100    1    4  drainn  inn     tail  tail
     xloadp   pfet_01v8  12     3    1  drainp  drainp  vdd   vdd
@@ -54,14 +56,14 @@ set tables(ota) {
     xcopy    pfet_01v8  12     3    1  turn    drainp  vdd   vdd
     xturn    nfet_01v8  0.75   20   1  turn    turn    vss   vss
     xsource1 pfet_01v8  16.18  3.5  1  o1      drainn  vdd   vdd
-    xsink1   nfet_01v8  0.867  20   1  o1      turn    vss   vss
+    xsink1   nfet_01v8  0.75   17.3 1  o1      turn    vss   vss
     xsource2 pfet_01v8  14     3.5  1  o2      drainn  vdd   vdd
     xsink2   nfet_01v8  0.75   20   1  o2      turn    vss   vss
 }
 
 # mim capacitors: instance name w l top bottom
 set caps {
-    xdvcc xcc 13 13 miller w
+    xdvcc xcc 15 15 miller w
 }
 
 # instances of dvcccta and their port maps
@@ -74,6 +76,10 @@ set ports {y1 y2 x z lp vref vref2 ib1 ibd ib2 vdd vss}
 # placement, bottom row first: each group is one well with its own ring, and
 # each entry is one finger of w/k, k being how often the device appears in the
 # plan; a leading "-" draws a dummy of that finger with every terminal on the rail
+#
+# devices whose bodies sit on different sources cannot share a well, so the x
+# loop pairs are matched as wells in the order abba, and xnc2 is split in two
+# wells either side of xnc1
 set plan {
     {
         {xota {xdiode xtail}}
@@ -92,20 +98,28 @@ set plan {
     }
     {
         {xdvcc {xmb0 xmb1 xmb2 xmb3 xmb7}}
-        {xdvcc {xmz3 xnz4 xnz5 -xmz4 xmz4 xmz5 -xmz4}}
-        {xdvcc {xmb4 xmb5 xmb6 -xmz1 xmz1 xmz2 -xmz1}}
+        {xdvcc {xmbc0 xmbc0 xmbc1 xmbc1 xmbc2 xmbc2}}
+        {xdvcc {xmz3 xnz4 xnz5 xnz5 xnz4}}
+        {xdvcc {-xmz4 xmz4 xmz5 xmz5 xmz4 -xmz4}}
+        {xdvcc {xmb4 xmb5 xmb5 xmb4 xmb4c xmb8 xmb6}}
+        {xdvcc {-xmz1 xmz1 xmz2 xmz2 xmz1 -xmz1}}
     }
     {
-        {xdvcc {xmn1 xmn1 xmn1 xmn1}}
-        {xdvcc {xmn2 xmn2 xmn2 xmn2}}
-        {xdvcc {xnc1 xnc1}}
-        {xdvcc {xnc2 xnc2}}
+        {xdvcc {xmn1 xmn1}}
+        {xdvcc {xmn2 xmn2}}
+        {xdvcc {xmn2 xmn2}}
+        {xdvcc {xmn1 xmn1}}
+        {xdvcc {xnc2 xnc2 xnc2 xnc2}}
+        {xdvcc {xnc1}}
+        {xdvcc {xnc2 xnc2 xnc2 xnc2}}
     }
     {
-        {xdvcc {xmr1 xmr1 xmp1 xmp1 xmp1 xmp1 xmp1 xmp1}}
-        {xdvcc {xmp2 xmp2 xmp2 xmp2 xmp2 xmp2}}
-        {xdvcc {xmr2 xmr2 xmr2}}
-        {xdvcc {xmc2a xmc2b xmc2c xmc2a xmc2b xmc2c xmc2a xmc2b xmc2c}}
+        {xdvcc {xmp1 xmp1 xmp1 xmp1}}
+        {xdvcc {xmp2 xmp2 xmp2 xmp2}}
+        {xdvcc {xmp2 xmp2 xmp2 xmp2}}
+        {xdvcc {xmp1 xmp1 xmp1 xmp1}}
+        {xdvcc {xpc1}}
+        {xdvcc {xpc2}}
         {xdvcc {xmf xmf xmf xmf}}
     }
 }
