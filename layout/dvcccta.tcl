@@ -101,8 +101,6 @@ set plan {
         {xdvcc {xmbc0 xmbc0 xmbc1 xmbc1 xmbc2 xmbc2}}
         {xdvcc {xmz3 xnz4 xnz5 xnz5 xnz4}}
         {xdvcc {-xmz4 xmz4 xmz5 xmz5 xmz4 -xmz4}}
-        {xdvcc {xmb4 xmb5 xmb5 xmb4 xmb4c xmb8 xmb6}}
-        {xdvcc {-xmz1 xmz1 xmz2 xmz2 xmz1 -xmz1}}
     }
     {
         {xdvcc {xmn1 xmn1}}
@@ -121,6 +119,8 @@ set plan {
         {xdvcc {xpc1}}
         {xdvcc {xpc2}}
         {xdvcc {xmf xmf xmf xmf}}
+        {xdvcc {-xmz1 xmz1 xmz2 xmz2 xmz1 -xmz1}}
+        {xdvcc {xmb4 xmb5 xmb5 xmb4 xmb4c xmb8 xmb6}}
     }
 }
 
