@@ -13,12 +13,15 @@ test:
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: layout
+.PHONY: layout layout-plot
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/dvcccta.gds
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dvcccta.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/dvcccta.gds || { tail -20 build/layout/magic.log; exit 1; }
+
+# the picture is a tracked file, so only this target writes it
+layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 signoff:
