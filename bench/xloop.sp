@@ -19,54 +19,57 @@ op
 let ut4 = 4*v(thermal)
 
 * drain to source of every loop device, its diodes and the ib1 copies that feed it, from
-* net names only, since the drawn core renumbers its devices
-let margin = v(vdd) - v(xdut.xcore.xdvcc.a) - ut4
+* net names only, since the drawn core renumbers its devices.
+* the extracted core is flat and names the dvcc's nets xdvcc_a and so on, where the
+* schematic has xdvcc.a; ngspice cannot probe either name quietly when it is missing,
+* so this bench reads the extracted core and does not run with --schematic
+let margin = v(vdd) - v(xdut.xcore.xdvcc_a) - ut4
 let worst = margin
-let margin = v(vdd) - v(xdut.xcore.xdvcc.n1) - ut4
+let margin = v(vdd) - v(xdut.xcore.xdvcc_n1) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.a) - v(xdut.xcore.xdvcc.n1) - ut4
+let margin = v(xdut.xcore.xdvcc_a) - v(xdut.xcore.xdvcc_n1) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.n1) - v(xdut.xcore.w) - ut4
+let margin = v(xdut.xcore.xdvcc_n1) - v(xdut.xcore.w) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.zdrain) - v(xdut.xcore.xdvcc.n2) - ut4
+let margin = v(xdut.xcore.xdvcc_zdrain) - v(xdut.xcore.xdvcc_n2) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.n2) - v(xdut.vref) - ut4
+let margin = v(xdut.xcore.xdvcc_n2) - v(xdut.vref) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.w) - v(xdut.xcore.xdvcc.d1) - ut4
+let margin = v(xdut.xcore.w) - v(xdut.xcore.xdvcc_d1) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.d1) - v(xdut.xcore.xdvcc.b) - ut4
+let margin = v(xdut.xcore.xdvcc_d1) - v(xdut.xcore.xdvcc_b) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.vref) - v(xdut.xcore.xdvcc.p2) - ut4
+let margin = v(xdut.vref) - v(xdut.xcore.xdvcc_p2) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.p2) - v(xdut.xcore.xdvcc.zsink) - ut4
+let margin = v(xdut.xcore.xdvcc_p2) - v(xdut.xcore.xdvcc_zsink) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.d1) - v(xdut.xcore.xdvcc.sinkbase) - ut4
+let margin = v(xdut.xcore.xdvcc_d1) - v(xdut.xcore.xdvcc_sinkbase) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.sinkbase) - ut4
+let margin = v(xdut.xcore.xdvcc_sinkbase) - ut4
 if margin < worst
   let worst = margin
 end
-let margin = v(xdut.xcore.xdvcc.b) - ut4
+let margin = v(xdut.xcore.xdvcc_b) - ut4
 if margin < worst
   let worst = margin
 end
