@@ -4,16 +4,16 @@ file mkdir $outdir
 
 # devices of each subcircuit: name model w l nf drain gate source body
 set tables(dvcc) {
-    xmd0  nfet_01v8      5     6    1  ibd      ibd    vss      vss
-    xmd1  nfet_01v8      3.5   6    1  tail1    ibd    vss      vss
-    xmd2  nfet_01v8      3.5   6    1  tail2    ibd    vss      vss
-    xmd3  nfet_01v8      10.5  6    2  w        ibd    vss      vss
+    xmd0  nfet_01v8      10    12   1  ibd      ibd    vss      vss
+    xmd1  nfet_01v8      7     12   1  tail1    ibd    vss      vss
+    xmd2  nfet_01v8      7     12   1  tail2    ibd    vss      vss
+    xmd3  nfet_01v8      21    12   2  w        ibd    vss      vss
     xmi1  nfet_01v8      48    2    8  sum      y1     tail1    vss
     xmi2  nfet_01v8      48    2    8  diode    y2     tail1    vss
     xmi3  nfet_01v8      48    2    8  sum      vref   tail2    vss
     xmi4  nfet_01v8      48    2    8  diode    wf     tail2    vss
-    xml1  pfet_01v8      16    2    2  diode    diode  vdd      vdd
-    xml2  pfet_01v8      16    2    2  sum      diode  vdd      vdd
+    xml1  pfet_01v8      24    3    2  diode    diode  vdd      vdd
+    xml2  pfet_01v8      24    3    2  sum      diode  vdd      vdd
     xmo   pfet_01v8      48    2    6  w        sum    vdd      vdd
     xmc   nfet_01v8      0.42  4    1  sum      vdd    miller   vss
     xmb0  nfet_01v8      8.8   8    1  ib1base  ib1    vss      vss
@@ -47,8 +47,8 @@ set tables(dvcc) {
     xmz5  nfet_01v8      2     5    1  q5       ng     vss      vss
 }
 set tables(ota) {
-    xdiode   nfet_01v8  6      6    1  ib2     ib2     vss   vss
-    xtail    nfet_01v8  6.4    6    1  tail    ib2     vss   vss
+    xdiode   nfet_01v8  12     12   1  ib2     ib2     vss   vss
+    xtail    nfet_01v8  12.8   12   1  tail    ib2     vss   vss
     xinp     nfet_01v8  100    1    4  drainp  inp     tail  tail
     xinn     nfet_01v8  100    1    4  drainn  inn     tail  tail
     xloadp   pfet_01v8  12     3    1  drainp  drainp  vdd   vdd

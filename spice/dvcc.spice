@@ -13,8 +13,8 @@ xmi3 sum vref tail2 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd
 xmi4 diode wf tail2 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd=52.64 ps=59.22 $ matched to xmi1
 
 * dda load and second stage
-xml1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ w/l 8 as before at 72 um2, since the load's offset passes to the input at 1.3 mV/mV
-xml2 sum diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matched to xml1
+xml1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ w/l 8 as before at 72 um2, since the load's offset passes to the input at 1.3 mV/mV
+xml2 sum diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matched to xml1
 xmo w sum vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ three times xml2 at three times its current, so sum sits at the diode voltage
 xmc sum vdd miller vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, about 1/gm of xmo to null the miller zero
 xcc miller w sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF miller, unity gain near 1.2 MHz for 55 degrees at every corner
