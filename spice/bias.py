@@ -12,7 +12,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # tuning, set at tt on the whole filter
 FIXED_UNITS = 190
-SUM_WIDTH = 20.9
+SUM_WIDTH = 21.22
 IB1_WIDTH = 6.8
 IB2_UNITS = 4
 

@@ -364,8 +364,8 @@ xdacb sum busb dacb vss sky130_fd_pr__nfet_01v8_lvt w=892 l=1 nf=45 ad=132.2 as=
 
 * trimmed outputs
 * the output diode's width sets f0 at every code
-xsum sumtop sum vdd vdd sky130_fd_pr__pfet_01v8 w=20.9 l=12 ad=6.061 as=6.061 pd=42.38 ps=42.38 $ sum_width, about 2 mirror units
-xsumc sum sum sumtop vdd sky130_fd_pr__pfet_01v8_lvt w=10.45 l=2 ad=3.03 as=3.03 pd=21.48 ps=21.48 $ same density as xfixedpc
+xsum sumtop sum vdd vdd sky130_fd_pr__pfet_01v8 w=21.22 l=12 ad=6.154 as=6.154 pd=43.02 ps=43.02 $ sum_width, about 2 mirror units
+xsumc sum sum sumtop vdd sky130_fd_pr__pfet_01v8_lvt w=10.61 l=2 ad=3.077 as=3.077 pd=21.8 ps=21.8 $ same density as xfixedpc
 * ib1 against the four ib2 units sets q; trim it with this width
 xib1 ib1top sum vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=12 ad=3.944 as=3.944 pd=27.78 ps=27.78 $ ib1_width/6 of a mirror unit
 xib1c ib1 sum ib1top vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ same density as xsumc
