@@ -10,13 +10,13 @@ xinn mirror inn tail tail sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 
 xinp first inp tail tail sky130_fd_pr__nfet_01v8 w=80 l=2 nf=1 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ matched to xinn
 
 * degenerated load mirror
-xloadm mirror mirror srcm vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ regular vt matches twice as well as lvt; the degeneration leaves room at ss cold
-xloadf first mirror srcf vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.6 ps=240.6 $ matched to xloadm
+xloadm mirror mirror srcm vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ lvt for headroom, 120 um2 for offset
+xloadf first mirror srcf vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ lvt for headroom, 120 um2 for offset
 xdegm vdd srcm vss sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kOhm, cuts the load's share of offset to a third
 xdegf vdd srcf vss sky130_fd_pr__res_high_po w=0.5 l=150 $ about 100 kOhm, matched to xdegm
 
 * output stage
-xout out first vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=1 nf=1 ad=31.9 as=31.9 pd=220.6 ps=220.6 $ regular vt like the load, so first sits at the mirror level for low systematic offset
+xout out first vdd vdd sky130_fd_pr__pfet_01v8_lvt w=110 l=1 nf=1 ad=31.9 as=31.9 pd=220.58 ps=220.58 $ gate near the mirror level for low systematic offset
 
 * miller compensation
 * the nulling resistor sits well above 1/gm of xout so that its zero cancels the load pole
