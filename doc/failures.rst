@@ -51,6 +51,27 @@ Q and notch at the first integration
 o1 to o2 ratio applied twice while tuning
    The first retune after the DVCC and bias changes scaled o1 in a scratch copy of the OTA that already carried the earlier 8%, so the ratio written back (1.07) was the relative step, not the total. The filter then read Q = 1.10 and a notch of -21.6 dB. The ratio written into spice/ota.spice is the total, 1.156, checked with the ac bench on the project tree itself (Q 1.006, notch -25.2 dB at tt).
 
+Corners and mismatch
+--------------------
+
+lvt pfet diode out of saturation at ff_hot
+   The X loop's lvt pfet diode ran at a VSG of 0.02 V at ff_hot and 85 C, so f0 held at the trimmed code read +16.6% and Q 1.19 there. The pair is now a regular pfet pair (w 100, l 0.5) over lvt cascode diodes that run at an eighth of ib1, and every ib1 copy carries an lvt cascode on its own gate. The regular pfets need x near 1.0 V at 1.62 V, so vref moved from the vdd/2 divider tap to a 5/8 tap of the same divider (eight equal 200 kOhm units). The loop's smallest saturation margin over 4 UT is 20.9 mV at ss_cold on the schematic (xloop bench) and f0_held at tt reads -4.84 to +2.37%.
+
+DDA loop margin at ff_hot
+   dvcc_pm read 43.9 degrees at ff_hot with the 0.34 pF Miller capacitor. A 15 um square (0.45 pF) gives 49 to 54 degrees over the three corners with the present DDA load.
+
+Offset from the DDA load, first attempt
+   The mismatch budget (doc/mismatch.rst) put 1.95 mV of the 2.68 mV offset sigma on the DDA's pfet load, whose mismatch passes to the input at 1.3 mV/mV because its gm is larger than the weak-inversion pair's. At w 32, l 4 (128 um2) dvcc_pm fell to 46.2 degrees at ss_cold from the load's gate capacitance on the mirror node. The load is w 24, l 3 (72 um2, w/l 8 as before), which keeps 48.9 degrees.
+
+Buffer load on regular pfets
+   Moving the buffer's load and output pfets from lvt to regular for matching cut the buffer's offset sigma from 0.66 to 0.42 mV, but its phase margin fell from 70 to 47 degrees at ss_cold in the block bench, and a regular load under an lvt output gave 3.8 mV of systematic offset. The buffer keeps its lvt load and output, and only its pair grew (w 80, l 2).
+
+Q spread over corners
+   After the DDA tails (84 um2) and the OTA tail mirror (144 um2) were enlarged, Q sigma over 30 samples is 2.83% at tt, 3.26% at ss_cold and 2.43% at ff_hot, with nominal Q 1.004, 0.971 and 1.032, so q_mismatch misses at ss_cold (0.868) and ff_hot (1.101). The weak-inversion mirrors (OTA output pfets, the Z nfet mirror and the X-loop pairs) carry most of it, and their current mismatch grows as UT falls at -20 C.
+
+OTA gm against the supply
+   In the OTA block bench at -20 C, gm rises 2.47% from 1.62 to 1.98 V, while gX rises 0.87%. Lengthening the pfet output mirrors (l 7), the tail (l 20), the turnaround sinks or the pair (l 2) did not reduce it. Holding the input common mode at 0.81 V cut it to 1.4%, and holding the outputs did nothing, so most of the term comes through the input pair and tail as the common mode follows vdd/2. f0 held at tt still moves 2.0% from 1.62 to 1.98 V at -20 C, against the 1% aimed for.
+
 Benches
 -------
 

@@ -9,6 +9,7 @@ from .trim import DESIGN_PHASE
 
 COMMAND = ["signoff", "sim", "signoff/tolquad.toml", "ac", "--corner", "tt", "--samples", "0"]
 LOG = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "spec" / "ac" / "tt" / "run.log"
+CORE = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "netlists" / "dvcccta.spice"
 
 
 def main():
@@ -26,8 +27,13 @@ def main():
         return 1
     try:
         text = LOG.read_text()
-    except OSError as error:
+        core = CORE.read_text().splitlines()[0]
+    except (OSError, IndexError) as error:
         print(f"offset: {error}", file=sys.stderr)
+        return 1
+    # the stored offset must come from the drawn core
+    if "extracted" not in core:
+        print(f"offset: {CORE} is not an extracted netlist ({core})", file=sys.stderr)
         return 1
     found = re.findall(r"^peak_phase_deg = (\S+)$", text, re.MULTILINE)
     if len(found) != 1:
@@ -40,6 +46,7 @@ def main():
                 "phase_offset_deg": round(value, 3),
                 "source": "typical corner, code 31",
                 "netlists": netlists[0].removeprefix("Not a sign-off. ").split("; runs in")[0],
+                "core_netlist": core.removeprefix("* "),
                 "run": " ".join(COMMAND),
                 "generated_by": "python3 -m tolquad.offset (make phase-offset)",
             },
