@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 clean
+.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch clean
 
 check: test layout signoff
 
@@ -59,7 +59,13 @@ crossings:
 	$(PYTHON) -m tolquad.crossings build/crossings.log doc/crossings.rst "commit $$(git rev-parse --short HEAD)"
 
 offset-300:
-	signoff sim signoff/tolquad.toml dc --corner tt --samples 300
+	mkdir -p build
+	rm -rf build/offset-300
+	signoff sim signoff/tolquad.toml dc --corner tt --samples 300 --out build/offset-300 | tee build/offset-300.log
+
+# each device's share of q, f0 and offset sigma, on the schematic, outside CI
+mismatch:
+	$(PYTHON) -m tolquad.mismatch --corner $(CORNER) --source "schematic, commit $$(git rev-parse --short HEAD)"
 
 clean:
 	rm -rf build
