@@ -53,6 +53,7 @@ buffer-block:
 # each block bench at the four supply and temperature crossings of every corner, outside CI
 crossings:
 	mkdir -p build
+	rm -rf build/crossings
 	signoff sim bench/blocks/crossings.toml dvcc_block dvcc_loop ota_block bias_block buffer_block \
 		--corner tt,ss_cold,ff_hot,ss_passives_low,ff_passives_high \
 		--at temp=-20,85 --at vdd=1.62,1.98 --out build/crossings > build/crossings.log
