@@ -1,0 +1,92 @@
+"""README results table from the last `signoff run signoff/tolquad.toml`.
+
+Reads build/signoff/tolquad/spec/table.md and values.csv and the core netlist that ran, and
+rewrites the part of README.md between the two marker lines.
+"""
+
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+from .spice import ROOT
+
+RUN = ROOT / "build" / "signoff" / "tolquad"
+BEGIN = "<!-- results: written by python3 -m tolquad.results from the run named below -->"
+END = "<!-- end of results -->"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def spec_names(config=ROOT / "signoff" / "tolquad.toml"):
+    data = tomllib.loads(config.read_text())
+    names = []
+    if "include" in data:
+        names += [row["name"] for row in tomllib.loads((ROOT / data["include"]).read_text()).get("spec", [])]
+    names += [row["name"] for row in data.get("spec", [])]
+    return names
+
+
+def table_rows(path):
+    rows = []
+    for line in path.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) != 8:
+            raise SystemExit(f"results: unparsed line in {path}: {line}")
+        rows.append(cells)
+    return rows
+
+
+def number(value):
+    return f"{float(value):.4g}"
+
+
+def spread(values):
+    low, high = min(values), max(values)
+    return number(low) if low == high else f"{number(low)} to {number(high)}"
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: python3 -m tolquad.results 'RUN DESCRIPTION'")
+    run = sys.argv[1]
+    names = spec_names()
+    rows = table_rows(RUN / "spec" / "table.md")
+    if len(rows) != len(names):
+        raise SystemExit(f"results: {len(rows)} rows in table.md against {len(names)} spec rows")
+    values = defaultdict(lambda: defaultdict(list))
+    with open(RUN / "spec" / "values.csv", newline="") as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split()[0].rstrip(",")
+            values[entry["row"]][corner].append(float(entry["value"]))
+    core = (RUN / "netlists" / "dvcccta.spice").read_text().splitlines()[0].removeprefix("* ")
+
+    lines = [
+        BEGIN,
+        "",
+        f"Run: {run}. The DVCCCTA core ran as `{core}`; the bias block, buffer and capacitors ran as"
+        " schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step"
+        " row shows the range over every sample.",
+        "",
+        "| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for name, (about, limit, worst, unit, where, least, greatest, status) in zip(names, rows):
+        cells = [spread(values[name][corner]) if values[name][corner] else "" for corner in CORNERS]
+        status = " ".join(status.replace("on the schematic", "").split())
+        lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {status} |")
+    lines += ["", END]
+
+    readme = ROOT / "README.md"
+    text = readme.read_text()
+    if BEGIN not in text or END not in text:
+        raise SystemExit("results: README.md has no results markers")
+    head, rest = text.split(BEGIN, 1)
+    tail = rest.split(END, 1)[1]
+    readme.write_text(head + "\n".join(lines) + tail)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

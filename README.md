@@ -17,31 +17,16 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from one run of `signoff run signoff/tolquad.toml` on the sources of commit 40105f0, repeated with identical values by `.ci/run` on a clean clone of commit 2366f04, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). The rows marked missed stand in signoff/pending with their best figures and reasons, so the sign-off ends SIGNOFF OPEN, not PASS. The response plot is doc/responses.png, from `make plots` (the ac bench at tt).
+The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-| Specification row | Limit | tt | Worst over corners | Status |
-|---|---|---|---|---|
-| f0 after trim (f0_trimmed) | within 2% | -0.28% (code 33) | -0.58% at ss_cold (code 50) | met |
-| f0 with the code held (f0_held) | within 5% | -4.63 to +3.61% | +16.64% at ff_hot, 85 C, 1.98 V | missed |
-| f0 with the code held, stretch | within 3% | -4.63 to +3.61% | +16.64% at ff_hot | missed (stretch) |
-| f0 at code 0 (trim_low) | at most 46 kHz | 45.82 kHz | tt only | met |
-| f0 at code 63 (trim_high) | at least 77 kHz | 74.46 kHz | tt only | missed |
-| largest step (trim_step) | at most 1.1% | 1.028% | 1.028% at tt | met |
-| smallest step, 30 samples (trim_monotonic) | at least 0 | 0.314% | 0.314% | met |
-| Q | 0.9 to 1.1 | 1.006 | 1.187 at ff_hot | missed |
-| Q, 3 sigma of 30 samples (q_mismatch) | 0.9 to 1.1 | 0.888 to 1.134 | tt only | missed |
-| LP offset, 3 sigma of 30 samples | within 8 mV | -9.34 to 11.91 mV | tt only | missed |
-| LP noise, 1 to 200 kHz | at most 200 uVrms | 81.3 uVrms | 101.0 uVrms at ff_hot | met |
-| LP THD, 30 mVpp at 15 kHz | at most -40 dB | -61.2 dB | -51.8 dB at ss_cold | met |
-| supply current | at most 25 uA | 19.76 uA | tt only | met |
-| notch depth at f0 (function_typ) | at most -20 dB | -25.2 dB | tt only | met |
-| LP gain at 500 kHz against 5 kHz (function) | at most -30 dB | -39.4 dB | -34.2 dB at ff_hot | met |
-| buffer phase margin into 5 pF | at least 45 degrees | 75.9 degrees | 74.7 degrees at ff_hot | met |
-| DVCC input loop phase margin | at least 45 degrees | 55.6 degrees | 43.9 degrees at ff_hot | missed |
-| start-up to 2 mV after a 10 us ramp | at most 200 us | 136 us | 182 us at ss_cold | met |
-| model BP centre against the transistors | within 3% | no model yet | | open |
+The table below is written by `python3 -m tolquad.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). A row marked missed stands in signoff/pending with its best figure and reason, so the sign-off ends SIGNOFF OPEN, not PASS. A stretch row is printed and gates nothing.
 
-Untrimmed, the pole lies at 60.16 kHz at tt (-1.76%), 53.32 kHz at ss_cold (-12.9%) and 68.73 kHz at ff_hot (+12.2%), all at code 31, from the trim bench of the same run. At tt and code 31 the ac bench gives an LP gain of -0.01 dB at 1 kHz, an HP gain of +0.11 dB at 600 kHz and a phase of -4.14 degrees at vout against vin3 at the band-pass centre, which is the stored design phase offset.
+<!-- results: written by python3 -m tolquad.results from the run named below -->
+<!-- end of results -->
+
+![DVCCCTA core layout](doc/dvcccta_layout.png)
+
+The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt).
 
 ## Ports
 
