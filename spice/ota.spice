@@ -2,7 +2,7 @@
 
 * tail
 xdiode ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 144 um2, the tail copy sets gm2 and so q
-xtail tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=12.8 l=12 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ 7% over xdiode, so gm and gx meet at q = 1 with f0 at code 31 near 61 khz
+xtail tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=12 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 12.5% over xdiode, so gm and gx meet at q = 1 with f0 at code 31 near 61 khz
 
 * input pair
 xinp drainp inp tail tail sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ w/l 100 keeps ic under 0.01 at code 63
