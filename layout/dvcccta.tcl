@@ -5,8 +5,8 @@ file mkdir $outdir
 # devices of each subcircuit: name model w l nf drain gate source body
 set tables(dvcc) {
     xmd0  nfet_01v8      10    12   1  ibd      ibd    vss      vss
-    xmd1  nfet_01v8      7     12   1  tail1    ibd    vss      vss
-    xmd2  nfet_01v8      7     12   1  tail2    ibd    vss      vss
+    xmd1  nfet_01v8      11.67 20   1  tail1    ibd    vss      vss
+    xmd2  nfet_01v8      11.67 20   1  tail2    ibd    vss      vss
     xmd3  nfet_01v8      21    12   2  w        ibd    vss      vss
     xmi1  nfet_01v8      48    2    8  sum      y1     tail1    vss
     xmi2  nfet_01v8      48    2    8  diode    y2     tail1    vss
@@ -16,39 +16,40 @@ set tables(dvcc) {
     xml2  pfet_01v8      24    3    2  sum      diode  vdd      vdd
     xmo   pfet_01v8      48    2    6  w        sum    vdd      vdd
     xmc   nfet_01v8      0.42  4    1  sum      vdd    miller   vss
-    xmb0  nfet_01v8      8.8   8    1  ib1base  ib1    vss      vss
+    xmb0  nfet_01v8      15.95 8    2  ib1base  ib1    ib1stack vss
+    xmb0s nfet_01v8      15.95 8    2  ib1stack ib1    vss      vss
     xmbc0 nfet_01v8_lvt  18    1    1  ib1      ib1    ib1base  vss
-    xmb1  nfet_01v8      8     8    1  sinkbase ib1    vss      vss
-    xmbc1 nfet_01v8_lvt  16    1    1  d1       ib1    sinkbase vss
-    xmb2  nfet_01v8      8     8    1  pbase    ib1    vss      vss
-    xmbc2 nfet_01v8_lvt  16    1    1  pbias    ib1    pbase    vss
-    xmb3  nfet_01v8      8     8    1  zgate    ib1    vss      vss
-    xmb7  nfet_01v8      2     16   1  b        ib1    vss      vss
-    xmb4  pfet_01v8      12    6    1  ptop     pbias  vdd      vdd
-    xmb4c pfet_01v8_lvt  12    1    1  pbias    pbias  ptop     vdd
-    xmb5  pfet_01v8      12    6    1  n1       pbias  vdd      vdd
-    xmb8  pfet_01v8      4     16   1  a        pbias  vdd      vdd
-    xmb6  pfet_01v8      4     2    1  ng       pbias  vdd      vdd
-    xmn1  nfet_01v8      45    0.45 4  n1       a      w        w
-    xmn2  nfet_01v8      45    0.45 4  n2       a      x        x
-    xmp1  pfet_01v8      100   0.5  8  d1       b      w        w
-    xmp2  pfet_01v8      100   0.5  8  p2       b      x        x
-    xnc1  nfet_01v8_lvt  15    0.3  1  a        a      n1       n1
-    xnc2  nfet_01v8_lvt  120   0.3  8  zdrain   a      n2       n2
-    xpc1  pfet_01v8_lvt  1     8    1  b        b      d1       d1
-    xpc2  pfet_01v8_lvt  1     1    1  zsink    b      p2       p2
-    xmz1  pfet_01v8      2     8    1  zdrain   zgate  vdd      vdd
-    xmz2  pfet_01v8      2     8    1  z        zgate  vdd      vdd
-    xmz3  nfet_01v8      0.42  8    1  vdd      zdrain zgate    vss
-    xmf   pfet_01v8_lvt  40    0.5  4  vss      zsink  ng       ng
-    xnz4  nfet_01v8_lvt  4     0.5  1  zsink    ng     q4       vss
+    xmb1  nfet_01v8      16    8    2  sinkbase ib1    vss      vss
+    xmbc1 nfet_01v8_lvt  32    1    2  d1       ib1    sinkbase vss
+    xmb2  nfet_01v8      16    8    2  pbase    ib1    vss      vss
+    xmbc2 nfet_01v8_lvt  32    1    2  pbias    ib1    pbase    vss
+    xmb3  nfet_01v8      16    8    2  zgate    ib1    vss      vss
+    xmb7  nfet_01v8      4     16   1  b        ib1    vss      vss
+    xmb4  pfet_01v8      24    6    2  ptop     pbias  vdd      vdd
+    xmb4c pfet_01v8_lvt  24    1    2  pbias    pbias  ptop     vdd
+    xmb5  pfet_01v8      24    6    2  n1       pbias  vdd      vdd
+    xmb8  pfet_01v8      8     16   1  a        pbias  vdd      vdd
+    xmb6  pfet_01v8      8     2    1  ng       pbias  vdd      vdd
+    xmn1  nfet_01v8      90    0.45 8  n1       a      w        w
+    xmn2  nfet_01v8      90    0.45 8  n2       a      x        x
+    xmp1  pfet_01v8      200   0.5  16 d1       b      w        w
+    xmp2  pfet_01v8      200   0.5  16 p2       b      x        x
+    xnc1  nfet_01v8_lvt  30    0.3  2  a        a      n1       n1
+    xnc2  nfet_01v8_lvt  240   0.3  16 zdrain   a      n2       n2
+    xpc1  pfet_01v8_lvt  2     8    1  b        b      d1       d1
+    xpc2  pfet_01v8_lvt  2     1    1  zsink    b      p2       p2
+    xmz1  pfet_01v8      4.8   9.6  2  zdrain   zgate  vdd      vdd
+    xmz2  pfet_01v8      2.4   9.6  1  z        zgate  vdd      vdd
+    xmz3  nfet_01v8      0.84  8    1  vdd      zdrain zgate    vss
+    xmf   pfet_01v8_lvt  80    0.5  8  vss      zsink  ng       ng
+    xnz4  nfet_01v8_lvt  8     0.5  2  zsink    ng     q4       vss
     xnz5  nfet_01v8_lvt  4     0.5  1  z        ng     q5       vss
-    xmz4  nfet_01v8      2     5    1  q4       ng     vss      vss
-    xmz5  nfet_01v8      2     5    1  q5       ng     vss      vss
+    xmz4  nfet_01v8      4.8   12   2  q4       ng     vss      vss
+    xmz5  nfet_01v8      2.4   12   1  q5       ng     vss      vss
 }
 set tables(ota) {
     xdiode   nfet_01v8  12     12   1  ib2     ib2     vss   vss
-    xtail    nfet_01v8  12.8   12   1  tail    ib2     vss   vss
+    xtail    nfet_01v8  13.5   12   1  tail    ib2     vss   vss
     xinp     nfet_01v8  100    1    4  drainp  inp     tail  tail
     xinn     nfet_01v8  100    1    4  drainn  inn     tail  tail
     xloadp   pfet_01v8  12     3    1  drainp  drainp  vdd   vdd
@@ -89,6 +90,7 @@ set plan {
         {xota {xloadp xcopy}}
         {xota {-xloadn xsource1 xsource2 xloadn xloadn xsource2 xsource1 -xloadn}}
         {xota {xinp xinn xinn xinp xinp xinn xinn xinp}}
+        {xdvcc {-xmz4 xmz4 xmz5 xmz4 -xmz4}}
     }
     {
         {xdvcc {xmd0 xmd1 xmd2 xmd3 xmd3 xmc}}
@@ -97,30 +99,29 @@ set plan {
         {xdvcc {xml1 xml2 xml2 xml1 xmo xmo xmo xmo xmo xmo}}
     }
     {
-        {xdvcc {xmb0 xmb1 xmb2 xmb3 xmb7}}
+        {xdvcc {xmb7 xmb1 xmb2 xmb3 xmb0s xmb0 xmb0 xmb0s xmb3 xmb2 xmb1}}
         {xdvcc {xmbc0 xmbc0 xmbc1 xmbc1 xmbc2 xmbc2}}
-        {xdvcc {xmz3 xnz4 xnz5 xnz5 xnz4}}
-        {xdvcc {-xmz4 xmz4 xmz5 xmz5 xmz4 -xmz4}}
+        {xdvcc {xmz3 -xnz4 xnz4 xnz5 xnz4 -xnz4}}
     }
     {
-        {xdvcc {xmn1 xmn1}}
-        {xdvcc {xmn2 xmn2}}
-        {xdvcc {xmn2 xmn2}}
-        {xdvcc {xmn1 xmn1}}
-        {xdvcc {xnc2 xnc2 xnc2 xnc2}}
-        {xdvcc {xnc1}}
-        {xdvcc {xnc2 xnc2 xnc2 xnc2}}
+        {xdvcc {xmn1 xmn1 xmn1 xmn1}}
+        {xdvcc {xmn2 xmn2 xmn2 xmn2}}
+        {xdvcc {xmn2 xmn2 xmn2 xmn2}}
+        {xdvcc {xmn1 xmn1 xmn1 xmn1}}
+        {xdvcc {xnc2 xnc2 xnc2 xnc2 xnc2 xnc2 xnc2 xnc2}}
+        {xdvcc {xnc1 xnc1}}
+        {xdvcc {xnc2 xnc2 xnc2 xnc2 xnc2 xnc2 xnc2 xnc2}}
+        {xdvcc {xmb4 xmb5 xmb5 xmb4 xmb4c xmb4c xmb8 xmb6}}
     }
     {
-        {xdvcc {xmp1 xmp1 xmp1 xmp1}}
-        {xdvcc {xmp2 xmp2 xmp2 xmp2}}
-        {xdvcc {xmp2 xmp2 xmp2 xmp2}}
-        {xdvcc {xmp1 xmp1 xmp1 xmp1}}
+        {xdvcc {xmp1 xmp1 xmp1 xmp1 xmp1 xmp1 xmp1 xmp1}}
+        {xdvcc {xmp2 xmp2 xmp2 xmp2 xmp2 xmp2 xmp2 xmp2}}
+        {xdvcc {xmp2 xmp2 xmp2 xmp2 xmp2 xmp2 xmp2 xmp2}}
+        {xdvcc {xmp1 xmp1 xmp1 xmp1 xmp1 xmp1 xmp1 xmp1}}
         {xdvcc {xpc1}}
         {xdvcc {xpc2}}
-        {xdvcc {xmf xmf xmf xmf}}
-        {xdvcc {-xmz1 xmz1 xmz2 xmz2 xmz1 -xmz1}}
-        {xdvcc {xmb4 xmb5 xmb5 xmb4 xmb4c xmb8 xmb6}}
+        {xdvcc {xmf xmf xmf xmf xmf xmf xmf xmf}}
+        {xdvcc {-xmz1 xmz1 xmz2 xmz1 -xmz1}}
     }
 }
 
