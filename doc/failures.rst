@@ -45,6 +45,18 @@ DDA compensation
 DDA loop margin in the filter
    The DDA loop had 63 degrees in the block bench, where x and the DDA reference were held by an ideal source, but 39 degrees in the filter. x returns its signal current into vref, whose follower has about 175 kOhm of output resistance, and vref is also the DDA's reference input. Four 3 pF MOS capacitors on vref hold it low near the DDA's unity-gain frequency and bring the margin to 56 degrees.
 
+X loop at four times IB1
+   Running the X loop at four times ib1, with every loop device and ib1 copy four times wider and 4:1 Z mirrors, kept gX within 1.5% and its phase unchanged in the dvcc block bench, but the whole filter moved to f0 = 56.8 kHz, Q = 1.08 and a notch of -20.6 dB at tt (-20.1 dB at ff_hot). x returns four times the signal current into vref, and the follower's impedance then enters Q and the notch: with a 10 uF capacitor on vref in a scratch copy the same netlist gave 61.7 kHz and Q = 0.97. Retuning the OTA tail brought the notch only to -22.3 dB at tt. The loop runs at twice ib1 with 2:1 Z mirrors (Q 1.02 and a notch of -26.0 dB before retuning).
+
+Q across corners
+   Q is 0.97 at ss_cold and 1.04 at ff_hot for 1.01 at tt. The slope factor of the X loop's pfet_01v8 is 2.02 at ss_cold, 1.68 at tt and 1.49 at ff_hot, while its nfet stays near 1.5 and the OTA's nfet pair moves from 1.48 to 1.40, so gX falls further than gm2 at the slow, cold corner. Single pfet_01v8 diodes at l 0.5 to 4 um show the same spread, so a longer pfet does not help. The excess phase at f0 adds about 1% at ff_hot. Q is centred at tt so that the 3 sigma margins at ss_cold and ff_hot are about equal.
+
+Z nfet mirror at w/l 0.1
+   Units of 2/20 halved the nfet Z mirror's share of Q sigma against 2.4/12, but start-up at ss_cold went from 110 to 333 us. The units are 2.4/12.
+
+Stacked ib1 diode
+   Two 17.28/8 devices in series, meant as one 17.28/16 device with four times the area, gave 8% less gX than the single 8.64/8 diode at tt and at ss_cold, so the models do not treat the stack as an exact device of twice the length. The stack is kept for its matching and its width set at 15.95 um per half.
+
 Q and notch at the first integration
    The first whole filter gave f0 = 51.7 kHz, Q = 1.13 and a notch of only -15.8 dB at f0. The slope factors came out near 1.5 in both the X loop and the OTA pair, against the 1.3 assumed, and the loop's excess phase at f0 (DDA lag, X-stage nodes, OTA mirrors) is about 4 degrees. The DAC unit width was raised, ib1 set slightly above one ib2 unit, and o1 made 8% stronger than o2, which cancels the quadrature part of the notch residue and lowers Q (61.4 kHz, Q = 1.00, notch -24.6 dB).
 
