@@ -56,13 +56,16 @@ xpc1 b b d1 d1 sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 
 xpc2 zsink b p2 p2 sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 2 keeps xpc1 above 4 ut at ff hot
 
 * z mirrors
-xmz1 zdrain zgate vdd vdd sky130_fd_pr__pfet_01v8 w=4.8 l=9.6 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76 $ two 2.4/9.6 units; w/l 0.25 leaves zdrain above n2 at ss cold
-xmz2 z zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=9.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit of xmz1, 23 um2 for q and offset
+xmz1 zdrain zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=9.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one of two 2.4/9.6 units; w/l 0.25 leaves zdrain above n2 at ss cold
+xmz1b zdrain zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=9.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ second unit of xmz1, a separate instance so the 2:1 ratio holds in the models
+xmz2 z zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=9.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit, 23 um2 for q and offset
 xmz3 vdd zdrain zgate vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ follower sets zdrain a vgs above zgate at twice ib1, long for room over n2
 xmf vss zsink ng ng sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ follower holds zsink low enough for xpc2 at ss cold
-xnz4 zsink ng q4 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two units of xnz5; lvt puts q4 a vth step below ng
+xnz4 zsink ng q4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of two units of xnz5; lvt puts q4 a vth step below ng
+xnz4b zsink ng q4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit of xnz4
 xnz5 z ng q5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xnz4, so q5 follows q4 whatever z does
-xmz4 q4 ng vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=12 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76 $ two 2.4/12 units; w/l 0.2 halves the current error per mV against w/l 0.4 and stays saturated under the cascode
-xmz5 q5 ng vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=12 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit of xmz4, 29 um2 for q; w/l 0.1 would slow start-up to 330 us at ss cold
+xmz4 q4 ng vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=12 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one of two 2.4/12 units; w/l 0.2 halves the current error per mV against w/l 0.4 and stays saturated under the cascode
+xmz4b q4 ng vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=12 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ second unit of xmz4, a separate instance so the 2:1 ratio holds in the models
+xmz5 q5 ng vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=12 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit, 29 um2 for q; w/l 0.1 would slow start-up to 330 us at ss cold
 
 .ends
