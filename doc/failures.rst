@@ -31,7 +31,7 @@ pfet width below 7 um
    After cascoding, ib2/ib1 still drifted 1.25% over temperature between 6 and 6.3 um units, from the pfet models' narrow-width terms. The ratioed pfet units are 12/12.
 
 Kit model bins on total width
-   An nf=16 device gave about 14% more current per finger than a separate nf=1 unit of the same finger width, so binary DAC weights built from fingers were not multiples of the unit (the 31 to 32 step was 2.5% at ss_cold). Every ratioed unit in the bias block is a separate identical instance, typed out by spice/bias.py. The same bins stop pfet_01v8_lvt at a total width of 100 um and nfet_01v8 at l 20 ('could not find a valid modelname').
+   An nf=16 device gave about 14% more current per finger than a separate nf=1 unit of the same finger width, so binary DAC weights built from fingers were not multiples of the unit (the 31 to 32 step was 2.5% at ss_cold). Every ratioed unit in the bias block is a separate identical instance, typed out by spice/bias.py. The same bins stop pfet_01v8_lvt at a total width of 100 um and nfet_01v8 at l 20 ('could not find a valid modelname'). The 2:1 Z mirrors of the X loop are separate units for the same reason: drawn as nf=2 devices, they gave 0.6% less Q and 0.2 mV less offset at ss_cold than two nf=1 instances.
 
 Buffer load with regular pfets
    Regular pfets needed 0.9 to 1.4 V of gate drive at the sizes that matching asks for, leaving no headroom at 1.62 V. The load and output devices are pfet_01v8_lvt, with res_high_po source degeneration on the load to keep its share of the offset down.
