@@ -38,13 +38,16 @@ set tables(dvcc) {
     xnc2  nfet_01v8_lvt  240   0.3  16 zdrain   a      n2       n2
     xpc1  pfet_01v8_lvt  2     8    1  b        b      d1       d1
     xpc2  pfet_01v8_lvt  2     1    1  zsink    b      p2       p2
-    xmz1  pfet_01v8      4.8   9.6  2  zdrain   zgate  vdd      vdd
+    xmz1  pfet_01v8      2.4   9.6  1  zdrain   zgate  vdd      vdd
+    xmz1b pfet_01v8      2.4   9.6  1  zdrain   zgate  vdd      vdd
     xmz2  pfet_01v8      2.4   9.6  1  z        zgate  vdd      vdd
     xmz3  nfet_01v8      0.84  8    1  vdd      zdrain zgate    vss
     xmf   pfet_01v8_lvt  80    0.5  8  vss      zsink  ng       ng
-    xnz4  nfet_01v8_lvt  8     0.5  2  zsink    ng     q4       vss
+    xnz4  nfet_01v8_lvt  4     0.5  1  zsink    ng     q4       vss
+    xnz4b nfet_01v8_lvt  4     0.5  1  zsink    ng     q4       vss
     xnz5  nfet_01v8_lvt  4     0.5  1  z        ng     q5       vss
-    xmz4  nfet_01v8      4.8   12   2  q4       ng     vss      vss
+    xmz4  nfet_01v8      2.4   12   1  q4       ng     vss      vss
+    xmz4b nfet_01v8      2.4   12   1  q4       ng     vss      vss
     xmz5  nfet_01v8      2.4   12   1  q5       ng     vss      vss
 }
 set tables(ota) {
@@ -90,7 +93,7 @@ set plan {
         {xota {xloadp xcopy}}
         {xota {-xloadn xsource1 xsource2 xloadn xloadn xsource2 xsource1 -xloadn}}
         {xota {xinp xinn xinn xinp xinp xinn xinn xinp}}
-        {xdvcc {-xmz4 xmz4 xmz5 xmz4 -xmz4}}
+        {xdvcc {-xmz4 xmz4 xmz5 xmz4b -xmz4}}
     }
     {
         {xdvcc {xmd0 xmd1 xmd2 xmd3 xmd3 xmc}}
@@ -101,7 +104,7 @@ set plan {
     {
         {xdvcc {xmb7 xmb1 xmb2 xmb3 xmb0s xmb0 xmb0 xmb0s xmb3 xmb2 xmb1}}
         {xdvcc {xmbc0 xmbc0 xmbc1 xmbc1 xmbc2 xmbc2}}
-        {xdvcc {xmz3 -xnz4 xnz4 xnz5 xnz4 -xnz4}}
+        {xdvcc {xmz3 -xnz4 xnz4 xnz5 xnz4b -xnz4}}
     }
     {
         {xdvcc {xmn1 xmn1 xmn1 xmn1}}
@@ -121,7 +124,7 @@ set plan {
         {xdvcc {xpc1}}
         {xdvcc {xpc2}}
         {xdvcc {xmf xmf xmf xmf xmf xmf xmf xmf}}
-        {xdvcc {-xmz1 xmz1 xmz2 xmz1 -xmz1}}
+        {xdvcc {-xmz1 xmz1 xmz2 xmz1b -xmz1}}
     }
 }
 
