@@ -11,9 +11,9 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # tuning, set at tt on the whole filter
-FIXED_UNITS = 190
-SUM_WIDTH = 21.22
-IB1_WIDTH = 6.8
+FIXED_UNITS = 178
+SUM_WIDTH = 21.12
+IB1_WIDTH = 6.40
 IB2_UNITS = 4
 
 # f0 follows the product (n1 + code)(n2 + code): n1 is fixed_units, n2 is 16 per second_fixed unit

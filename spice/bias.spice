@@ -81,8 +81,8 @@ xdividepc divide divide dividetop vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=2 
 * the bank takes 1/fixed_units of the reference units' current a unit, so this width sets n1
 xsourcea1 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ share of the bank current
 xsourcea2 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ share of the bank current
-xsourcea3 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=8.337 l=12 ad=2.418 as=2.418 pd=17.25 ps=17.25 $ share of the bank current
-xsourceac busa divide sourceatop vdd sky130_fd_pr__pfet_01v8_lvt w=16.17 l=2 ad=4.689 as=4.689 pd=32.92 ps=32.92 $ same density as xdividepc
+xsourcea3 sourceatop divide vdd vdd sky130_fd_pr__pfet_01v8 w=10.517 l=12 ad=3.05 as=3.05 pd=21.61 ps=21.61 $ share of the bank current
+xsourceac busa divide sourceatop vdd sky130_fd_pr__pfet_01v8_lvt w=17.26 l=2 ad=5.005 as=5.005 pd=35.1 ps=35.1 $ same density as xdividepc
 xbanka1 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit, 32 keep the bus time constant near 15 us
 xbanka2 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
 xbanka3 bankabase busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bank unit
@@ -201,7 +201,7 @@ xbita5_31 cella5 busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 p
 xbita5_32 cella5 busa vss vss sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dac unit
 xona5 daca steer5 cella5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch in triode, drop of a few mv
 xoffa5 vdd dump5 cella5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-xdaca suma busa daca vss sky130_fd_pr__nfet_01v8_lvt w=884 l=1 nf=45 ad=131 as=131 pd=917 ps=917 $ same density as xbankac at code 31
+xdaca suma busa daca vss sky130_fd_pr__nfet_01v8_lvt w=836 l=1 nf=42 ad=121.2 as=127 pd=848.2 ps=888.6 $ same density as xbankac at code 31
 xsuma1 sumatop suma vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit 6/6, small for a fast start
 xsuma2 sumatop suma vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit 6/6, small for a fast start
 xsuma3 sumatop suma vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror unit 6/6, small for a fast start
@@ -364,11 +364,11 @@ xdacb sum busb dacb vss sky130_fd_pr__nfet_01v8_lvt w=892 l=1 nf=45 ad=132.2 as=
 
 * trimmed outputs
 * the output diode's width sets f0 at every code
-xsum sumtop sum vdd vdd sky130_fd_pr__pfet_01v8 w=21.22 l=12 ad=6.154 as=6.154 pd=43.02 ps=43.02 $ sum_width, about 2 mirror units
-xsumc sum sum sumtop vdd sky130_fd_pr__pfet_01v8_lvt w=10.61 l=2 ad=3.077 as=3.077 pd=21.8 ps=21.8 $ same density as xfixedpc
+xsum sumtop sum vdd vdd sky130_fd_pr__pfet_01v8 w=21.12 l=12 ad=6.125 as=6.125 pd=42.82 ps=42.82 $ sum_width, about 2 mirror units
+xsumc sum sum sumtop vdd sky130_fd_pr__pfet_01v8_lvt w=10.56 l=2 ad=3.062 as=3.062 pd=21.7 ps=21.7 $ same density as xfixedpc
 * ib1 against the four ib2 units sets q; trim it with this width
-xib1 ib1top sum vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=12 ad=3.944 as=3.944 pd=27.78 ps=27.78 $ ib1_width/6 of a mirror unit
-xib1c ib1 sum ib1top vdd sky130_fd_pr__pfet_01v8_lvt w=6.8 l=2 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ same density as xsumc
+xib1 ib1top sum vdd vdd sky130_fd_pr__pfet_01v8 w=12.8 l=12 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ ib1_width/6 of a mirror unit
+xib1c ib1 sum ib1top vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ same density as xsumc
 xib2_1 ib2top sum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror unit, separate for matching
 xib2_2 ib2top sum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror unit, separate for matching
 xib2_3 ib2top sum vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirror unit, separate for matching
