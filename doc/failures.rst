@@ -84,6 +84,21 @@ Q spread over corners
 OTA gm against the supply
    In the OTA block bench at -20 C, gm rises 2.47% from 1.62 to 1.98 V, while gX rises 0.87%. Lengthening the pfet output mirrors (l 7), the tail (l 20), the turnaround sinks or the pair (l 2) did not reduce it. Holding the input common mode at 0.81 V cut it to 1.4%, and holding the outputs did nothing, so most of the term comes through the input pair and tail as the common mode follows vdd/2. f0 held at tt still moves 2.0% from 1.62 to 1.98 V at -20 C, against the 1% aimed for.
 
+Layout
+------
+
+Planted layout fault no longer applying
+   The patch of the planted layout fault carried table lines of an earlier netlist, so it failed to apply once the device table followed the regular pfet X loop, and later applied only with fuzz. It is regenerated against the current table with the same first lines, applies cleanly, and LVS still catches it.
+
+X loop bench on the flat extracted core
+   The extracted core is one flat cell whose inner nets are labelled xdvcc_a, xdvcc_n1 and so on, where the schematic has xdvcc.a. The xloop bench probed the schematic names and gave no value. It probes the flat names, so it runs on the extracted core only. Measuring both names with the missing one in may_fail did not help, because ngspice prints an error line for the missing vector and that voids the run.
+
+Core too wide with the X loop at twice IB1
+   The first plan put the stacked ib1 diode, the doubled copies and the Z nfet mirror in one row, 210 um wide. The Z nfet mirror moved to the OTA row and the pfet bias group to the X-loop nfet row, for a core of 179 by 226 um.
+
+Extracted fingers against nf devices
+   The script draws every finger as its own device, while the netlist has, for example, one xmp1 of nf 16. The kit's models bin on total width, so the two give slightly different currents. Matched devices are split the same way, so ratios hold, but the whole filter reads Q about 3.5% higher and f0 1.7% lower on the extracted core than on the schematic (tt, code 31), from this and from wiring capacitance. Q, f0 and the trim span are therefore centred on the extracted core through ib1's and the sum mirror's widths in the bias block, which is not drawn.
+
 Benches
 -------
 
