@@ -12,6 +12,9 @@ vs2 s2 0 dc {vcm} ac 0
 vs3 s3 0 dc {vcm} ac 0
 
 .control
+* with the sparse solver, gmin and source stepping both fail for some mismatch samples of
+* the extracted core, and the transient fallback leaves the bias unsettled; klu converges
+option klu
 save v(vout) v(vin3)
 setplot new
 set results = $curplot
