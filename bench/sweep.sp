@@ -13,8 +13,10 @@ vs3 s3 0 dc {vcm} ac 1
 
 .control
 * the operating point is most of each code's time: klu and a short first newton
-* pass cut it, and the trim pins are altered in place, since a reset re-reads the deck
-option klu itl1=20
+* pass cut it, and the trim pins are altered in place, since a reset re-reads the deck.
+* without a shunt on the na-level bias nodes, some codes of some mismatch samples fail
+* every stepping method or land on a second solution; 10 tohm leaves 0.1 pa a volt
+option klu itl1=20 rshunt=1e13
 save v(vout)
 setplot new
 set results = $curplot
