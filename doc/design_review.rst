@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - X-loop devices with bodies on the rails lose the translinear law: Iq goes as IB1 to the power 1/n with a supply term, f0 moves about 9% over the supply range, Q falls to 0.57 at ss_cold and no fixed DAC part meets the trim span.
      - high
      - Every X-loop device has its body tied to its own source (pfets in their own n-well, nfets in an isolated p-well). gX is taken as the Z current per volt of (y1 - y2) with x held at vref.
-     - dvcc block bench (``make dvcc-block``) at tt: Iq/IB1 1.001, 0.997 and 0.993 and gX 4.90, 6.48 and 8.07 uS at codes 0, 31 and 63; f0_held from the trim bench, met at tt (-4.63 to +3.61%). Still open: at ff_hot and 85 C the lvt pfet diode runs at a VSG of 0.02 V, in triode, and f0_held reads +16.6% (signoff/pending). The block bench at the four crossings and LVS of the drawn wells are not run yet.
+     - dvcc block bench at the four crossings of every corner (doc/crossings.rst); f0_held at every corner on the extracted core (whole run, see L1 and L8); LVS of the drawn wells in ``signoff run signoff/tolquad_core.toml``.
    * - R2
      - A phase read with arctan2 wraps near 180 degrees when f0 lies above the tone, so the search reads every bit as low and ends at code 63.
      - high
@@ -26,39 +26,94 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - Moderate inversion compresses the trim span, so code 0 and code 63 miss 46 and 77 kHz.
      - high
      - OTA pair and X loop at an inversion coefficient of at most 0.01 at code 63; fixed DAC part of 91 units; unit current tuned at tt.
-     - sweep bench at tt: 45.82 kHz at code 0 (met), 74.46 kHz at code 63 (missed, signoff/pending), steps 0.59 to 1.03%. gX grows 1.65 times and gm 1.67 times over a DAC span of 1.69, so the span is still compressed.
+     - trim_low and trim_high at tt on the extracted core (whole run); the compression table in doc/trim_dac.rst. See L4.
    * - R4
      - Mirror sizes that meet q_mismatch put mirror poles near 1 MHz and raise Q by about 17%, an error that moves with the cap corner.
      - high
      - Output, Z and bias mirrors sized from q_mismatch first, nfet where the polarity allows; systematic Q tuned at tt through ib1 against ib2 and the o1 to o2 ratio.
-     - q_mismatch run once at 30 samples: 0.888 to 1.134 at 3 sigma (missed); q 0.978 at ss_cold (met) and 1.187 at ff_hot (missed), both in signoff/pending; core_q waits for the drawn core.
+     - q and q_mismatch at every corner on the extracted core (whole run); core.q in ``signoff run signoff/tolquad_core.toml``. See L1.
    * - R5
      - Offset and the trim's phase bias trade against each other: mirrors sized for offset lag 1.45 degrees, which moves the trimmed pole about 2%, and a sign-only search leaves up to one whole step.
      - high
      - The trim subtracts a design phase offset measured once at tt on the schematic (tolquad/design_phase.json, from ``make phase-offset``) and keeps the better of the two codes that bracket the crossing.
-     - pytest of the neighbour comparison with unequal errors in both orders; trim bench at every corner, f0_trimmed -0.28% at tt, -0.58% at ss_cold and +0.31% at ff_hot (met); offset row (30 samples, missed, signoff/pending).
+     - pytest of the neighbour comparison with unequal errors in both orders; f0_trimmed at every corner on the extracted core (whole run); offset at every corner (whole run).
    * - R6
      - A 12 uA buffer cannot reach 5 MHz with 45 degrees into 5 pF.
      - medium
      - Buffer aimed at about 3 MHz with at least 55 degrees at tt, with a nulling resistor in series with Cc; its lag enters the design phase offset.
-     - loop bench, buffer_pm 75.9, 77.5 and 74.7 degrees at tt, ss_cold and ff_hot (met); ac bench peak_phase_deg -4.14 degrees at tt; idd 19.76 uA at tt (met).
+     - buffer_pm at every corner and idd at tt (whole run); the design phase offset from ``make phase-offset`` on the extracted core (tolquad/design_phase.json).
    * - R7
      - The old offset budget leaves no room for a 30-sample estimate of 3 sigma.
      - medium
      - Total sigma at most 1.8 mV with at most 0.5 mV systematic.
-     - offset row run once at 30 samples: -9.34 to 11.91 mV at 3 sigma, a sigma of 3.54 mV against the 1.8 mV budget (missed); the systematic part at the dvcc block is 0.14 mV. The 300-sample run (``make offset-300``) is not run yet.
+     - offset at every corner (whole run) and ``make offset-300`` at tt (README). See L2.
    * - R8
      - The trim bench is about six whole-filter transients a run, so the sign-off is nearer 400 runs than 200.
      - low
      - The trim bench saves only vin3 and vout and starts from the operating point; CI prints its own wall time.
-     - .ci/run prints its wall time at the end of every run; ``signoff run`` of commit 40105f0 took 5 min 23 s on 8 cores, and .ci/run of commit 2366f04 took 5 min 14 s in all.
+     - .ci/run prints its wall time at the end of every run (README names the last one). Since the lock runs the sweep and the trim at every corner with their seeds, the whole run is some 350 simulations.
    * - R9
      - Loop excess phase leaves a notch residue of about its angle, so the notch at f0 is only -10 to -15 dB.
      - high
      - lp drives y1 and vin2 drives y2, so the direct Z copy (one mirror level a half) gives the loop sign; o1 is made stronger than o2 to cancel the quadrature part of the residue.
-     - ac bench at tt: function_typ -25.2 dB (met) with o1 15.6% stronger than o2; q at every corner. The loop's excess phase is over its 4 degree budget (the DVCC alone lags 3.24 degrees and the OTA outputs about 4), so the notch rests on the o1 to o2 ratio set at tt.
+     - function_typ at tt and q at every corner on the extracted core (whole run). The wiring of the drawn core adds excess phase, so the notch is shallower there than on the schematic (about -22 dB against -26 dB at tt).
    * - S1
      - Trimmed and held f0 are judged only on the schematic, while the specification sets both on extracted transistors: layout capacitance on the mirror gates adds lag that the stored phase offset lacks, and moves the trimmed pole by about 0.9% per degree while core_q still passes.
      - high
      - The trim bench is also to run on tolquad with the extracted dvcccta substituted (bias, buffer and capacitors as schematic), held to the same limits, with the design phase offset taken from that netlist.
-     - not yet run: it comes with the drawn core (trim_extracted in signoff/pending).
+     - the trim bench runs on the extracted core at every corner (f0_trimmed and f0_held, whole run), and ``make phase-offset`` refuses a run whose core netlist is not the extracted one.
+
+Review of the first landing
+---------------------------
+
+The whole filter at tt, on the schematic, was read a second time after it first landed, with three benches rerun on a copy: the offset at every corner with no mismatch, the sweep with its 30 seeds, and per-device sensitivities from a 2 mV source in series with one gate. Its findings L1 to L8 are below. Where a cell says "whole run", the figure is in the README results table, which names that run; the others name their own run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The X loop's lvt pfet pair carried most of the Q and offset spread (Q sigma 4.1%), and its diode ran at a VSG of 0.02 V at ff_hot, so f0 held +16.6%, Q 1.19 and offset 13.8 mV there.
+     - high
+     - Regular pfet pair over lvt cascode diodes at an eighth of the loop current, regular nfet pair, x moved to a 5/8 tap of the vref divider for the pfets' headroom. The loop runs at twice IB1 with a 1:2 Z copy built from separate unit devices, which doubles the pairs' area at the same node poles. DDA and OTA tails and the ib1 diode are enlarged. Per-device shares are in doc/mismatch.rst.
+     - mismatch budget (``make mismatch``, doc/mismatch.rst); q, q_mismatch and offset at every corner on the extracted core (whole run); x_loop_saturation at every corner (whole run); dvcc block bench at the crossings (doc/crossings.rst).
+   * - L2
+     - Offset was judged at tt only. With no mismatch it read 13.8 mV at ff_hot, and 1.21 mV at tt against a 0.5 mV systematic budget.
+     - high
+     - The lock runs the offset rows with 30 seeds at every corner. The ff_hot part went with the X loop of L1. The DDA load (72 um2) and the buffer pair (160 um2) were enlarged for the random part.
+     - offset and offset_stretch at every corner (whole run); ``make offset-300`` (README). The systematic part is still over its budget on the extracted core (about 1.2 mV at every corner, against 0.4 to 0.7 mV on the schematic), see doc/failures.rst.
+   * - L3
+     - trim_step was met only without mismatch: units of 8 um2 at 1.2 nA gave about 4% current sigma, and 30 seeds reached 1.34%.
+     - high
+     - Two DACs in cascade with separate 48 um2 units, whose fixed parts and banks come from the reference at a higher current, so their errors are common to every code (doc/trim_dac.rst).
+     - trim_step and trim_monotonic with 30 seeds at every corner (whole run).
+   * - L4
+     - With a linear DAC, the step limit and the span 77/46 together needed f0 to follow the DAC current to a power of at least 0.975; the filter gave 0.92, and trim_high read 74.46 kHz.
+     - high
+     - The compression table in doc/trim_dac.rst; the cascaded DAC gives a product of two linear functions of the code, so the span grows faster than the largest step. N1 is 178 and N2 192, set on the extracted core.
+     - trim_low, trim_high and trim_step (whole run).
+   * - L5
+     - Start-up had 9% margin (182 us at ss_cold).
+     - low
+     - Rerun after each resize; the DAC gate buses are kicked up at start.
+     - startup at every corner (whole run).
+   * - L6
+     - Saturation of the X loop's bias at ss_cold was not gated; one sink sat at 59 mV, under 4 UT.
+     - medium
+     - The project's own row x_loop_saturation on the xloop bench, which prints the smallest drain-to-source margin over 4 UT of the loop's devices, its diodes and the ib1 copies, at every corner.
+     - x_loop_saturation (whole run).
+   * - L7
+     - A vout stuck at a level, a vout of noise alone, or a vout 60 dB below vin3 each gave a phase reading that decided a trim bit.
+     - high
+     - A reading is a failed measurement when the fit residual is over 10% of the tone's rms, or when the implied band-pass peak gain lies outside 0.5 to 2.
+     - pytest cases in tests/test_phase.py: stuck at 0.9 V, noise alone, 60 dB down, 60 dB up, and a live off-centre record that must pass.
+   * - L8
+     - f0 held at the trimmed code moved about 3.1% from the supply alone at -20 C, as output devices followed vdd or vdd/2 while their diodes did not.
+     - high
+     - The X loop's outputs are held at their diodes' drain voltages by matched cascodes. The OTA's gm still rises 2.47% from 1.62 to 1.98 V at -20 C; lengthening its mirrors, tail or pair did not move it, and about 1% of it comes from the input common mode following vdd/2 (doc/failures.rst).
+     - f0_held and f0_held_stretch at every corner (whole run); ota and dvcc block benches at the crossings (doc/crossings.rst). The 1% supply aim is not met.
