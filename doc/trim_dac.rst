@@ -5,12 +5,12 @@ The 6-bit trim code scales IB1 and IB2 together through two current DACs in casc
 
    I(code) = I(0) (N1 + code)(N2 + code) / (N1 N2)
 
-with N1 = 195 and N2 = 192. f0 follows I(code) to a power a a little below 1, set by the moderate-inversion compression of gX and gm. The relative step between adjacent codes is then a (1/(N1 + code) + 1/(N2 + code)), which is largest at code 0 and falls by a quarter towards code 63, while the span grows as the square of each factor.
+with N1 = 178 and N2 = 192. f0 follows I(code) to a power a a little below 1, set by the moderate-inversion compression of gX and gm. The relative step between adjacent codes is then a (1/(N1 + code) + 1/(N2 + code)), which is largest at code 0 and falls by a quarter towards code 63, while the span grows as the square of each factor.
 
 Why two DACs
 ------------
 
-A single linear DAC with a fixed part of N units gives a largest step of a/N at code 0 and a span of (1 + 63/N)^a. The specification asks for 77/46 = 1.674 with no step over 1.1%. At a = 1 that leaves only N = 91 to 92, with a code-0 step of 1.09%, and unit mismatch alone pushes that step over the limit in a fraction of parts. At the filter's measured a of 0.93 no N meets both. The product form reaches a span of 1.69 with a largest nominal step of 0.99% at a = 0.93, which leaves room for mismatch at the carries.
+A single linear DAC with a fixed part of N units gives a largest step of a/N at code 0 and a span of (1 + 63/N)^a. The specification asks for 77/46 = 1.674 with no step over 1.1%. At a = 1 that leaves only N = 91 to 92, with a code-0 step of 1.09%, and unit mismatch alone pushes that step over the limit in a fraction of parts. At the filter's measured a of 0.93 no N meets both. The product form reaches a span of 1.69 with a largest nominal step near 1.0% at a = 0.92, which leaves room for mismatch at the carries.
 
 Structure
 ---------
@@ -21,30 +21,30 @@ Structure
 
    * - Stage
      - Devices
-     - Current at tt
+     - Role
    * - first unit source
      - reference unit into the divide mirror, then a pfet share of it (width set by FIXED_UNITS)
-     - 41 nA into bank A
+     - sets bank A's current, and so N1
    * - bank A
      - 32 units, lvt cascode, start-up kick
-     - 1.28 nA a unit
+     - about 1.3 nA a unit
    * - DAC A
-     - fixed part of 4 reference units (N1 = 195 units' worth), 63 binary units, switches
-     - 250 to 331 nA
+     - fixed part of 4 reference units (N1 = 178 units' worth), 63 binary units, switches
+     - first factor, (N1 + code)
    * - mirror A
      - 16 pfet 6/6 units; 2 feed bank B, 12 make the fixed part of DAC B
-     - 15.6 to 20.7 nA a unit
+     - copies DAC A's output
    * - bank B
      - 32 units, lvt cascode, start-up kick
-     - 0.98 to 1.30 nA a unit
+     - unit current follows DAC A's output
    * - DAC B
      - fixed part through an nfet mirror of 4 reference-size units (N2 = 16 x 12 = 192), 63 binary units, switches
-     - 188 to 333 nA
+     - second factor, (N2 + code)
    * - output mirror
      - pfet diode of width SUM_WIDTH, then ib1 (IB1_WIDTH) and ib2 (IB2_UNITS) as before
-     - ib1 0.118 to 0.209 uA
+     - f0 at every code, and Q through the ib1 to ib2 ratio
 
-Every DAC and bank unit is a separate nfet_01v8 instance of w 4, l 12 (48 um2), because the kit's models bin on total width and fingers would not match a unit. A run of 60 such devices as diodes at 1.5 nA (tt, one seed) gives a current sigma of 1.36%; the kit's threshold slope alone predicts 1.23% at tt and 1.44% at ss_cold. Both trim inverters per bit drive the switches of both DACs. The fixed parts come from the reference at a higher current level, so their errors, and those of the banks and mirrors, are common to every code: they move N1 or N2 by a few percent and the overall gain, both of which the trim takes out, but no step. Only the binary units set the carry errors, at codes 3, 7, 15 and 31 in both DACs.
+Every DAC and bank unit is a separate nfet_01v8 instance of w 4, l 12 (48 um2), because the kit's models bin on total width and fingers would not match a unit. The kit's threshold slope predicts a current sigma of 1.23% a unit at tt and 1.44% at ss_cold. Both trim inverters per bit drive the switches of both DACs. The fixed parts come from the reference at a higher current level, so their errors, and those of the banks and mirrors, are common to every code: they move N1 or N2 by a few percent and the overall gain, both of which the trim takes out, but no step. Only the binary units set the carry errors, at codes 3, 7, 15 and 31 in both DACs.
 
 Each unit's drain is held near 0.1 to 0.15 V by an lvt cascode whose gate is the DAC's gate bus, at the same current density as the bank's own cascode, so the bank and the units see the same drain voltage.
 
@@ -56,7 +56,7 @@ Each gate bus carries about 16 pF of gate capacitance and would charge from its 
 Tuning
 ------
 
-FIXED_UNITS sets N1 through the width of the first unit source, and SUM_WIDTH sets f0 at every code without changing the shape. N2 is fixed by whole units. When the filter's exponent a changes, N1 is set first for a span of about 1.69 at tt, then SUM_WIDTH centres codes 0 and 63 on 46 and 77 kHz. IB1_WIDTH and IB2_UNITS, which set Q, are not touched by either.
+FIXED_UNITS sets N1 through the width of the first unit source, and SUM_WIDTH sets f0 at every code without changing the shape. N2 is fixed by whole units. When the filter's exponent a changes, N1 is set first for a span of about 1.69 at tt, then SUM_WIDTH centres codes 0 and 63 on 46 and 77 kHz. IB1_WIDTH and IB2_UNITS set Q; a change of IB1_WIDTH moves f0 and the span a little, so N1 and SUM_WIDTH follow it. All three are set on the extracted core, whose wiring and finger binning move Q by about 3.5% and f0 by about 1.7% against the schematic: the sweep bench at tt (``signoff sim signoff/tolquad.toml sweep --corner tt --samples 0``) gave 45.59 and 77.01 kHz at codes 0 and 63 with N1 = 178 before SUM_WIDTH was set to 21.12.
 
 Compression
 -----------
