@@ -42,6 +42,20 @@ while code < 64
   ac dec 300 $&start $&stop
   set sweep = $curplot
   let mag = db(v(vout))
+
+  * a dead output means the operating point fell back to a transient one; solve this
+  * code again with the sparse solver before measuring
+  let top = vecmax(mag)
+  if top < -3
+    set failed = $sweep
+    setplot $results
+    option sparse
+    ac dec 300 $&start $&stop
+    set sweep = $curplot
+    let mag = db(v(vout))
+    option klu
+    destroy $failed
+  end
   meas ac peak_db max mag
   let rel = mag - peak_db
   meas ac f_low when rel=-3.0103 rise=1
