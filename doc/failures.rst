@@ -79,7 +79,7 @@ Buffer load on regular pfets
    Moving the buffer's load and output pfets from lvt to regular for matching cut the buffer's offset sigma from 0.66 to 0.42 mV, but its phase margin fell from 70 to 47 degrees at ss_cold in the block bench, and a regular load under an lvt output gave 3.8 mV of systematic offset. The buffer keeps its lvt load and output, and only its pair grew (w 80, l 2).
 
 Q spread over corners
-   After the DDA tails (84 um2) and the OTA tail mirror (144 um2) were enlarged, Q sigma over 30 samples is 2.83% at tt, 3.26% at ss_cold and 2.43% at ff_hot, with nominal Q 1.004, 0.971 and 1.032, so q_mismatch misses at ss_cold (0.868) and ff_hot (1.101). The weak-inversion mirrors (OTA output pfets, the Z nfet mirror and the X-loop pairs) carry most of it, and their current mismatch grows as UT falls at -20 C.
+   After the DDA tails (84 um2) and the OTA tail mirror (144 um2) were enlarged, Q sigma over 30 samples was 2.83% at tt, 3.26% at ss_cold and 2.43% at ff_hot, with nominal Q 1.004, 0.971 and 1.032, so q_mismatch missed at ss_cold (0.868) and ff_hot (1.101). The weak-inversion mirrors (OTA output pfets, the Z nfet mirror and the X-loop pairs) carry most of it, and their current mismatch grows as UT falls at -20 C. The X loop at twice IB1 (see the entry on four times IB1) brought Q sigma to 1.5 to 1.9% on the schematic.
 
 OTA gm against the supply
    In the OTA block bench at -20 C, gm rises 2.47% from 1.62 to 1.98 V, while gX rises 0.87%. Lengthening the pfet output mirrors (l 7), the tail (l 20), the turnaround sinks or the pair (l 2) did not reduce it. Holding the input common mode at 0.81 V cut it to 1.4%, and holding the outputs did nothing, so most of the term comes through the input pair and tail as the common mode follows vdd/2. f0 held at tt still moves 2.0% from 1.62 to 1.98 V at -20 C, against the 1% aimed for.
@@ -101,6 +101,15 @@ Extracted fingers against nf devices
 
 Benches
 -------
+
+Operating point of a mismatch sample
+   One of the ac bench's 30 samples at tt on the extracted core failed gmin and source stepping, and ngspice's transient fallback left the bias block unsettled, so the output was dead and the run gave no value. The ac bench solves with klu, which converges for that sample.
+
+Operating points along the code sweep
+   With the X loop at twice IB1 on the extracted core, one code of about one sample in six failed every stepping method in the sweep bench, and some codes without a shunt landed on a second, dead solution. The sweep shunts every node with 10 Tohm, which costs 0.1 pA a volt against nA units, and solves a code again with the sparse solver when its band-pass peak comes out more than 3 dB down. The eight samples that had failed at tt and ss_cold then gave steps of 0.99 to 1.02%.
+
+Mismatch table taken while the netlists changed
+   A run of tolquad/mismatch.py copies spice/ for each device as it reaches it, and spice/bias.py was retuned in the middle of one run, so part of its f0 column came from another netlist. The table is only taken from a run with the tree left alone, and its header names the commit.
 
 Parameter names that ngspice takes for functions
    A .param named ln in the bias block bench was read as the logarithm. Parameters in the benches use whole words that are not ngspice functions.

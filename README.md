@@ -53,20 +53,32 @@ The procedure reports the untrimmed pole at code 31, the trimmed error, and the 
 
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, installed on the machine; only SIGNOFF PASS, its last line, is signed off. It also needs ngspice, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs what is missing).
+The project needs `signoff`, the sign-off command of this design flow, installed on the machine; only SIGNOFF PASS, its last line, is signed off. It also needs ngspice, Magic and netgen, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs what is missing). `make layout-plot` also needs KLayout.
 
-Two commands do the set-up:
+Two commands serve most uses:
 
-- `make trim` runs the production trim at tt on the schematic and prints, for each supply and temperature at which the code is held, the chosen code, the untrimmed f0, the trimmed error and the held error, and the worst held drift.
-- `make check` runs the tests and then `signoff run` on every configuration in signoff/, as CI does.
+- `make trim` runs the production trim at tt on the extracted core and prints, for each supply and temperature at which the code is held, the chosen code, the untrimmed f0, the trimmed error and the held error, and the worst held drift.
+- `make check` runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list. `make blocks` runs the block benches used while sizing (add `CORNER=ss_cold` for another corner), `make plots` redraws doc/responses.png, and `make offset-300` runs the long offset estimate.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list. The whole sign-off takes about half an hour on 8 cores, since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws the DVCCCTA core with Magic into build/layout/dvcccta.gds (CI runs it before the sign-off) |
+| `make layout-plot` | redraws doc/dvcccta_layout.png from that layout |
+| `make phase-offset` | measures the design phase offset on the extracted core at tt and writes tolquad/design_phase.json |
+| `make blocks` | runs the block benches used while sizing (add `CORNER=ss_cold` for another corner) |
+| `make crossings` | runs every block bench at the four supply and temperature crossings of every corner and writes doc/crossings.rst |
+| `make mismatch` | writes the per-device mismatch budget, doc/mismatch.rst, on the schematic |
+| `make offset-300` | runs the offset bench with 300 seeds at tt into build/offset-300.log |
+| `make plots` | redraws doc/responses.png |
 
 | Path | Contents |
 |---|---|
 | spice/ | one subcircuit a file: dvcc, ota, bias (typed out by spice/bias.py), buffer, dvcccta, tolquad |
 | bench/ | the filter benches, their fixture, and bench/blocks/ for the block benches |
-| tolquad/ | trim procedure, waveform and sweep measurement, plots |
+| tolquad/ | trim procedure, waveform and sweep measurement, plots, and the generators of the README results, mismatch and crossings tables |
+| layout/ | the Magic script that draws the DVCCCTA core, and the script that plots it |
 | tests/ | pytest cases; cases/ holds the project's own inputs, faults/ the planted-bug patches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design review table, failure notes, plots |
