@@ -2,7 +2,7 @@
 
 Tolquad is a resistorless gm-C universal biquad, delivered as a hard macro for an ultrasonic proximity sensor chip on SKY130 at 1.8 V. It filters the transducer preamp's output ahead of the chip's ADC. One differential voltage current controlled conveyor transconductance amplifier (DVCCCTA) and two grounded 20 pF MIM capacitors set a pole at 61.24 kHz with Q = 1, and a 6-bit production trim holds the pole within 2% of that frequency. The topology is the three-input, single-output voltage-mode filter of "Universal Biquadratic Filter Employing Single Differential Voltage Current Controlled Conveyor Transconductance Amplifier" (S. Maiti and R. R. Pal, Section III, equation 3), built here in weak-inversion CMOS.
 
-The DVCC's X stage is a translinear class-AB loop whose devices each have their body tied to their own source, so Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). Both bias currents come from one PTAT reference through one binary-weighted DAC, so f0 moves linearly with the trim code while Q, which rests on a current ratio, holds.
+The DVCC's X stage is a translinear class-AB loop whose devices each have their body tied to their own source, so Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). Both bias currents come from one PTAT reference through two binary-weighted DACs in cascade, so f0 moves as the product of two linear functions of the trim code while Q, which rests on a current ratio, holds.
 
 ```
   lp ──► y1 ┌─────────── dvcccta ────────────┐
