@@ -24,8 +24,15 @@ layout:
 layout-plot: layout
 	klayout -zz -r layout/plot.py
 
+# the configurations run side by side, each into its own log, printed when all are done
 signoff:
-	@status=0; for config in $(SIGNED); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@pids=""; for config in $(SIGNED); do \
+		signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNED); do cat build/signoff-$$(basename $$config .toml).log; done; \
+	exit $$status
 
 trim:
 	signoff sim signoff/tolquad.toml trim --corner $(CORNER)
