@@ -24,6 +24,8 @@ The table below is written by `python3 -m tolquad.results` from one whole run of
 <!-- results: written by python3 -m tolquad.results from the run named below -->
 <!-- end of results -->
 
+The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +1.0 to +1.3 mV at the three corners on the extracted core, over the 0.5 mV systematic budget of the plan; on the schematic it is +0.3 to +0.5 mV (doc/failures.rst).
+
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
 The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt).
