@@ -24,7 +24,7 @@ The table below is written by `python3 -m tolquad.results` from one whole run of
 <!-- results: written by python3 -m tolquad.results from the run named below -->
 <!-- end of results -->
 
-The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +1.0 to +1.3 mV at the three corners on the extracted core, over the 0.5 mV systematic budget of the plan; on the schematic it is +0.3 to +0.5 mV (doc/failures.rst).
+The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core (the dc bench with `--samples 0` on commit 450e747), over the 0.5 mV systematic budget of the plan (doc/design_review.rst, L2).
 
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
