@@ -60,6 +60,7 @@ def main():
             corner = entry["where"].split()[0].rstrip(",")
             values[entry["row"]][corner].append(float(entry["value"]))
     core = (RUN / "netlists" / "dvcccta.spice").read_text().splitlines()[0].removeprefix("* ")
+    pending = {line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines() if line.strip()}
 
     lines = [
         BEGIN,
@@ -74,6 +75,8 @@ def main():
     for name, (about, limit, worst, unit, where, least, greatest, status) in zip(names, rows):
         cells = [spread(values[name][corner]) if values[name][corner] else "" for corner in CORNERS]
         status = " ".join(status.replace("on the schematic", "").split())
+        if f"tolquad:spec:{name}" in pending:
+            status += ", listed in signoff/pending"
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {status} |")
     lines += ["", END]
 

@@ -22,6 +22,33 @@ The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven M
 The table below is written by `python3 -m tolquad.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). A row marked missed stands in signoff/pending with its best figure and reason, so the sign-off ends SIGNOFF OPEN, not PASS. A stretch row is printed and gates nothing.
 
 <!-- results: written by python3 -m tolquad.results from the run named below -->
+
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit a1d6f51 (.ci/run wall time 23 min 52 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| f0_trimmed | at least -2, at most 2 | % | -0.095 | -0.008 | 0.102 | met |
+| f0_held | at least -5, at most 5 | % | -4.877 to 2.615 | -4.867 to 2.318 | -4.657 to 2.962 | met |
+| f0_held_stretch | at least -3, at most 3 | % | -4.877 to 2.615 | -4.867 to 2.318 | -4.657 to 2.962 | missed (stretch) |
+| trim_low | at most 46 | kHz | 45.78 |  |  | met |
+| trim_high | at least 77 | kHz | 77.31 |  |  | met |
+| trim_step | at most 1.1 | % | 0.9764 to 1.049 | 0.9698 to 1.056 | 0.9852 to 1.05 | met |
+| trim_monotonic | at least 0 | % | 0.6578 to 0.7139 | 0.631 to 0.7029 | 0.6701 to 0.7199 | met |
+| q | at least 0.9, at most 1.1 |  | 1.008 | 0.9789 | 1.035 | met |
+| q_mismatch | at least 0.9, at most 1.1 |  | 0.9513 to 1.064 | 0.9069 to 1.05 | 0.9891 to 1.081 | met |
+| offset | at least -8, at most 8 | mV | -4.588 to 6.375 | -4.958 to 6.287 | -4.467 to 6.519 | met |
+| offset_stretch | at least -4, at most 4 | mV | -4.588 to 6.375 | -4.958 to 6.287 | -4.467 to 6.519 | missed (stretch) |
+| noise | at most 200 | uV | 76.17 | 65.89 | 88.97 | met |
+| thd | at most -40 | dB | -57.8 | -47.63 | -72.18 | met |
+| idd | at most 25 | uA | 21.56 |  |  | met |
+| model_agreement | at least -3, at most 3 | % |  |  |  | not measured, listed in signoff/pending |
+| function_typ | at most -20 | dB | -22.3 |  |  | met |
+| function | at most -30 | dB | -39.13 | -60.28 | -35.09 | met |
+| buffer_pm | at least 45 | deg | 70.47 | 72.02 | 69.3 | met |
+| dvcc_pm | at least 45 | deg | 50.67 | 48.69 | 54.51 | met |
+| startup | at most 200 | us | 90.8 | 114.3 | 70.18 | met |
+| x_loop_saturation | at least 0 | mV | 22.89 | 20.17 | 22.82 | met |
+
 <!-- end of results -->
 
 The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core (the dc bench with `--samples 0` on commit 450e747), over the 0.5 mV systematic budget of the plan (doc/design_review.rst, L2).
