@@ -19,7 +19,7 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-The table below is written by `python3 -m tolquad.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). A row marked missed stands in signoff/pending with its best figure and reason, so the sign-off ends SIGNOFF OPEN, not PASS. A stretch row is printed and gates nothing.
+The table below is written by `python3 -m tolquad.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row is met on the extracted core except model_agreement, whose model is not built yet; it stands in signoff/pending, so the sign-off ends SIGNOFF OPEN, not PASS. A stretch row is printed and gates nothing.
 
 <!-- results: written by python3 -m tolquad.results from the run named below -->
 
