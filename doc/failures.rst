@@ -67,10 +67,10 @@ Corners and mismatch
 --------------------
 
 lvt pfet diode out of saturation at ff_hot
-   The X loop's lvt pfet diode ran at a VSG of 0.02 V at ff_hot and 85 C, so f0 held at the trimmed code read +16.6% and Q 1.19 there. The pair is now a regular pfet pair (w 100, l 0.5) over lvt cascode diodes that run at an eighth of ib1, and every ib1 copy carries an lvt cascode on its own gate. The regular pfets need x near 1.0 V at 1.62 V, so vref moved from the vdd/2 divider tap to a 5/8 tap of the same divider (eight equal 200 kOhm units). The loop's smallest saturation margin over 4 UT is 20.9 mV at ss_cold on the schematic (xloop bench) and f0_held at tt reads -4.84 to +2.37%.
+   The X loop's lvt pfet diode ran at a VSG of 0.02 V at ff_hot and 85 C, so f0 held at the trimmed code read +16.6% and Q 1.19 there. The pair became a regular pfet pair (w 100, l 0.5, later w 200 with the loop at twice ib1) over lvt cascode diodes that run at an eighth of the loop current, and every ib1 copy carries an lvt cascode on its own gate. The regular pfets need x near 1.0 V at 1.62 V, so vref moved from the vdd/2 divider tap to a 5/8 tap of the same divider (eight equal 200 kOhm units). The loop's smallest saturation margin over 4 UT is 20.9 mV at ss_cold on the schematic (xloop bench) and f0_held at tt reads -4.84 to +2.37%.
 
 DDA loop margin at ff_hot
-   dvcc_pm read 43.9 degrees at ff_hot with the 0.34 pF Miller capacitor. A 15 um square (0.45 pF) gives 49 to 54 degrees over the three corners with the present DDA load.
+   dvcc_pm read 43.9 degrees at ff_hot with the 0.34 pF Miller capacitor. A 15 um square (0.45 pF) gives 48.7 to 54.5 degrees over the three corners with the present DDA load (whole run in README).
 
 Offset from the DDA load, first attempt
    The mismatch budget (doc/mismatch.rst) put 1.95 mV of the 2.68 mV offset sigma on the DDA's pfet load, whose mismatch passes to the input at 1.3 mV/mV because its gm is larger than the weak-inversion pair's. At w 32, l 4 (128 um2) dvcc_pm fell to 46.2 degrees at ss_cold from the load's gate capacitance on the mirror node. The load is w 24, l 3 (72 um2, w/l 8 as before), which keeps 48.9 degrees.
