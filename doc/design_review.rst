@@ -93,7 +93,7 @@ The whole filter at tt, on the schematic, was read a second time after it first 
      - Two DACs in cascade with separate 48 um2 units, whose fixed parts and banks come from the reference at a higher current, so their errors are common to every code (doc/trim_dac.rst).
      - trim_step and trim_monotonic with 30 seeds at every corner (whole run).
    * - L4
-     - With a linear DAC, the step limit and the span 77/46 together needed f0 to follow the DAC current to a power of at least 0.975; the filter gave 0.92, and trim_high read 74.46 kHz.
+     - With a linear DAC, the specification's step limit and span (77/46) together needed f0 to follow the DAC current to a power of at least 0.975; the filter gave 0.92, and trim_high read 74.46 kHz.
      - high
      - The compression table in doc/trim_dac.rst; the cascaded DAC gives a product of two linear functions of the code, so the span grows faster than the largest step. N1 is 178 and N2 192, set on the extracted core.
      - trim_low, trim_high and trim_step (whole run).

@@ -88,7 +88,7 @@ Held f0 with a stale design phase offset
    The whole run after the X loop moved to twice IB1 still used the design phase offset measured before the change (-4.30 degrees). The trim then landed 0.75% low at ss_cold and f0_held read -5.57% at -20 C and 1.62 V there. ``make phase-offset`` on the new extracted core gave -3.77 degrees, and the trim bench at ss_cold then chose code 48 with an error of -0.01% and a held worst of -4.87%. The phase offset is measured again after every change to the core.
 
 Held f0 at -20 C and 1.62 V
-   With the code held, f0 reads about -4.9% at -20 C and 1.62 V at all three corners on the extracted core, against the limit of 5%. About 2.2% of it is the supply (the -20 C reading at 1.98 V is about -2.6%) and the rest is temperature: f0 is concave in temperature, about -3.8% at -20 C and +1.9% at 85 C at a mid supply. A supply-independent vref2 in place of the vdd/2 tap, tried with an ideal 0.81 V source at tt and -20 C, cut the supply term of f0 from 2.10 to 1.46%, and was not built, since the macro has no reference that does not follow the supply or the PTAT input. A linear temperature correction of about -0.05% of f0 per kelvin would leave about -1.25% at both ends; it needs about a fifth of the bias current from a source that does not scale with absolute temperature, which the bias block does not have.
+   With the code held, f0 reads about -4.9% at -20 C and 1.62 V at all three corners on the extracted core, against the specification's 5%. About 2.2% of it is the supply (the -20 C reading at 1.98 V is about -2.6%) and the rest is temperature: f0 is concave in temperature, about -3.8% at -20 C and +1.9% at 85 C at a mid supply. A supply-independent vref2 in place of the vdd/2 tap, tried with an ideal 0.81 V source at tt and -20 C, cut the supply term of f0 from 2.10 to 1.46%, and was not built, since the macro has no reference that does not follow the supply or the PTAT input. A linear temperature correction of about -0.05% of f0 per kelvin would leave about -1.25% at both ends; it needs about a fifth of the bias current from a source that does not scale with absolute temperature, which the bias block does not have.
 
 Layout
 ------
