@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - Mirror sizes that meet q_mismatch put mirror poles near 1 MHz and raise Q by about 17%, an error that moves with the cap corner.
      - high
      - Output, Z and bias mirrors sized from q_mismatch first, nfet where the polarity allows; systematic Q tuned at tt through ib1 against ib2 and the o1 to o2 ratio.
-     - q and q_mismatch at every corner on the extracted core (whole run); core.q in ``signoff run signoff/tolquad_core.toml``. See L1.
+     - q and q_mismatch at every corner on the extracted core (whole run); core.q in ``signoff run signoff/tolquad_core.toml``, with the bias block, buffer and capacitors as schematic around the drawn core. See L1.
    * - R5
      - Offset and the trim's phase bias trade against each other: mirrors sized for offset lag 1.45 degrees, which moves the trimmed pole about 2%, and a sign-only search leaves up to one whole step.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - Loop excess phase leaves a notch residue of about its angle, so the notch at f0 is only -10 to -15 dB.
      - high
      - lp drives y1 and vin2 drives y2, so the direct Z copy (one mirror level a half) gives the loop sign; o1 is made stronger than o2 to cancel the quadrature part of the residue.
-     - function_typ at tt and q at every corner on the extracted core (whole run). The wiring of the drawn core adds excess phase, so the notch is shallower there than on the schematic (about -22 dB against -26 dB at tt).
+     - function_typ at tt and q at every corner on the extracted core (whole run). The wiring of the drawn core adds excess phase, so the notch is shallower there than on the schematic (function_typ -22.3 dB at tt in the whole run).
    * - S1
      - Trimmed and held f0 are judged only on the schematic, while the specification sets both on extracted transistors: layout capacitance on the mirror gates adds lag that the stored phase offset lacks, and moves the trimmed pole by about 0.9% per degree while core_q still passes.
      - high
@@ -86,7 +86,7 @@ The whole filter at tt, on the schematic, was read a second time after it first 
      - Offset was judged at tt only. With no mismatch it read 13.8 mV at ff_hot, and 1.21 mV at tt against a 0.5 mV systematic budget.
      - high
      - The lock runs the offset rows with 30 seeds at every corner. The ff_hot part went with the X loop of L1. The DDA load (72 um2) and the buffer pair (160 um2) were enlarged for the random part.
-     - offset and offset_stretch at every corner (whole run); ``make offset-300`` (README). The systematic part is still over its budget on the extracted core (about 1.2 mV at every corner, against 0.4 to 0.7 mV on the schematic), see doc/failures.rst.
+     - offset and offset_stretch at every corner (whole run); ``make offset-300`` (README). The systematic part is still over its budget on the extracted core (+1.00 to +1.34 mV with no mismatch, README), see doc/failures.rst.
    * - L3
      - trim_step was met only without mismatch: units of 8 um2 at 1.2 nA gave about 4% current sigma, and 30 seeds reached 1.34%.
      - high

@@ -90,6 +90,12 @@ Held f0 with a stale design phase offset
 Held f0 at -20 C and 1.62 V
    With the code held, f0 reads about -4.9% at -20 C and 1.62 V at all three corners on the extracted core, against the specification's 5%. About 2.2% of it is the supply (the -20 C reading at 1.98 V is about -2.6%) and the rest is temperature: f0 is concave in temperature, about -3.8% at -20 C and +1.9% at 85 C at a mid supply. A supply-independent vref2 in place of the vdd/2 tap, tried with an ideal 0.81 V source at tt and -20 C, cut the supply term of f0 from 2.10 to 1.46%, and was not built, since the macro has no reference that does not follow the supply or the PTAT input. A linear temperature correction of about -0.05% of f0 per kelvin would leave about -1.25% at both ends; it needs about a fifth of the bias current from a source that does not scale with absolute temperature, which the bias block does not have.
 
+Trim span on the extracted core
+   The first whole run on the extracted core read 76.93 kHz at code 63 (trim_high missed), and with the X loop at twice IB1 the sweep at tt gave 46.73 and 77.72 kHz at codes 0 and 63, a span of 1.663 against the 1.674 that 77/46 needs: the larger loop currents sit deeper in moderate inversion. N1 went from 190 to 178, ib1's width from 6.8 to 6.40 for Q, and the sum width to 21.12, which gives 45.78 and 77.31 kHz (whole run in README).
+
+Systematic offset on the extracted core
+   With no mismatch the LP offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core, against the plan's 0.5 mV systematic budget. The dvcc block bench on the schematic gives a Z offset of -0.61 to +0.13 mV over the crossings (doc/crossings.rst), so the rest probably comes with the drawn core, where the fingers bin differently from the netlist's nf devices; the buffer adds about +0.4 mV of its own in its block bench. This was not traced device by device, and it is not mended: the offset row holds with the random part.
+
 Layout
 ------
 
@@ -113,6 +119,12 @@ Operating point of a mismatch sample
 
 Operating points along the code sweep
    With the X loop at twice IB1 on the extracted core, one code of about one sample in six failed every stepping method in the sweep bench, and some codes without a shunt landed on a second, dead solution. The sweep shunts every node with 10 Tohm, which costs 0.1 pA a volt against nA units, and solves a code again with the sparse solver when its band-pass peak comes out more than 3 dB down. The eight samples that had failed at tt and ss_cold then gave steps of 0.99 to 1.02%.
+
+Core bench biased from ideal sources
+   The core bench fed the drawn core from ideal PTAT currents and an ideal vref. With the currents brought up to the bias block after ib1 was retuned, core.q read 0.935 at tt and 0.898 at ss_cold (core_q missed), against 1.008 and 0.979 in the whole filter. The X loop at twice IB1 returns its signal current into vref, so the follower's output resistance is part of Q, and an ideal vref hides it. The core bench now places the drawn core in the filter with the bias block, buffer and capacitors as schematic, as the filter benches do, and reads 1.008, 0.979 and 1.035 at tt, ss_cold and ff_hot.
+
+Transient fallback in the dc bench
+   In the whole run one dc sample (tt, seed 22) reached its operating point only through ngspice's transient fallback, which signoff reports as a note. Its offset, 0.753 mV, agrees with 0.759 mV from the same deck solved with klu, since the 400 us transient settles long before the 300 us measuring window. The dc bench is left on the sparse solver.
 
 Mismatch table taken while the netlists changed
    A run of tolquad/mismatch.py copies spice/ for each device as it reaches it, and spice/bias.py was retuned in the middle of one run, so part of its f0 column came from another netlist. The table is only taken from a run with the tree left alone, and its header names the commit.

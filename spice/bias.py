@@ -10,7 +10,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
-# tuning, set at tt on the whole filter
+# tuning, set at tt on the whole filter with the drawn core extracted
 FIXED_UNITS = 178
 SUM_WIDTH = 21.12
 IB1_WIDTH = 6.40

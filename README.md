@@ -55,7 +55,7 @@ The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 30
 
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
-The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt).
+The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt on the extracted core, on the netlists of commit 1cb9991).
 
 ## Ports
 
@@ -89,7 +89,7 @@ Two commands serve most uses:
 - `make trim` runs the production trim at tt on the extracted core and prints, for each supply and temperature at which the code is held, the chosen code, the untrimmed f0, the trimmed error and the held error, and the worst held drift.
 - `make check` runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list. The whole sign-off takes about half an hour on 8 cores, since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list. The whole of .ci/run takes about 23 minutes on 8 cores (the run named in the results table), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
 
 | Target | What it does |
 |---|---|
