@@ -5,13 +5,20 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch clean
 
-check: test layout signoff
+check: test model layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+
+.PHONY: model
+model: build/model/dvcccta.osdi
+
+build/model/dvcccta.osdi: model/dvcccta.va
+	mkdir -p build/model
+	openvaf model/dvcccta.va -o $@
 
 .PHONY: layout layout-plot
 layout:

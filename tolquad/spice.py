@@ -20,7 +20,7 @@ class SimulationError(RuntimeError):
 class Session:
     """Writes decks around the corner's header and netlist and runs ngspice in one folder."""
 
-    def __init__(self, header, netlist, folder):
+    def __init__(self, header, netlist, folder, init=()):
         self.header = Path(header)
         self.netlist = Path(netlist)
         self.folder = Path(folder)
@@ -30,7 +30,7 @@ class Session:
         if shutil.which("ngspice") is None:
             raise SimulationError("ngspice is not on PATH")
         self.folder.mkdir(parents=True, exist_ok=True)
-        (self.folder / ".spiceinit").write_text(SPICEINIT)
+        (self.folder / ".spiceinit").write_text(SPICEINIT + "".join(f"{line}\n" for line in init))
         self.count = 0
 
     def run(self, name, body, outputs):

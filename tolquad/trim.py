@@ -28,24 +28,24 @@ def design_phase_offset_deg(path=DESIGN_PHASE):
         raise MeasurementError(f"{path}: no design phase offset ({error})") from error
 
 
-def _conditions(temp, vdd, code):
+def _conditions(temp, vdd, code, top):
     return (
         f".temp {temp}\n"
         f".param vdd={vdd}\n"
         f".param vcm={{vdd/2}}\n"
         f".param code={code}\n"
         f".include {ROOT / 'bench' / 'fixture.sp'}\n"
-        "xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 tolquad\n"
+        f"xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 {top}\n"
     )
 
 
-def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0):
+def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolquad"):
     """Inverted band-pass: the tone on vin3, vin1 and vin2 at the common mode."""
     period = 1.0 / frequency
     stop = (SETTLE_PERIODS + FIT_PERIODS) * period
     step = period / STEPS_PER_PERIOD
     return (
-        _conditions(temp, vdd, code)
+        _conditions(temp, vdd, code, top)
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
         + f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {frequency} 0 0 {phase_deg})\n"
@@ -58,10 +58,10 @@ def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0):
     )
 
 
-def sweep_deck(temp, vdd, code):
+def sweep_deck(temp, vdd, code, top="tolquad"):
     """Inverted band-pass AC sweep around the pole."""
     return (
-        _conditions(temp, vdd, code)
+        _conditions(temp, vdd, code, top)
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
         + "vs3 s3 0 dc {vcm} ac 1\n"

@@ -1,0 +1,336 @@
+import math
+import os
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import CODE_DEFAULT, F0_TARGET_HZ
+from .record import RecordError, read_ac, read_wrdata
+from .response import band_pass_centre
+from .spice import ROOT, Session, SimulationError
+from .trim import sweep_deck
+
+OSDI = ROOT / "build" / "model" / "dvcccta.osdi"
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+FIT_HZ = F0_TARGET_HZ
+LOW_HZ = 1e3
+DRIVES = ("y1", "y2", "z", "lp")
+
+
+class FitError(RuntimeError):
+    """Block simulations that give no usable model parameter."""
+
+
+@dataclass
+class Parameters:
+    nx: float
+    n1: float
+    n2: float
+    taux: float
+    zerox: float
+    tau1: float
+    zero1: float
+    tau2: float
+    zero2: float
+    cy1: float
+    cy2: float
+    cz: float
+    co2: float
+    go2: float
+    vosx: float
+    vos2: float
+    rb1: float
+    rbd: float
+    rb2: float
+
+
+@dataclass
+class Block:
+    """What the block simulations measure on the core at one corner, temperature, supply and code."""
+
+    temp: float
+    ib1: float
+    ibd: float
+    ib2: float
+    vib1: float
+    vibd: float
+    vib2: float
+    vref: float
+    vref2: float
+    vcm: float
+    iz0: float
+    ilp0: float
+    c1: float
+    c2: float
+    # pin current out of the core per volt at each driven pin, at LOW_HZ and FIT_HZ
+    admittance: dict
+
+    def thermal_voltage(self):
+        return BOLTZMANN * (self.temp + 273.15) / CHARGE
+
+
+def block_deck(temp, vdd, code):
+    """The core with its signal pins held, fed by the bias block; x on vref as in the filter.
+
+    Each pin is held through a zero-volt source, so i(va...) is the current out of that pin.
+    z follows vref2, where the filter holds it at dc, and lp, y1 and y2 sit at the common mode.
+    """
+    trims = "".join(
+        f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
+    )
+    capacitors = "".join(
+        f"x{name}_{unit} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n" for name in ("c1", "c2") for unit in range(1, 17)
+    )
+    runs = []
+    for drive in DRIVES:
+        source = {"y1": "vhy1", "y2": "vhy2", "z": "vhz", "lp": "vhlp"}[drive]
+        runs.append(
+            f"alter {source} acmag=1\n"
+            f"ac lin 3 {LOW_HZ:g} {FIT_HZ:g}\n"
+            f"wrdata ac_{drive}.txt " + " ".join(f"real(i(va{pin})) imag(i(va{pin}))" for pin in DRIVES) + "\n"
+            f"alter {source} acmag=0\n"
+        )
+    return (
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        ".param vcm={vdd/2}\n"
+        f".param code={code}\n"
+        "vsupply vdd 0 {vdd}\n"
+        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
+        "rref iref 0 100meg\n"
+        + trims
+        + "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
+        "vmb1 bib1 ib1 0\n"
+        "vmbd bibd ibd 0\n"
+        "vmb2 bib2 ib2 0\n"
+        "xcore y1 y2 vref z lp vref vref2 ib1 ibd ib2 vdd 0 dvcccta\n"
+        "vay1 y1 hy1 0\n"
+        "vay2 y2 hy2 0\n"
+        "vaz z hz 0\n"
+        "valp lp hlp 0\n"
+        "vhy1 hy1 0 dc {vcm} ac 0\n"
+        "vhy2 hy2 0 dc {vcm} ac 0\n"
+        "ez qz 0 vref2 0 1\n"
+        "vhz hz qz dc 0 ac 0\n"
+        "vhlp hlp 0 dc {vcm} ac 0\n"
+        "* the buffer on the held lp, so ibuf sees its own load\n"
+        "xbuffer hlp vout vout ibuf vdd 0 buffer\n"
+        "xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "* c1 and c2 as drawn in tolquad, each on its own source\n"
+        + capacitors
+        + "vhc1 c1 0 dc 0 ac 1\n"
+        "vhc2 c2 0 dc 0 ac 1\n"
+        ".control\n"
+        "option klu\n"
+        "op\n"
+        "wrdata block_op.txt i(vmb1) i(vmbd) i(vmb2) v(ib1) v(ibd) v(ib2) v(vref) v(vref2) v(hlp) i(vaz) i(valp)\n"
+        + "".join(runs)
+        + "wrdata caps.txt imag(i(vhc1)) imag(i(vhc2))\n"
+        ".endc\n"
+    )
+
+
+BLOCK_OUTPUTS = ["block_op.txt", "caps.txt"] + [f"ac_{drive}.txt" for drive in DRIVES]
+
+
+def read_block(folder, temp):
+    folder = Path(folder)
+    _, values = read_wrdata(folder / "block_op.txt", 11)
+    ib1, ibd, ib2, vib1, vibd, vib2, vref, vref2, vcm, iz0, ilp0 = (float(value[0]) for value in values)
+    admittance = {}
+    for drive in DRIVES:
+        frequency, columns = read_wrdata(folder / f"ac_{drive}.txt", 2 * len(DRIVES))
+        # ngspice's lin sweep of two points gives one, so three are run and the ends kept
+        if frequency.size != 3 or not np.allclose(frequency[[0, 2]], [LOW_HZ, FIT_HZ], rtol=1e-6):
+            raise RecordError(f"ac_{drive}.txt: expected three points from {LOW_HZ:g} to {FIT_HZ:g} Hz")
+        admittance[drive] = {
+            pin: (columns[2 * index] + 1j * columns[2 * index + 1])[[0, 2]] for index, pin in enumerate(DRIVES)
+        }
+    frequency, (c1, c2) = read_wrdata(folder / "caps.txt", 2)
+    omega = 2.0 * math.pi * frequency[-1]
+    return Block(
+        temp, ib1, ibd, ib2, vib1, vibd, vib2, vref, vref2, vcm, iz0, ilp0, -c1[-1] / omega, -c2[-1] / omega, admittance
+    )
+
+
+def pole_zero(transfer):
+    """Pole and zero time constants that give `transfer` at FIT_HZ against LOW_HZ.
+
+    (1 + j a) / (1 + j b) = r exp(j phi) has b = (cos phi - 1/r) / sin phi and
+    a = r (sin phi + b cos phi). A pole would be unstable below zero, so b is held at zero
+    or above and the zero then carries the phase alone.
+    """
+    ratio = complex(transfer[1] / transfer[0])
+    magnitude, phase = abs(ratio), math.atan2(ratio.imag, ratio.real)
+    omega = 2.0 * math.pi * FIT_HZ
+    if abs(math.sin(phase)) < 1e-9:
+        return 0.0, 0.0
+    b = (math.cos(phase) - 1.0 / magnitude) / math.sin(phase)
+    if b < 0.0:
+        return 0.0, math.tan(phase) / omega
+    a = magnitude * (math.sin(phase) + b * math.cos(phase))
+    return b / omega, a / omega
+
+
+def fit(block):
+    """Model parameters from the block measurements (equations 1 and 2 with slope factors)."""
+    vt = block.thermal_voltage()
+    omega = 2.0 * math.pi * FIT_HZ
+    y = block.admittance
+
+    # gX: Z current per volt of y1 - y2, with x on vref
+    transfer_x = y["y1"]["z"] - y["y2"]["z"]
+    gx = transfer_x[0].real / 2.0
+    # o1 damps z: the current into z per volt, Z and o1 output conductances included
+    gm1 = -y["z"]["z"][0].real
+    # o2 sinks current from lp
+    transfer_2 = -y["z"]["lp"]
+    gm2 = transfer_2[0].real
+    for name, value in (("gx", gx), ("gm1", gm1), ("gm2", gm2), ("ib1", block.ib1), ("ib2", block.ib2)):
+        if not value > 0.0:
+            raise FitError(f"{name} = {value:.4g}: the core is not biased or not connected")
+
+    # o1 and o2 share the OTA's mirror nodes, so o1 takes o2's pole and zero
+    taux, zerox = pole_zero(transfer_x)
+    tau2, zero2 = pole_zero(transfer_2)
+    tau1, zero1 = tau2, zero2
+    damping = gm1 * (1.0 + 1j * omega * zero1) / (1.0 + 1j * omega * tau1)
+    cz = (-y["z"]["z"][1].imag - damping.imag) / omega
+    co2 = -y["lp"]["lp"][1].imag / omega
+    go2 = max(0.0, -y["lp"]["lp"][0].real)
+    cy1 = -y["y1"]["y1"][1].imag / omega
+    cy2 = -y["y2"]["y2"][1].imag / omega
+
+    # offsets: at rest the z pin gives -gx vosx, the lp pin gm2 vos2 less what go2 draws
+    vosx = -block.iz0 / gx
+    vos2 = (block.ilp0 + go2 * (block.vcm - block.vref)) / gm2
+
+    return Parameters(
+        nx=2.0 * block.ib1 / (gx * vt),
+        n1=block.ib2 / (2.0 * gm1 * vt),
+        n2=block.ib2 / (2.0 * gm2 * vt),
+        taux=taux,
+        zerox=zerox,
+        tau1=tau1,
+        zero1=zero1,
+        tau2=tau2,
+        zero2=zero2,
+        cy1=max(0.0, cy1),
+        cy2=max(0.0, cy2),
+        cz=max(0.0, cz),
+        co2=max(0.0, co2),
+        go2=go2,
+        vosx=vosx,
+        vos2=vos2,
+        rb1=block.vib1 / block.ib1,
+        rbd=block.vibd / block.ibd,
+        rb2=block.vib2 / block.ib2,
+    )
+
+
+def model_card(parameters, name="dvcccta_fit"):
+    values = " ".join(f"{key}={value:.8g}" for key, value in asdict(parameters).items())
+    return f".model {name} dvcccta_va {values}\n"
+
+
+def model_subckt(parameters, name="dvcccta_model"):
+    """The model in place of the core, with the core's ports; o1 tied to z as in dvcccta."""
+    return (
+        f".subckt {name} y1 y2 x z lp vref vref2 ib1 ibd ib2 vdd vss\n"
+        "ncore y1 y2 x z z lp vref vref2 ib1 ibd ib2 vss dvcccta_fit\n"
+        + model_card(parameters)
+        + f".ends {name}\n"
+    )
+
+
+def model_filter(parameters):
+    """spice/tolquad.spice with the model in place of the core, as subckt tolquad_model."""
+    text = (ROOT / "spice" / "tolquad.spice").read_text()
+    swaps = [
+        (".subckt tolquad ", ".subckt tolquad_model "),
+        (".ends tolquad", ".ends tolquad_model"),
+        (" ib1 ibd ib2 vdd vss dvcccta\n", " ib1 ibd ib2 vdd vss dvcccta_model\n"),
+    ]
+    for old, new in swaps:
+        if text.count(old) != 1:
+            raise FitError(f"spice/tolquad.spice: expected one '{old.strip()}'")
+        text = text.replace(old, new)
+    return model_subckt(parameters) + text
+
+
+def model_session(header, netlist, folder):
+    if not OSDI.is_file():
+        raise SimulationError(f"{OSDI}: missing; build it with make model")
+    return Session(header, netlist, folder, init=[f"osdi {OSDI}"])
+
+
+def block_parameters(session, temp, vdd, code):
+    paths = session.run(f"block_{code}_{temp:g}C_{vdd:g}V", block_deck(temp, vdd, code), BLOCK_OUTPUTS)
+    block = read_block(paths[0].parent, temp)
+    return block, fit(block)
+
+
+def filter_f0_hz(session, name, deck):
+    (path,) = session.run(name, deck, ["sweep.txt"])
+    frequency, response = read_ac(path)
+    return band_pass_centre(frequency, response)[0]
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        session = model_session(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder)
+    except KeyError as error:
+        print(f"model: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    except (SimulationError, ValueError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 2
+    blocks_only = "--blocks" in sys.argv[1:]
+    code = CODE_DEFAULT
+
+    try:
+        block, parameters = block_parameters(session, temp, vdd, code)
+        if not blocks_only:
+            model_deck = model_filter(parameters) + sweep_deck(temp, vdd, code, top="tolquad_model")
+            model_f0 = filter_f0_hz(session, "model_filter", model_deck)
+            transistor_f0 = filter_f0_hz(session, "transistor_filter", sweep_deck(temp, vdd, code))
+    except (SimulationError, RecordError, FitError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    vt = block.thermal_voltage()
+    print(f"ib1_na = {block.ib1 * 1e9:.5g}")
+    print(f"ib2_na = {block.ib2 * 1e9:.5g}")
+    print(f"gx_us = {2.0 * block.ib1 / (parameters.nx * vt) * 1e6:.5g}")
+    print(f"gm1_us = {block.ib2 / (2.0 * parameters.n1 * vt) * 1e6:.5g}")
+    print(f"gm2_us = {block.ib2 / (2.0 * parameters.n2 * vt) * 1e6:.5g}")
+    for key in ("nx", "n1", "n2"):
+        print(f"{key} = {getattr(parameters, key):.5g}")
+    for key in ("taux", "zerox", "tau2", "zero2"):
+        print(f"{key}_ns = {getattr(parameters, key) * 1e9:.4g}")
+    for key in ("cy1", "cy2", "cz", "co2"):
+        print(f"{key}_ff = {getattr(parameters, key) * 1e15:.4g}")
+    print(f"go2_ns = {parameters.go2 * 1e9:.4g}")
+    print(f"vosx_mv = {parameters.vosx * 1e3:.4g}")
+    print(f"vos2_mv = {parameters.vos2 * 1e3:.4g}")
+    print(f"c1_pf = {block.c1 * 1e12:.5g}")
+    print(f"c2_pf = {block.c2 * 1e12:.5g}")
+    if not blocks_only:
+        print(f"model_f0_khz = {model_f0 / 1e3:.5g}")
+        print(f"transistor_f0_khz = {transistor_f0 / 1e3:.5g}")
+        print(f"bp_f0_error_pct = {100.0 * (model_f0 / transistor_f0 - 1.0):.4f}")
+    print(f"simulations = {session.count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
