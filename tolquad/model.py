@@ -72,17 +72,34 @@ class Block:
         return BOLTZMANN * (self.temp + 273.15) / CHARGE
 
 
-def block_deck(temp, vdd, code):
-    """The core with its signal pins held, fed by the bias block; x on vref as in the filter.
+def transistor_fixture():
+    """The bias block feeding the core through ammeters, the buffer on lp, and C1 and C2 on their own."""
+    capacitors = "".join(
+        f"x{name}_{unit} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n" for name in ("c1", "c2") for unit in range(1, 17)
+    )
+    return (
+        "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
+        "xcore y1 y2 vref z lp vref vref2 ib1 ibd ib2 vdd 0 dvcccta\n"
+        "* the buffer on the held lp, so ibuf sees its own load\n"
+        "xbuffer hlp vout vout ibuf vdd 0 buffer\n"
+        "xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
+        "* c1 and c2 as drawn in tolquad\n" + capacitors
+    )
+
+
+def block_deck(temp, vdd, code, fixture=None):
+    """The core with its signal pins held; x on vref as in the filter.
 
     Each pin is held through a zero-volt source, so i(va...) is the current out of that pin.
     z follows vref2, where the filter holds it at dc, and lp, y1 and y2 sit at the common mode.
+    The fixture feeds bib1, bibd and bib2 and drives vref and vref2; by default it is the
+    transistor bias block and the core.
     """
     trims = "".join(
         f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
-    )
-    capacitors = "".join(
-        f"x{name}_{unit} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n" for name in ("c1", "c2") for unit in range(1, 17)
     )
     runs = []
     for drive in DRIVES:
@@ -102,11 +119,10 @@ def block_deck(temp, vdd, code):
         "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
         "rref iref 0 100meg\n"
         + trims
-        + "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
-        "vmb1 bib1 ib1 0\n"
+        + (transistor_fixture() if fixture is None else fixture)
+        + "vmb1 bib1 ib1 0\n"
         "vmbd bibd ibd 0\n"
         "vmb2 bib2 ib2 0\n"
-        "xcore y1 y2 vref z lp vref vref2 ib1 ibd ib2 vdd 0 dvcccta\n"
         "vay1 y1 hy1 0\n"
         "vay2 y2 hy2 0\n"
         "vaz z hz 0\n"
@@ -116,15 +132,7 @@ def block_deck(temp, vdd, code):
         "ez qz 0 vref2 0 1\n"
         "vhz hz qz dc 0 ac 0\n"
         "vhlp hlp 0 dc {vcm} ac 0\n"
-        "* the buffer on the held lp, so ibuf sees its own load\n"
-        "xbuffer hlp vout vout ibuf vdd 0 buffer\n"
-        "xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
-        "xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
-        "xload3 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
-        "xload4 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
-        "* c1 and c2 as drawn in tolquad, each on its own source\n"
-        + capacitors
-        + "vhc1 c1 0 dc 0 ac 1\n"
+        "vhc1 c1 0 dc 0 ac 1\n"
         "vhc2 c2 0 dc 0 ac 1\n"
         ".control\n"
         "option klu\n"
@@ -160,22 +168,24 @@ def read_block(folder, temp):
 
 
 def pole_zero(transfer):
-    """Pole and zero time constants that give `transfer` at FIT_HZ against LOW_HZ.
+    """Gain, pole and zero time constants of g (1 + s zero) / (1 + s pole) through `transfer`.
 
-    (1 + j a) / (1 + j b) = r exp(j phi) has b = (cos phi - 1/r) / sin phi and
-    a = r (sin phi + b cos phi). A pole would be unstable below zero, so b is held at zero
-    or above and the zero then carries the phase alone.
+    transfer holds the values at LOW_HZ and FIT_HZ. H (1 + j w pole) = g + j w (g zero) is linear
+    in g, g zero and pole, so the four real equations are solved by least squares. A pole below
+    zero would be unstable, so it is then held at zero and the zero carries the phase alone.
     """
-    ratio = complex(transfer[1] / transfer[0])
-    magnitude, phase = abs(ratio), math.atan2(ratio.imag, ratio.real)
-    omega = 2.0 * math.pi * FIT_HZ
-    if abs(math.sin(phase)) < 1e-9:
-        return 0.0, 0.0
-    b = (math.cos(phase) - 1.0 / magnitude) / math.sin(phase)
-    if b < 0.0:
-        return 0.0, math.tan(phase) / omega
-    a = magnitude * (math.sin(phase) + b * math.cos(phase))
-    return b / omega, a / omega
+    omegas = 2.0 * math.pi * np.array([LOW_HZ, FIT_HZ])
+    values = np.asarray(transfer, dtype=complex)
+    rows = np.column_stack([np.ones(2), 1j * omegas, -1j * omegas * values])
+    system = np.vstack([rows.real, rows.imag])
+    target = np.concatenate([values.real, values.imag])
+    (gain, gain_zero, pole), *_ = np.linalg.lstsq(system, target, rcond=None)
+    if pole < 0.0:
+        (gain, gain_zero), *_ = np.linalg.lstsq(system[:, :2], target, rcond=None)
+        pole = 0.0
+    if gain == 0.0:
+        return 0.0, 0.0, 0.0
+    return float(gain), float(pole), float(gain_zero / gain)
 
 
 def fit(block):
@@ -185,21 +195,19 @@ def fit(block):
     y = block.admittance
 
     # gX: Z current per volt of y1 - y2, with x on vref
-    transfer_x = y["y1"]["z"] - y["y2"]["z"]
-    gx = transfer_x[0].real / 2.0
-    # o1 damps z: the current into z per volt, Z and o1 output conductances included
-    gm1 = -y["z"]["z"][0].real
+    transfer_x = (y["y1"]["z"] - y["y2"]["z"]) / 2.0
+    gx, taux, zerox = pole_zero(transfer_x)
     # o2 sinks current from lp
-    transfer_2 = -y["z"]["lp"]
-    gm2 = transfer_2[0].real
+    gm2, tau2, zero2 = pole_zero(-y["z"]["lp"])
+    # o1 damps z with the Z and o1 output conductances; o1 and o2 share the OTA's mirror nodes,
+    # so o1 takes o2's pole and zero
+    tau1, zero1 = tau2, zero2
+    low = 2.0 * math.pi * LOW_HZ
+    gm1 = -y["z"]["z"][0].real / ((1.0 + low * low * zero1 * tau1) / (1.0 + (low * tau1) ** 2))
     for name, value in (("gx", gx), ("gm1", gm1), ("gm2", gm2), ("ib1", block.ib1), ("ib2", block.ib2)):
         if not value > 0.0:
             raise FitError(f"{name} = {value:.4g}: the core is not biased or not connected")
 
-    # o1 and o2 share the OTA's mirror nodes, so o1 takes o2's pole and zero
-    taux, zerox = pole_zero(transfer_x)
-    tau2, zero2 = pole_zero(transfer_2)
-    tau1, zero1 = tau2, zero2
     damping = gm1 * (1.0 + 1j * omega * zero1) / (1.0 + 1j * omega * tau1)
     cz = (-y["z"]["z"][1].imag - damping.imag) / omega
     co2 = -y["lp"]["lp"][1].imag / omega
