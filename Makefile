@@ -5,7 +5,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch clean
 
-check: test model layout signoff
+check: model test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -80,19 +80,36 @@ The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted ba
 
 The procedure reports the untrimmed pole at code 31, the trimmed error, and the error with the code held. A run at the trim condition (27 C, 1.8 V) also holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V and prints the signed error of largest magnitude as held_worst_pct, with its temperature and supply. f0 is always read as the band-pass centre of an AC sweep at vout, never from the trim's own phase criterion.
 
+## Model
+
+model/dvcccta.va is the DVCCCTA written as its port equations for OpenVAF, in the notation of the reference paper (Section II, equations 1 and 2, and the non-ideal gains of Section IV, equation 12). X follows alpha (y1 - y2) through Rx, and Z copies IX with gain beta. o1 and o2 sink gm1 (vz - vref2) and gm2 (vz - vref2) with their own gains. Rx = nx VT/(2 IB1) and gm = IB2/(2 n VT) follow the bias currents that flow into the model's ib1 and ib2 pins, so the model tracks the trim code through the transistor bias block. Each transconductance carries one pole and one zero for its excess phase and droop at f0. The node capacitances at y1, y2, z and o2, the o2 output conductance and two input-referred offsets complete it. The model is continuous-time only.
+
+The model bench (`python3 -m tolquad.model`, bench model of signoff/tolquad.toml) fits the model at each corner from block simulations on the same netlist as the other benches, the extracted core fed by the bias block. The core's signal pins are held through ammeters with x on vref. An operating point gives the bias currents and the offsets. AC runs at 1 kHz and at 61.24 kHz, driving y1, y2, z and lp in turn, give the Z current per volt of (y1 - y2) (gX, never the conductance seen at X), the damping at z (gm1 with the output conductances), the o2 current per volt of z (gm2), and the node admittances. Gain, pole and zero come from both frequencies by least squares, and o1 takes o2's pole and zero, since they share the OTA's mirror nodes. The bench then runs spice/tolquad.spice with the model in place of the core (the kit's C1 and C2, the bias block and the buffer as in the filter) and the transistor filter, both at code 31 as an AC sweep at vout from vin3. It prints each fitted parameter, model_f0_khz, transistor_f0_khz and bp_f0_error_pct, the model's band-pass centre against the transistors'. `make model` builds build/model/dvcccta.osdi, and CI stops if openvaf is missing.
+
+## Planted faults
+
+Each planted fault is a patch under tests/faults/ that signoff applies to a copy of the project, never to the product. The sign-off fails if the row or check named beside it still passes with the fault in place.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| buffer_miller_plates | the buffer's Miller plates drawn at 6 um instead of 16 um | buffer_pm (loop bench) |
+| ib2_unit_dropped | the bias block copies IB2 through three mirror units instead of four, so the model's gm1 and gm2 fall by a quarter | q (ac bench) |
+| dda_drain_swapped | one DDA input device drawn with its drain on the wrong side of the load | LVS of the drawn core (signoff/tolquad_core.toml) |
+
 ## Use
 
-The project needs `signoff`, the sign-off command of this design flow, installed on the machine; only SIGNOFF PASS, its last line, is signed off. It also needs ngspice, Magic and netgen, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs what is missing). `make layout-plot` also needs KLayout.
+The project needs `signoff`, the sign-off command of this design flow, installed on the machine; only SIGNOFF PASS, its last line, is signed off. It also needs ngspice, OpenVAF, Magic and netgen, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs what is missing). `make layout-plot` also needs KLayout.
 
 Two commands serve most uses:
 
 - `make trim` runs the production trim at tt on the extracted core and prints, for each supply and temperature at which the code is held, the chosen code, the untrimmed f0, the trimmed error and the held error, and the worst held drift.
-- `make check` runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
+- `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
 Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list. The whole of .ci/run takes about 23 minutes on 8 cores (the run named in the results table), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
 
 | Target | What it does |
 |---|---|
+| `make model` | compiles model/dvcccta.va with OpenVAF into build/model/dvcccta.osdi |
 | `make layout` | draws the DVCCCTA core with Magic into build/layout/dvcccta.gds (CI runs it before the sign-off) |
 | `make layout-plot` | redraws doc/dvcccta_layout.png from that layout |
 | `make phase-offset` | measures the design phase offset on the extracted core at tt and writes tolquad/design_phase.json |
@@ -106,7 +123,8 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 |---|---|
 | spice/ | one subcircuit a file: dvcc, ota, bias (typed out by spice/bias.py), buffer, dvcccta, tolquad |
 | bench/ | the filter benches, their fixture, and bench/blocks/ for the block benches |
-| tolquad/ | trim procedure, waveform and sweep measurement, plots, and the generators of the README results, mismatch and crossings tables |
+| model/ | the Verilog-A model of the DVCCCTA |
+| tolquad/ | model fit and model bench, trim procedure, waveform and sweep measurement, plots, and the generators of the README results, mismatch and crossings tables |
 | layout/ | the Magic script that draws the DVCCCTA core, and the script that plots it |
 | tests/ | pytest cases; cases/ holds the project's own inputs, faults/ the planted-bug patches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
