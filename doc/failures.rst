@@ -155,3 +155,12 @@ Tian probe current sign
 
 temper inside .control
    temper is not a vector inside .control. The block bench that needs it uses a B source, v = temper + 273.15, and reads that node.
+
+Model
+-----
+
+Excess phase as one pole
+   The first model took each transconductance's excess phase as one pole fitted to its phase at 61.24 kHz. Its band-pass centre read 2.86% above the transistors at tt, inside the specification's 3% by little. On the extracted core the Z current per volt of (y1 - y2) droops 5.3% at 61.24 kHz with 9.3 degrees of lag, where one pole of that phase droops only 1.3%. A sweep from 100 Hz to 10 MHz shows the DDA loop's response, which dips to 0.91 near 150 kHz and peaks at 1.27 near 800 kHz. Each transconductance now has a pole and a zero, solved with its gain from the values at 1 kHz and 61.24 kHz, and the model bench reads 0.37%, 0.62% and 0.03% at tt, ss_cold and ff_hot (signoff sim of the model bench, one corner at a time, commit c522d75).
+
+Two-point AC sweep
+   `ac lin 2 1k 61.24k` gives one point in ngspice 45, so the block deck's reader found a single row. The deck runs three points and keeps the two ends.
