@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - X-loop devices with bodies on the rails lose the translinear law: Iq goes as IB1 to the power 1/n with a supply term, f0 moves about 9% over the supply range, Q falls to 0.57 at ss_cold and no fixed DAC part meets the trim span.
      - high
      - Every X-loop device has its body tied to its own source (pfets in their own n-well, nfets in an isolated p-well). gX is taken as the Z current per volt of (y1 - y2) with x held at vref.
-     - dvcc block bench at the four crossings of every corner (doc/crossings.rst); f0_held at every corner on the extracted core (whole run, see L1 and L8); LVS of the drawn wells in ``signoff run signoff/tolquad_core.toml``.
+     - dvcc block bench at the four crossings of every corner (doc/crossings.rst); f0_held at every corner on the extracted core (whole run, see L1 and L8); LVS of the drawn wells in ``signoff run signoff/tolquad_core.toml``. model_agreement at every corner, whose bench takes gX as the Z current per volt of (y1 - y2) with x on vref.
    * - R2
      - A phase read with arctan2 wraps near 180 degrees when f0 lies above the tone, so the search reads every bit as low and ends at code 63.
      - high
@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had the requirements a
      - Loop excess phase leaves a notch residue of about its angle, so the notch at f0 is only -10 to -15 dB.
      - high
      - lp drives y1 and vin2 drives y2, so the direct Z copy (one mirror level a half) gives the loop sign; o1 is made stronger than o2 to cancel the quadrature part of the residue.
-     - function_typ at tt and q at every corner on the extracted core (whole run). The wiring of the drawn core adds excess phase, so the notch is shallower there than on the schematic (function_typ -22.3 dB at tt in the whole run).
+     - function_typ at tt and q at every corner on the extracted core (whole run). The wiring of the drawn core adds excess phase, so the notch is shallower there than on the schematic (function_typ -22.3 dB at tt in the whole run). model_agreement at every corner: the model carries each transconductance's lag and droop at f0 as a fitted pole and zero, since one pole alone left the model 2.86% high at tt (doc/failures.rst).
    * - S1
      - Trimmed and held f0 are judged only on the schematic, while the specification sets both on extracted transistors: layout capacitance on the mirror gates adds lag that the stored phase offset lacks, and moves the trimmed pole by about 0.9% per degree while core_q still passes.
      - high
