@@ -79,5 +79,10 @@ echo "f0_code31_khz = $&f0_code31_khz"
 echo "f0_code63_khz = $&f0_code63_khz"
 echo "step_max_pct = $&step_max_pct"
 echo "step_min_pct = $&step_min_pct"
+
+* f0 at every code against the code, for the datasheet
+let codes = vector(64)
+setscale codes
+wrdata f0_codes.txt f0
 .endc
 .end

@@ -1,0 +1,24 @@
+tolquad lp output noise density at code 31
+.param code=31
+.param vcm={vdd/2}
+.include spice/dvcccta.spice
+.include spice/tolquad.spice
+.include bench/fixture.sp
+
+xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 tolquad
+
+vs1 s1 0 dc {vcm}
+vs2 s2 0 dc {vcm} ac 1
+vs3 s3 0 dc {vcm}
+
+.control
+* the default sparse solver: klu breaks .noise here. no save list either, since
+* .noise keeps nothing while one is active
+noise v(vout) vs2 dec 50 100 1meg
+setplot noise1
+wrdata noise_lp.txt onoise_spectrum
+meas noise density_10k find onoise_spectrum at=10k
+let density_10k_nv = 1e9*density_10k
+echo "density_10k_nv = $&density_10k_nv"
+.endc
+.end
