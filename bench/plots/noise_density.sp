@@ -15,10 +15,10 @@ vs3 s3 0 dc {vcm}
 * the default sparse solver: klu breaks .noise here. no save list either, since
 * .noise keeps nothing while one is active
 noise v(vout) vs2 dec 50 100 1meg
+setplot noise2
+let lp_uvrms_100_1meg = 1e6*onoise_total
+echo "lp_uvrms_100_1meg = $&lp_uvrms_100_1meg"
 setplot noise1
 wrdata noise_lp.txt onoise_spectrum
-meas noise density_10k find onoise_spectrum at=10k
-let density_10k_nv = 1e9*density_10k
-echo "density_10k_nv = $&density_10k_nv"
 .endc
 .end
