@@ -13,7 +13,7 @@ test:
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot datasheet-plots datasheet
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/dvcccta.gds
@@ -80,3 +80,7 @@ clean:
 
 plots:
 	$(PYTHON) -m tolquad.plots
+
+# each plot from its own simulation at tt, outside CI
+datasheet-plots: layout
+	$(PYTHON) -m tolquad.datasheet_plots

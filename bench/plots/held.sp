@@ -22,7 +22,7 @@ echo "code = $&code"
 
 save v(vout)
 ac dec 400 10k 400k
-wrdata response_bp.txt v(vout)
+wrdata response_bp.txt vr(vout) vi(vout)
 let mag = db(v(vout))
 meas ac peak_db max mag
 let rel = mag - peak_db
