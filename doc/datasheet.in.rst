@@ -1,0 +1,129 @@
+Tolquad
+=======
+
+Tolquad is a resistorless gm-C universal biquad, delivered as a hard macro for SKY130 at 1.8 V. One differential voltage current controlled conveyor transconductance amplifier (DVCCCTA) and two grounded 20 pF MIM capacitors set a pole at 61.24 kHz with Q = 1. The filter is the three-input, single-output voltage-mode biquad of "Universal Biquadratic Filter Employing Single Differential Voltage Current Controlled Conveyor Transconductance Amplifier" (Section III, equation 3), built here in weak-inversion CMOS. A bias block derives every current of the DVCCCTA from a 1 uA PTAT reference through a 6-bit trim DAC, which moves the pole from below 46 kHz to above 77 kHz, and a unity-gain buffer drives the output into the ADC's 5 pF sampling load. The trim code is chosen once at production test and then held, which keeps the pole within 2% of 61.24 kHz at the trim condition and within 5% over supply and temperature.
+
+Block diagram
+-------------
+
+::
+
+      lp ──► y1 ┌─────────── dvcccta ────────────┐
+    vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
+                │   x ─ vref        z(+) ──┐     │   lp ──┤├── vin1
+                │ ota: in+ = z, in- = vref2│     │    │
+                │   o1 ─► z (damping) ◄────┘     │    └─► buffer (follower) ─► vout ─► ADC 5 pF
+                │   o2 ─► lp ───────────────────────►
+                └────────────────────────────────┘   z ──┤├── vin3
+     iref (PTAT 1 uA) ─► bias: trim DAC ─► ib1, ib2, ibd, ibuf, vref, vref2      C1
+
+The X stage of the DVCC is a translinear class-AB loop whose devices each have their body tied to their own source, so its resistance Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). IB1 and IB2 come from the same trim DAC, so the code moves gX and gm together and f0 with them, while Q rests on the ratio of the two currents and holds.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - Pin
+     - Direction
+     - Function
+   * - vin1, vin2, vin3
+     - input
+     - filter inputs at a common mode of vdd/2; the mode is set by which inputs carry the signal
+   * - vout
+     - output
+     - buffered filter output into the ADC's 5 pF sampling load
+   * - iref
+     - input
+     - 1 uA PTAT reference at 27 C, flowing into the pin
+   * - trim0 to trim5
+     - input
+     - static trim code, trim0 the LSB, CMOS levels
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+Modes
+-----
+
+An input that carries no signal is held at the common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - Mode
+     - vin1
+     - vin2
+     - vin3
+     - Response at vout
+   * - low-pass
+     - common mode
+     - signal
+     - common mode
+     - non-inverting low-pass
+   * - inverted band-pass
+     - common mode
+     - common mode
+     - signal
+     - band-pass, 180 degrees at f0
+   * - high-pass
+     - signal
+     - common mode
+     - signal
+     - high-pass
+   * - notch
+     - signal
+     - signal
+     - signal
+     - notch at f0
+
+Operating point
+---------------
+
+The table gives the operating point at tt, 27 C and 1.8 V with the trim code at 31, the middle of its range. Each figure names the run that printed it. gX and gm are designed equal, so each equals their geometric mean, which is 2 pi f0 C.
+
+{{operating_point}}
+
+Trim
+----
+
+The pole is trimmed at 27 C and 1.8 V in the inverted band-pass mode. A 61.24 kHz, 30 mVpp tone is applied to vin3 with vin1 and vin2 at the common mode, and the phase of vout against vin3 is read once the response has settled. A sine at the known frequency is fitted to vin3 and to vout, and the phase error is the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. The design phase offset is the lag of the buffer and the loop at the pole, measured on the extracted core at tt by ``make phase-offset`` and stored in tolquad/design_phase.json. A positive error means that the pole lies above the tone.
+
+The six bits are searched from the MSB. A trial bit is kept when the error is negative and cleared when it is positive, and after the LSB the better of the two codes that bracket the crossing is kept, so the error left is within half a step. A search takes six or seven readings. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio of vout to vin3 implies a band-pass peak gain outside 0.5 to 2 (a live part gives about 0.97). A vout stuck at a level, a vout of noise alone or a vout 60 dB down therefore stops the trim with an error, and the part is rejected.
+
+The trim bench and a tester use the same measurement code. On a tester the procedure is as follows.
+
+1. Power the part at 1.8 V and 27 C with 1 uA into iref, and hold vin1 and vin2 at 0.9 V.
+2. Drive trim0 to trim5 to the trial code at CMOS levels. The pins drive the trim DAC's switches directly and nothing latches them, so the code must stay applied.
+3. Apply the tone to vin3 around 0.9 V. The trim bench starts each code from its operating point and lets six periods (98 us) pass before the fit. A tester must also let the bias settle after a code change, which the benches have not simulated.
+4. Record vin3 and vout over the next four periods and store the record as a CSV file with the columns time, vin3 and vout, in seconds and volts. The trim bench takes 200 points a period. The fit needs no fixed rate, but no other rate has been run.
+5. Read the record with ``tolquad.record.read_tester_csv`` and take the phase error from ``tolquad.phase.record_error_deg`` with the tone frequency, the design phase offset and four periods. A ``RecordError`` or ``MeasurementError`` rejects the part.
+6. ``tolquad.search.binary_search`` calls steps 2 to 5 for each trial code and returns the chosen code with every reading.
+7. Program the chosen code into the chip's trim store, which then drives trim0 to trim5 for as long as the part is powered.
+
+The trim bench runs this procedure on ngspice transient output instead of a tester record, then reads f0 at the chosen code from an AC sweep at vout and holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V.
+
+Specification
+-------------
+
+The table lists every row of the specification, the project's own rows of signoff/tolquad.toml and the core's row of signoff/tolquad_core.toml. The worst value is the one nearest a limit over every corner, condition and sample of the row, and the margin is its distance to that limit in the row's unit, positive when the limit is met. A mismatch row with a 3 sigma statistic holds the mean less and plus 3 sigma at each corner. A stretch row gates nothing.
+
+{{specification}}
+
+Plots
+-----
+
+{{plots}}
+
+Population
+----------
+
+{{population}}
+
+Verification scope
+------------------
+
+Tolquad has no logic that acts during a run (the trim code is a static pin driving transistor switches), so there is no logic bench, reset test or OpenROAD flow.
