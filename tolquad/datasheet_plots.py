@@ -119,6 +119,8 @@ def trim_plot(label):
     top.axhline(F0_TARGET_HZ / 1e3, color="grey", linewidth=0.8, linestyle=":")
     top.plot([0, 6], [46, 46], color="tab:red", linewidth=1.0)
     top.plot([57, 63], [77, 77], color="tab:red", linewidth=1.0)
+    top.text(7, 46, "at most 46 kHz at code 0", fontsize=7, va="center", color="tab:red")
+    top.text(56, 77, "at least 77 kHz at code 63", fontsize=7, va="center", ha="right", color="tab:red")
     top.set_ylabel("f0 (kHz)")
     top.set_title("f0 against trim code, extracted core, tt, 27 C, 1.8 V", fontsize=10)
     bottom.plot(codes[1:], step, marker=".", markersize=3, linewidth=0.8)
@@ -152,10 +154,10 @@ def held_plot(code, label):
     folder = SIGNOFF / "plots.sim.held" / "spec" / "held"
     error = {}
     for run in folder.iterdir():
-        match = re.fullmatch(r"tt_temp_([-\d.]+)_vdd_([\d.]+)_code_([\d.]+)", run.name)
-        if not match:
+        settings = dict(re.findall(r"_(code|temp|vdd)_(-?[\d.]+)", run.name))
+        if not run.name.startswith("tt_") or len(settings) != 3:
             raise PlotError(f"{run}: unexpected run folder")
-        temp, vdd, ran = (float(group) for group in match.groups())
+        temp, vdd, ran = (float(settings[key]) for key in ("temp", "vdd", "code"))
         if figures(run / "run.log", ["code"])["code"] != code or ran != code:
             raise PlotError(f"{run}: the trim pins do not carry code {code}")
         try:
@@ -173,6 +175,8 @@ def held_plot(code, label):
     for limit, style in ((5.0, "-"), (3.0, ":")):
         for sign in (-1, 1):
             axes.axhline(sign * limit, color="tab:red", linewidth=0.8, linestyle=style)
+    axes.text(-22, 5.15, "f0_held", fontsize=7, color="tab:red")
+    axes.text(-22, 3.15, "f0_held_stretch", fontsize=7, color="tab:red")
     axes.axhline(0.0, color="grey", linewidth=0.5)
     axes.set_ylim(-6, 6)
     axes.set_xlabel("temperature (C)")
@@ -203,7 +207,7 @@ def noise_plot(label):
     figure, axes = plt.subplots(figsize=(6.4, 4.0))
     axes.loglog(frequency, density * 1e9, linewidth=1.0)
     axes.axvspan(1e3, 200e3, color="tab:blue", alpha=0.08)
-    axes.text(1.2e3, density.min() * 1e9 * 1.2, f"1 to 200 kHz: {total * 1e6:.1f} uV rms", fontsize=8)
+    axes.text(1.2e3, density.min() * 1e9 * 1.2, f"1 to 200 kHz (noise row): {total * 1e6:.1f} uV rms", fontsize=8)
     axes.set_xlim(100, 1e6)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("vout noise (nV/sqrt(Hz))")
