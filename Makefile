@@ -84,3 +84,9 @@ plots:
 # each plot from its own simulation at tt, outside CI
 datasheet-plots: layout
 	$(PYTHON) -m tolquad.datasheet_plots
+
+# tables from the last whole run, which RUN describes; DATASHEET_OPTIONS passes --core-run,
+# --signoff-dir or --no-population
+datasheet:
+	@test -n "$(RUN)" || { echo 'usage: make datasheet RUN="the run, in words" [DATASHEET_OPTIONS=...]'; exit 1; }
+	$(PYTHON) -m tolquad.datasheet --run "$(RUN)" $(DATASHEET_OPTIONS)
