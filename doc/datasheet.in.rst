@@ -109,7 +109,7 @@ The trim bench runs this procedure on ngspice transient output instead of a test
 Specification
 -------------
 
-The table lists every row of the specification, the project's own rows of signoff/tolquad.toml and the core's row of signoff/tolquad_core.toml. The worst value is the one nearest a limit over every corner, condition and sample of the row, and the margin is its distance to that limit in the row's unit, positive when the limit is met. A mismatch row with a 3 sigma statistic holds the mean less and plus 3 sigma at each corner. A stretch row gates nothing.
+The table lists every row of the specification, the project's own rows of signoff/tolquad.toml and the core's row of signoff/tolquad_core.toml. The worst value is the one nearest a limit over every corner, condition and sample of the row, and the margin is its distance to that limit in the row's unit, positive when the limit is met. A mismatch row with a 3 sigma statistic holds the mean less and plus 3 sigma at each corner. A stretch row gates nothing. The capacitors are kit MIM devices in every bench, with no drawn layout, so their source is the schematic.
 
 {{specification}}
 

@@ -24,14 +24,14 @@ CONFIGS = (ROOT / "signoff" / "tolquad.toml", ROOT / "signoff" / "tolquad_core.t
 CAPACITANCE_F = 20e-12
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PLOTS = [
-    ("trim_f0.png", "f0 at every trim code and the step to each code from the one below, at tt"),
-    ("held_f0.png", "f0 with the trimmed code held, over temperature at three supplies, at tt"),
-    ("noise_density.png", "low-pass output noise density at tt and code 31"),
+    ("trim_f0.png", "Pole frequency at every trim code, and the step to each code from the one below, at tt"),
+    ("held_f0.png", "Pole frequency with code {code} held, the code that the trim bench finds at tt, over temperature at three supplies"),
+    ("noise_density.png", "Low-pass output noise density at tt and code 31"),
 ]
 REUSED = [
-    ("responses.png", "the four responses at vout at tt and code 31",
-     "make plots (signoff sim signoff/tolquad.toml ac --corner tt --samples 0)"),
-    ("dvcccta_layout.png", "the DVCCCTA core layout", "make layout-plot (klayout -zz -r layout/plot.py)"),
+    ("responses.png", "The four responses at vout at tt and code 31", "make plots",
+     "signoff sim signoff/tolquad.toml ac --corner tt --samples 0"),
+    ("dvcccta_layout.png", "The DVCCCTA core layout", "make layout-plot", "klayout -zz -r layout/plot.py"),
 ]
 
 
@@ -324,7 +324,7 @@ def specification(runs, reasons):
     for run in runs:
         lines.append(f"Run {run.name}: {run.description}. The DVCCCTA core ran as ``{run.core}``")
         if run.schematic:
-            lines[-1] += f", and {' and '.join(run.schematic)} from {'its' if len(run.schematic) == 1 else 'their'} schematic"
+            lines[-1] += f", and {' and '.join(run.schematic)} from {'its schematic' if len(run.schematic) == 1 else 'their schematics'}"
         lines[-1] += "."
         changed = changed_inputs(run.folder)
         if changed:
@@ -365,8 +365,8 @@ def operating_point(run, plots):
     idd = value_at(run, "idd", "tt")
     point = plots["operating_point"]
     figures = point["figures"]
-    bench = f"op bench, ``{point['command']}``, commit {plots['commit']}"
-    signoff = f"sign-off run {run.name}"
+    bench = "op bench"
+    signoff = f"run {run.name}"
     rows = [
         ["C1, C2", "20 pF each", "design value, sixteen 25 by 25 um MIM capacitors each (spice/tolquad.spice)"],
         ["f0", f"{f0 / 1e3:.4g} kHz", f"ac bench at tt, {signoff}"],
@@ -381,8 +381,10 @@ def operating_point(run, plots):
         ["IDD", f"{idd:.4g} uA", f"idd row at tt, {signoff}"],
     ]
     note = (
-        f"The op bench ran the DVCCCTA core as ``{point['core_netlist']}`` with the bias block, buffer and"
-        " capacitors as schematic, and reads each bias current at the cascode that delivers it."
+        f"The op bench is ``{point['command']}`` on commit {plots['commit']} (``make datasheet-plots``). It ran the"
+        f" DVCCCTA core as ``{point['core_netlist']}`` with the bias block, buffer and capacitors as schematic,"
+        f" and reads each bias current at the cascode that delivers it. Run {run.name} is described under"
+        " Specification."
     )
     return list_table(["Quantity", "Value", "Source"], rows, [22, 14, 64]) + "\n\n" + note
 
@@ -402,13 +404,16 @@ def plots_section(plots):
         entry = plots["plots"][name]
         commands = " and ".join(f"``{command}``" for command in entry["commands"])
         blocks.append(
-            f".. figure:: {name}\n\n   {title.capitalize()}, on the core as ``{entry['core_netlist']}``,"
+            f".. figure:: {name}\n\n   {title.format(code=plots['held_code'])}, on the core as ``{entry['core_netlist']}``,"
             f" from {commands} on commit {plots['commit']} (``make datasheet-plots``)."
         )
-    for name, title, command in REUSED:
+    for name, title, target, command in REUSED:
         if not (ROOT / "doc" / name).is_file():
             raise DatasheetError(f"doc/{name} is missing")
-        blocks.append(f".. figure:: {name}\n\n   {title.capitalize()}, from ``{command}``, committed with {last_commit(ROOT / 'doc' / name)}.")
+        blocks.append(
+            f".. figure:: {name}\n\n   {title}, from ``{target}``, which runs ``{command}``;"
+            f" the picture was committed with {last_commit(ROOT / 'doc' / name)}."
+        )
     return "\n\n".join(blocks)
 
 
