@@ -101,6 +101,8 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | `make mismatch` | writes the per-device mismatch budget, doc/mismatch.rst, on the schematic |
 | `make offset-300` | runs the offset bench with 300 seeds at tt into build/offset-300.log |
 | `make plots` | redraws doc/responses.png |
+| `make datasheet-plots` | reruns the sweep, trim, held f0, noise density and operating point benches at tt on the extracted core, redraws doc/trim_f0.png, doc/held_f0.png and doc/noise_density.png and records the runs in doc/datasheet_runs.json |
+| `make datasheet RUN="..."` | writes doc/datasheet.rst from doc/datasheet.in.rst and the last whole run in build/signoff, which RUN describes (`DATASHEET_OPTIONS` passes --core-run, --signoff-dir or --no-population) |
 
 | Path | Contents |
 |---|---|
@@ -110,4 +112,4 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | layout/ | the Magic script that draws the DVCCCTA core, and the script that plots it |
 | tests/ | pytest cases; cases/ holds the project's own inputs, faults/ the planted-bug patches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table, failure notes, plots |
+| doc/ | datasheet and its template, design review table, failure notes, plots |
