@@ -20,7 +20,7 @@ build/model/dvcccta.osdi: model/dvcccta.va
 	mkdir -p build/model
 	openvaf model/dvcccta.va -o $@
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot datasheet-plots datasheet
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/dvcccta.gds
@@ -87,3 +87,13 @@ clean:
 
 plots:
 	$(PYTHON) -m tolquad.plots
+
+# each plot from its own simulation at tt, outside CI
+datasheet-plots: layout
+	$(PYTHON) -m tolquad.datasheet_plots
+
+# tables from the last whole run, which RUN describes; DATASHEET_OPTIONS passes --core-run,
+# --signoff-dir or --no-population
+datasheet:
+	@test -n "$(RUN)" || { echo 'usage: make datasheet RUN="the run, in words" [DATASHEET_OPTIONS=...]'; exit 1; }
+	$(PYTHON) -m tolquad.datasheet --run "$(RUN)" $(DATASHEET_OPTIONS)
