@@ -106,6 +106,11 @@ The trim bench and a tester use the same measurement code. On a tester the proce
 
 The trim bench runs this procedure on ngspice transient output instead of a tester record, then reads f0 at the chosen code from an AC sweep at vout and holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V.
 
+Model
+-----
+
+model/dvcccta.va describes the DVCCCTA for OpenVAF as the port equations of the reference paper (Section II, equations 1 and 2). X follows y1 - y2 through Rx = nx VT/(2 IB1) and Z copies IX. o1 and o2 sink gm (vz - vref2) with gm = IB2/(2 n VT) and their own slope factors. The bias currents enter through the model's own pins, so the model follows the trim code. Each transconductance has one pole and one zero, and the node capacitances and two input-referred offsets complete the model. The model bench fits every parameter at each corner from block simulations of the extracted core fed by the bias block, then compares the band-pass centre of the filter built around the model with the transistor filter's at code 31 (row model_agreement).
+
 Specification
 -------------
 
