@@ -19,11 +19,11 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-The table below is written by `python3 -m tolquad.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row is met on the extracted core except model_agreement, whose model is not built yet; it stands in signoff/pending, so the sign-off ends SIGNOFF OPEN, not PASS. A stretch row is printed and gates nothing.
+The table below is written by `python3 -m tolquad.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row is met on the extracted core, signoff/pending is empty, and both configurations end SIGNOFF PASS. A stretch row is printed and gates nothing; the two stretch rows, f0_held_stretch and offset_stretch, are missed.
 
 <!-- results: written by python3 -m tolquad.results from the run named below -->
 
-Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit a1d6f51 (.ci/run wall time 23 min 52 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 985c4ad (.ci/run wall time 27 min 02 s, 8 cores shared with two other jobs). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 
 | noise | at most 200 | uV | 76.17 | 65.89 | 88.97 | met |
 | thd | at most -40 | dB | -57.8 | -47.63 | -72.18 | met |
 | idd | at most 25 | uA | 21.56 |  |  | met |
-| model_agreement | at least -3, at most 3 | % |  |  |  | not measured, listed in signoff/pending |
+| model_agreement | at least -3, at most 3 | % | 0.3677 | 0.6184 | 0.0332 | met |
 | function_typ | at most -20 | dB | -22.3 |  |  | met |
 | function | at most -30 | dB | -39.13 | -60.28 | -35.09 | met |
 | buffer_pm | at least 45 | deg | 70.47 | 72.02 | 69.3 | met |
@@ -105,7 +105,7 @@ Two commands serve most uses:
 - `make trim` runs the production trim at tt on the extracted core and prints, for each supply and temperature at which the code is held, the chosen code, the untrimmed f0, the trimmed error and the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list. The whole of .ci/run takes about 23 minutes on 8 cores (the run named in the results table), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which is empty at present. The whole of .ci/run takes about 23 to 27 minutes on 8 cores (27 min 02 s in the run named in the results table, with two other jobs on the machine), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
 
 | Target | What it does |
 |---|---|
