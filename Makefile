@@ -3,9 +3,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch clean
+.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch population clean
 
-check: test model layout signoff
+# the population tests simulate the model, so it is built first
+check: model test layout signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -81,6 +82,24 @@ offset-300:
 # each device's share of q, f0 and offset sigma, on the schematic, outside CI
 mismatch:
 	$(PYTHON) -m tolquad.mismatch --corner $(CORNER) --source "schematic, commit $$(git rev-parse --short HEAD)"
+
+# the production trim on model parts drawn from the block benches under mismatch, outside CI
+POPULATION_CORNERS := tt ss_cold ff_hot
+
+population: model layout
+	rm -rf build/population
+	mkdir -p build/population
+	for corner in $(POPULATION_CORNERS); do \
+		signoff sim bench/population.toml model_blocks --corner $$corner --samples 30 -j 2 \
+			--out build/population/$$corner/mismatch > build/population/$$corner-mismatch.log \
+			|| { cat build/population/$$corner-mismatch.log; exit 1; }; \
+		cat build/population/$$corner-mismatch.log; \
+	done
+	signoff sim bench/population.toml population_nominal --corner $$(echo $(POPULATION_CORNERS) | tr ' ' ,) -j 2 \
+		--out build/population/nominal > build/population/nominal.log || { cat build/population/nominal.log; exit 1; }
+	cat build/population/nominal.log
+	$(PYTHON) -m tolquad.population run $(POPULATION_CORNERS)
+	$(PYTHON) -m tolquad.population report
 
 clean:
 	rm -rf build

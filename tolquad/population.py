@@ -1,0 +1,1026 @@
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ
+from .model import OSDI, Parameters, block_parameters, filter_f0_hz, model_filter, model_session
+from .phase import MeasurementError, record_error_deg
+from .raw import read_raw
+from .record import Record, RecordError, read_wrdata
+from .response import band_pass_centre
+from .search import binary_search, largest
+from .spice import ROOT, SPICEINIT, SimulationError
+from .trim import (
+    EXTREMES,
+    FIT_PERIODS,
+    SETTLE_PERIODS,
+    STEPS_PER_PERIOD,
+    TONE_VPP,
+    TRIM_TEMP,
+    TRIM_VDD,
+    design_phase_offset_deg,
+    sweep_deck,
+)
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+CONDITIONS = [(TRIM_TEMP, TRIM_VDD)] + EXTREMES
+BLOCK_CODES = (0, CODE_DEFAULT, CODE_MAX)
+BUILD = ROOT / "build" / "population"
+
+PARTS = 1000
+SEED = 61240
+BATCH = 250
+WORKERS = 2
+SAMPLES = 30
+
+# printed by tolquad.model --blocks: what a part draws, and whether its deviation is a ratio or a difference
+RELATIVE = ("ib1_na", "ib2_na", "nx", "n1", "n2", "taux_ns", "tau2_ns", "cy1_ff", "cy2_ff", "cz_ff", "co2_ff",
+            "go2_ns", "c1_pf", "c2_pf")
+ABSOLUTE = ("zerox_ns", "zero2_ns", "vosx_mv", "vos2_mv")
+DRAWN = RELATIVE + ABSOLUTE
+SCALES = {"ib1_na": 1e-9, "ib2_na": 1e-9, "taux_ns": 1e-9, "tau2_ns": 1e-9, "zerox_ns": 1e-9, "zero2_ns": 1e-9,
+          "cy1_ff": 1e-15, "cy2_ff": 1e-15, "cz_ff": 1e-15, "co2_ff": 1e-15, "go2_ns": 1e-9, "c1_pf": 1e-12,
+          "c2_pf": 1e-12, "vosx_mv": 1e-3, "vos2_mv": 1e-3, "nx": 1.0, "n1": 1.0, "n2": 1.0}
+# where each drawn figure lands among the model's parameters
+TARGETS = {"nx": ["nx"], "n1": ["n1"], "n2": ["n2"], "taux_ns": ["taux"], "zerox_ns": ["zerox"],
+           "tau2_ns": ["tau1", "tau2"], "zero2_ns": ["zero1", "zero2"], "cy1_ff": ["cy1"], "cy2_ff": ["cy2"],
+           "cz_ff": ["cz"], "co2_ff": ["co2"], "go2_ns": ["go2"], "vosx_mv": ["vosx"], "vos2_mv": ["vos2"]}
+
+LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+class PopulationError(RuntimeError):
+    """Inputs or results that a population run cannot use."""
+
+
+# nominal benches at the corner's process
+
+def _supply_and_trim(temp, vdd, code):
+    trims = "".join(
+        f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
+    )
+    return (
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        ".param vcm={vdd/2}\n"
+        f".param code={code}\n"
+        "vsupply vdd 0 {vdd}\n"
+        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
+        "rref iref 0 100meg\n" + trims
+    )
+
+
+def _bias_block(pins):
+    """The bias block alone, its current outputs held at the core's pin voltages."""
+    return (
+        "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
+        f"vmb1 bib1 0 {pins['vib1']:.6g}\n"
+        f"vmbd bibd 0 {pins['vibd']:.6g}\n"
+        f"vmb2 bib2 0 {pins['vib2']:.6g}\n"
+    )
+
+
+def bias_sweep_deck(temp, vdd, pins):
+    """IB1, IBD and IB2 at every code, in one dc sweep of the code.
+
+    The trim pins follow a swept source through behavioural sources; the half count
+    keeps floor() off its edges.
+    """
+    trims = "".join(
+        f"btrim{bit} trim{bit} 0 v = {vdd}*(floor((v(code)+0.5)/{1 << bit})-2*floor((v(code)+0.5)/{2 << bit}))\n"
+        for bit in range(6)
+    )
+    return (
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        "vsupply vdd 0 {vdd}\n"
+        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
+        "rref iref 0 100meg\n"
+        "vcode code 0 0\n" + trims + _bias_block(pins) + ".control\n"
+        "option klu\n"
+        f"dc vcode 0 {CODE_MAX} 1\n"
+        "wrdata bias_sweep.txt i(vmb1) i(vmbd) i(vmb2) v(vref) v(vref2)\n"
+        ".endc\n"
+    )
+
+
+def buffer_deck(temp, vdd, pins):
+    """The buffer into the ADC load, fed by the bias block at the default code, driven at its input."""
+    return (
+        _supply_and_trim(temp, vdd, CODE_DEFAULT)
+        + _bias_block(pins)
+        + "vbuffer drive 0 dc {vcm} ac 1\n"
+        "vain drive inp 0\n"
+        "xbuffer inp vout vout ibuf vdd 0 buffer\n"
+        + "".join(f"xload{unit} vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n" for unit in range(1, 5))
+        + ".control\n"
+        "option klu\n"
+        "op\n"
+        f"ac lin 3 1k {F0_TARGET_HZ:g}\n"
+        "wrdata buffer_ac.txt vr(vout) vi(vout) real(i(vain)) imag(i(vain))\n"
+        ".endc\n"
+    )
+
+
+def read_buffer(path):
+    """One-pole follower from the response at 1 kHz and at the tone: dc gain, pole and input capacitance."""
+    frequency, (real, imaginary, current_real, current_imaginary) = read_wrdata(path, 4)
+    if frequency.size != 3 or not np.isclose(frequency[-1], F0_TARGET_HZ, rtol=1e-6):
+        raise RecordError(f"{path}: expected three points up to {F0_TARGET_HZ:g} Hz")
+    gain = real + 1j * imaginary
+    inverse = gain[0] / gain[-1]
+    if not inverse.imag > 0.0:
+        raise RecordError(f"{path}: the buffer shows no lag at {F0_TARGET_HZ:g} Hz")
+    capacitance = current_imaginary[-1] / (2.0 * math.pi * frequency[-1])
+    return {
+        "gain": float(abs(gain[0])),
+        "pole_hz": float(F0_TARGET_HZ / inverse.imag),
+        "cin": float(max(0.0, capacitance)),
+    }
+
+
+def nominal(session, netlist_name):
+    conditions = []
+    for temp, vdd in CONDITIONS:
+        blocks = {}
+        for code in BLOCK_CODES:
+            block, parameters = block_parameters(session, temp, vdd, code)
+            blocks[str(code)] = {
+                "parameters": asdict(parameters),
+                **{
+                    key: getattr(block, key)
+                    for key in ("ib1", "ibd", "ib2", "vib1", "vibd", "vib2", "vref", "vref2", "vcm", "c1", "c2")
+                },
+            }
+        pins = blocks[str(CODE_DEFAULT)]
+        (path,) = session.run(f"bias_{temp:g}C_{vdd:g}V", bias_sweep_deck(temp, vdd, pins), ["bias_sweep.txt"])
+        codes, (ib1, ibd, ib2, vref, vref2) = read_wrdata(path, 5)
+        if codes.size != CODE_MAX + 1 or not np.allclose(codes, np.arange(CODE_MAX + 1), atol=1e-6):
+            raise RecordError(f"{path}: expected codes 0 to {CODE_MAX}")
+        bias = {"ib1": list(ib1), "ibd": list(ibd), "ib2": list(ib2), "vref": list(vref), "vref2": list(vref2)}
+        (path,) = session.run(f"buffer_{temp:g}C_{vdd:g}V", buffer_deck(temp, vdd, pins), ["buffer_ac.txt"])
+        conditions.append({"temp": temp, "vdd": vdd, "blocks": blocks, "bias": bias, "buffer": read_buffer(path)})
+    data = {"netlist": netlist_name, "conditions": conditions}
+    check_bias(data)
+
+    # the population's part against the model and the transistors, at the default code
+    typical = condition(data, TRIM_TEMP, TRIM_VDD)
+    parameters = Parameters(**typical["blocks"][str(CODE_DEFAULT)]["parameters"])
+    data["checks"] = {
+        "transistor_f0_hz": filter_f0_hz(session, "transistor_filter", sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT)),
+        "model_filter_f0_hz": filter_f0_hz(
+            session,
+            "model_filter",
+            model_filter(parameters) + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, top="tolquad_model"),
+        ),
+    }
+    return data
+
+
+def condition(data, temp, vdd):
+    for entry in data["conditions"]:
+        if math.isclose(entry["temp"], temp) and math.isclose(entry["vdd"], vdd):
+            return entry
+    raise PopulationError(f"nominal data hold no run at {temp:g} C, {vdd:g} V")
+
+
+def check_bias(data):
+    """The sweep's bias currents must agree with the block runs at the codes they share."""
+    for entry in data["conditions"]:
+        for code in BLOCK_CODES:
+            block = entry["blocks"][str(code)]
+            for key in ("ib1", "ibd", "ib2"):
+                swept = entry["bias"][key][code]
+                if not math.isclose(swept, block[key], rel_tol=1e-3):
+                    raise PopulationError(
+                        f"{key} at code {code}, {entry['temp']:g} C, {entry['vdd']:g} V: sweep {swept:.5g} A "
+                        f"against block {block[key]:.5g} A"
+                    )
+
+
+# a part's model at one condition and code
+
+PARAMETER_NAMES = list(Parameters.__dataclass_fields__)
+CHECK_CODES = (15, 47)
+
+
+def interpolated(entry, code):
+    """Block parameters at any code, piecewise linear in the code between the block runs."""
+    known = np.array(BLOCK_CODES, dtype=float)
+    blocks = [entry["blocks"][str(value)] for value in BLOCK_CODES]
+    model = {
+        name: float(np.interp(code, known, [block["parameters"][name] for block in blocks]))
+        for name in PARAMETER_NAMES
+    }
+    capacitors = {name: float(np.interp(code, known, [block[name] for block in blocks])) for name in ("c1", "c2")}
+    return model, capacitors
+
+
+def nominal_values(entry, code, model=None, capacitors=None):
+    if model is None:
+        model, capacitors = interpolated(entry, code)
+    bias = {key: entry["bias"][key][code] for key in ("ib1", "ibd", "ib2", "vref", "vref2")}
+    return {"model": dict(model), **capacitors, **bias, "buffer": dict(entry["buffer"])}
+
+
+def apply_deviation(values, deviation):
+    """A part's drawn deviations on nominal values: ratios on the relative figures, differences on the rest."""
+    values = {**values, "model": dict(values["model"])}
+    for name, amount in deviation.items():
+        if name in ("ib1_na", "ib2_na", "c1_pf", "c2_pf"):
+            key = name.split("_")[0]
+            values[key] *= 1.0 + amount
+            continue
+        for target in TARGETS[name]:
+            if name in RELATIVE:
+                values["model"][target] *= 1.0 + amount
+            else:
+                values["model"][target] += amount * SCALES[name]
+    return values
+
+
+def part_values(data, deviation, temp, vdd, code):
+    return apply_deviation(nominal_values(condition(data, temp, vdd), code), deviation)
+
+
+# part decks: the model alone, no kit device
+
+def part_netlist(index, values):
+    node = f"p{index}"
+    model = values["model"]
+    buffer = values["buffer"]
+    card = " ".join(f"{name}={model[name]:.8g}" for name in PARAMETER_NAMES)
+    # x sits on vref and o1 on z, as the core is wired in the filter
+    return (
+        f".model part{index} dvcccta_va {card}\n"
+        f"n{node} {node}lp {node}vin2 {node}vref {node}z {node}z {node}lp {node}vref {node}vref2 "
+        f"{node}ib1 {node}ibd {node}ib2 0 part{index}\n"
+        f"i{node}b1 0 {node}ib1 {values['ib1']:.8g}\n"
+        f"i{node}bd 0 {node}ibd {values['ibd']:.8g}\n"
+        f"i{node}b2 0 {node}ib2 {values['ib2']:.8g}\n"
+        f"v{node}ref {node}vref 0 {values['vref']:.8g}\n"
+        f"v{node}ref2 {node}vref2 0 {values['vref2']:.8g}\n"
+        f"r{node}in1 s1 {node}vin1 1k\n"
+        f"r{node}in2 s2 {node}vin2 1k\n"
+        f"r{node}in3 s3 {node}vin3 1k\n"
+        f"c{node}1 {node}z {node}vin3 {values['c1']:.8g}\n"
+        f"c{node}2 {node}lp {node}vin1 {values['c2']:.8g}\n"
+        f"c{node}in {node}lp 0 {buffer['cin']:.8g}\n"
+        f"e{node}buffer {node}follow 0 {node}lp 0 {buffer['gain']:.8g}\n"
+        f"r{node}buffer {node}follow {node}vout 1k\n"
+        f"c{node}buffer {node}vout 0 {1.0 / (2.0 * math.pi * 1e3 * buffer['pole_hz']):.8g}\n"
+    )
+
+
+def _saves(vectors):
+    lines = []
+    for start in range(0, len(vectors), 16):
+        lines.append(".save " + " ".join(vectors[start : start + 16]) + "\n")
+    return "".join(lines)
+
+
+def tone_batch(temp, vdd, parts):
+    """The trim's tone on vin3 of every part at once, with the timing of the production trim."""
+    period = 1.0 / F0_TARGET_HZ
+    stop = (SETTLE_PERIODS + FIT_PERIODS) * period
+    step = period / STEPS_PER_PERIOD
+    vectors = [f"v(p{index}{pin})" for index in parts for pin in ("vin3", "vout")]
+    return (
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        ".param vcm={vdd/2}\n"
+        "vs1 s1 0 {vcm}\n"
+        "vs2 s2 0 {vcm}\n"
+        f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {F0_TARGET_HZ} 0 0 0)\n"
+        + "".join(part_netlist(index, values) for index, values in parts.items())
+        + _saves(vectors)
+        + ".control\n"
+        "set filetype=binary\n"
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+        "linearize\n"
+        "write parts.raw\n"
+        ".endc\n"
+    )
+
+
+def sweep_batch(temp, vdd, parts):
+    """The inverted band-pass AC sweep of the trim, every part at once."""
+    vectors = [f"v(p{index}vout)" for index in parts]
+    return (
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        ".param vcm={vdd/2}\n"
+        "vs1 s1 0 {vcm}\n"
+        "vs2 s2 0 {vcm}\n"
+        "vs3 s3 0 dc {vcm} ac 1\n"
+        + "".join(part_netlist(index, values) for index, values in parts.items())
+        + _saves(vectors)
+        + ".control\n"
+        "set filetype=binary\n"
+        "ac dec 400 10k 400k\n"
+        "write parts.raw\n"
+        ".endc\n"
+    )
+
+
+class Simulator:
+    """Runs part decks in one folder with the OSDI model loaded, at most WORKERS at once."""
+
+    def __init__(self, folder, workers=WORKERS):
+        if not OSDI.is_file():
+            raise SimulationError(f"{OSDI}: missing; build it with make model")
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text(SPICEINIT + f"osdi {OSDI}\n")
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.lock = threading.Lock()
+        self.runs = 0
+        self.part_runs = 0
+
+    def close(self):
+        self.pool.shutdown()
+
+    def _run(self, name, body, parts):
+        with self.lock:
+            self.runs += 1
+            self.part_runs += parts
+            name = f"{name}_{self.runs}"
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        target = self.folder / f"{name}.raw"
+        target.unlink(missing_ok=True)
+        deck.write_text(f"{name}\n" + body.replace("write parts.raw", f"write {target.name}") + ".end\n")
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name],
+            cwd=self.folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+            check=False,
+        )
+        log.write_text(result.stdout)
+        if result.returncode != 0:
+            raise SimulationError(f"{deck}: ngspice exited {result.returncode}, see {log}")
+        for line in result.stdout.splitlines():
+            lowered = line.lower()
+            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+                raise SimulationError(f"{deck}: {line.strip()}")
+        if not target.is_file():
+            raise SimulationError(f"{deck}: ngspice wrote no {target.name}, see {log}")
+        try:
+            scale, vectors = read_raw(target)
+        except RecordError as error:
+            raise SimulationError(f"{deck}: {error}") from error
+        target.unlink()
+        return scale, vectors
+
+    def batches(self, name, deck, temp, vdd, parts, read):
+        """Every part's result from decks of at most BATCH parts: read(index, scale, vectors) per part.
+
+        A part's own failure (RecordError, MeasurementError) comes back as its result;
+        a failed simulation stops the run.
+        """
+        indices = list(parts)
+        chunks = [indices[start : start + BATCH] for start in range(0, len(indices), BATCH)]
+
+        def chunk(members):
+            scale, vectors = self._run(name, deck(temp, vdd, {index: parts[index] for index in members}), len(members))
+            results = {}
+            for index in members:
+                try:
+                    results[index] = read(index, scale, vectors)
+                except (RecordError, MeasurementError) as error:
+                    results[index] = error
+            return results
+
+        results = {}
+        for found in self.pool.map(chunk, chunks):
+            results.update(found)
+        return results
+
+
+def _vector(vectors, name):
+    try:
+        return vectors[name]
+    except KeyError as error:
+        raise SimulationError(f"the rawfile holds no {name}") from error
+
+
+def tone_reader(offset_deg):
+    def read(index, scale, vectors):
+        record = Record(scale, _vector(vectors, f"v(p{index}vin3)").copy(), _vector(vectors, f"v(p{index}vout)").copy())
+        return record_error_deg(record, F0_TARGET_HZ, offset_deg, FIT_PERIODS)
+
+    return read
+
+
+def centre_reader(index, scale, vectors):
+    return band_pass_centre(scale, _vector(vectors, f"v(p{index}vout)"))[0]
+
+
+# the trim: each part's binary_search in its own thread, all parts read together
+
+class Rounds:
+    """Collects one code from every live part, measures them all in one go, and hands each its reading."""
+
+    def __init__(self, measure):
+        self.measure = measure
+        self.condition = threading.Condition()
+        self.live = set()
+        self.asked = {}
+        self.answers = {}
+        self.count = 0
+
+    def join(self, part):
+        with self.condition:
+            self.live.add(part)
+
+    def leave(self, part):
+        with self.condition:
+            self.live.discard(part)
+            self.condition.notify_all()
+
+    def read(self, part, code):
+        with self.condition:
+            self.asked[part] = code
+            self.condition.notify_all()
+            self.condition.wait_for(lambda: part in self.answers)
+            answer = self.answers.pop(part)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    def serve(self):
+        while True:
+            with self.condition:
+                self.condition.wait_for(lambda: all(part in self.asked for part in self.live))
+                if not self.live:
+                    return
+                asked, self.asked = self.asked, {}
+            self.count += 1
+            try:
+                answers = self.measure(asked)
+            except Exception as error:
+                # every waiting part stops with the simulation's error
+                answers = {part: error for part in asked}
+            with self.condition:
+                self.answers.update(answers)
+                self.condition.notify_all()
+
+
+@dataclass
+class Outcome:
+    part: int
+    code: int | None = None
+    readings: list = field(default_factory=list)
+    untrimmed_hz: float | None = None
+    trimmed_hz: float | None = None
+    held_hz: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+
+
+def trim_parts(measure, outcomes):
+    """Searches every part's code with binary_search; measure({part: code}) reads a round of parts at once."""
+    rounds = Rounds(measure)
+    fatal = []
+
+    def search(index):
+        try:
+            code, readings = binary_search(lambda code: rounds.read(index, code))
+            outcomes[index].code = code
+            outcomes[index].readings = readings
+        except (MeasurementError, RecordError) as error:
+            outcomes[index].failures.append({"stage": "trim", "reason": str(error)})
+        except Exception as error:
+            fatal.append(error)
+        finally:
+            rounds.leave(index)
+
+    threads = []
+    for index in outcomes:
+        rounds.join(index)
+        threads.append(threading.Thread(target=search, args=(index,), daemon=True))
+    for thread in threads:
+        thread.start()
+    rounds.serve()
+    for thread in threads:
+        thread.join()
+    if fatal:
+        raise fatal[0]
+    return rounds.count
+
+
+def sweep_parts(simulator, data, deviations, codes, temp, vdd, stage, outcomes, store):
+    parts = {index: part_values(data, deviations[index], temp, vdd, code) for index, code in codes.items()}
+    results = simulator.batches("sweep", sweep_batch, temp, vdd, parts, centre_reader)
+    for index, result in results.items():
+        if isinstance(result, Exception):
+            outcomes[index].failures.append({"stage": stage, "reason": str(result)})
+        else:
+            store(outcomes[index], result)
+
+
+def condition_name(temp, vdd):
+    return f"{temp:g} C {vdd:g} V"
+
+
+def run_parts(simulator, data, deviations, offset_deg):
+    """Untrimmed f0, the trim, the trimmed f0 and the held f0 of every part."""
+    outcomes = {index: Outcome(index) for index in deviations}
+
+    def untrimmed(outcome, value):
+        outcome.untrimmed_hz = value
+
+    def trimmed(outcome, value):
+        outcome.trimmed_hz = value
+
+    sweep_parts(simulator, data, deviations, {index: CODE_DEFAULT for index in deviations}, TRIM_TEMP, TRIM_VDD,
+                "untrimmed sweep", outcomes, untrimmed)
+    reader = tone_reader(offset_deg)
+
+    def measure(asked):
+        parts = {index: part_values(data, deviations[index], TRIM_TEMP, TRIM_VDD, code) for index, code in asked.items()}
+        return simulator.batches("tone", tone_batch, TRIM_TEMP, TRIM_VDD, parts, reader)
+
+    trim_parts(measure, outcomes)
+    codes = {index: outcome.code for index, outcome in outcomes.items() if outcome.code is not None}
+    sweep_parts(simulator, data, deviations, codes, TRIM_TEMP, TRIM_VDD, "trimmed sweep", outcomes, trimmed)
+    for temp, vdd in EXTREMES:
+        name = condition_name(temp, vdd)
+
+        def held(outcome, value, name=name):
+            outcome.held_hz[name] = value
+
+        sweep_parts(simulator, data, deviations, codes, temp, vdd, f"held sweep at {name}", outcomes, held)
+    return outcomes
+
+
+def nominal_checks(session, data, folder):
+    """The part deck at nominal against the model filter, and the interpolation against block runs."""
+    simulator = Simulator(folder, workers=1)
+    try:
+        typical = condition(data, TRIM_TEMP, TRIM_VDD)
+        parts = {CODE_DEFAULT: nominal_values(typical, CODE_DEFAULT)}
+        for code in CHECK_CODES:
+            block, parameters = block_parameters(session, TRIM_TEMP, TRIM_VDD, code)
+            capacitors = {"c1": block.c1, "c2": block.c2}
+            parts[code] = nominal_values(typical, code, asdict(parameters), capacitors)
+            parts[100 + code] = nominal_values(typical, code)
+        results = simulator.batches("check", sweep_batch, TRIM_TEMP, TRIM_VDD, parts, centre_reader)
+    finally:
+        simulator.close()
+    failed = {index: result for index, result in results.items() if isinstance(result, Exception)}
+    if failed:
+        raise PopulationError(f"nominal part sweep failed: {next(iter(failed.values()))}")
+    checks = data["checks"]
+    checks["part_f0_hz"] = results[CODE_DEFAULT]
+    checks["interpolation_pct"] = {
+        str(code): 100.0 * (results[100 + code] / results[code] - 1.0) for code in CHECK_CODES
+    }
+    checks["simulations"] = session.count + simulator.runs
+
+
+def netlist_name(path):
+    for line in Path(path).read_text().splitlines()[:5]:
+        if line.startswith("* dvcccta"):
+            return line.removeprefix("* ")
+    raise PopulationError(f"{path}: does not name the dvcccta netlist")
+
+
+def main_nominal():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        process = os.environ["SIGNOFF_PROCESS"]
+    except KeyError as error:
+        print(f"population: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    try:
+        # the nominal runs must see no mismatch
+        if ".param MC_MM_SWITCH=0" not in header.read_text().splitlines():
+            raise PopulationError(f"{header}: mismatch is switched on; run the nominal bench without samples")
+        session = model_session(header, netlist, folder)
+        data = nominal(session, netlist_name(netlist))
+        data.update({"corner": corner, "process": process})
+        nominal_checks(session, data, folder / "parts")
+    except (SimulationError, RecordError, PopulationError, OSError) as error:
+        print(f"population: {error}", file=sys.stderr)
+        return 1
+    except Exception as error:
+        print(f"population: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    (folder / "nominal.json").write_text(json.dumps(data, indent=1) + "\n")
+
+    typical = condition(data, TRIM_TEMP, TRIM_VDD)
+    checks = data["checks"]
+    print(f"ib1_code0_na = {typical['bias']['ib1'][0] * 1e9:.5g}")
+    print(f"ib1_code63_na = {typical['bias']['ib1'][CODE_MAX] * 1e9:.5g}")
+    print(f"ib2_code31_na = {typical['bias']['ib2'][CODE_DEFAULT] * 1e9:.5g}")
+    print(f"buffer_pole_mhz = {typical['buffer']['pole_hz'] / 1e6:.4g}")
+    print(f"buffer_cin_ff = {typical['buffer']['cin'] * 1e15:.4g}")
+    print(f"transistor_f0_khz = {checks['transistor_f0_hz'] / 1e3:.5g}")
+    print(f"model_filter_f0_khz = {checks['model_filter_f0_hz'] / 1e3:.5g}")
+    print(f"part_f0_khz = {checks['part_f0_hz'] / 1e3:.5g}")
+    print(f"part_against_model_pct = {100.0 * (checks['part_f0_hz'] / checks['model_filter_f0_hz'] - 1.0):.4f}")
+    for code, value in checks["interpolation_pct"].items():
+        print(f"interpolation_code{code}_pct = {value:.4f}")
+    print(f"simulations = {checks['simulations']}")
+    return 0
+
+
+# the mismatch samples and the draw
+
+def read_samples(folder, corner, count=SAMPLES):
+    """The figures that tolquad.model --blocks printed for each mismatch sample, and the samples' seeds."""
+    samples = []
+    seeds = []
+    for number in range(1, count + 1):
+        run = Path(folder) / f"{corner}_sample_{number}"
+        try:
+            header = (run / "header.spice").read_text().splitlines()
+            text = (run / "command.log").read_text()
+        except OSError as error:
+            raise PopulationError(f"{run}: {error}") from error
+        if ".param MC_MM_SWITCH=1" not in header:
+            raise PopulationError(f"{run}: mismatch is switched off")
+        seed = [line.split("=")[1].strip() for line in header if line.startswith(".option seed=")]
+        if len(seed) != 1:
+            raise PopulationError(f"{run}: header names {len(seed)} seeds")
+        seeds.append(int(seed[0]))
+        figures = {}
+        for line in text.splitlines():
+            match = LINE.match(line.strip())
+            if match:
+                try:
+                    figures[match.group(1)] = float(match.group(2))
+                except ValueError as error:
+                    raise PopulationError(f"{run}: cannot read '{line.strip()}'") from error
+        missing = [name for name in DRAWN if name not in figures or not math.isfinite(figures[name])]
+        if missing:
+            raise PopulationError(f"{run}: command.log gives no {', '.join(missing)}")
+        samples.append([figures[name] for name in DRAWN])
+    if len(set(seeds)) != count:
+        raise PopulationError(f"{folder}: the samples repeat a seed")
+    return np.array(samples), seeds
+
+
+def deviations(samples):
+    """Each sample's deviation about the samples' mean: a ratio less one, or a difference in printed units."""
+    mean = samples.mean(axis=0)
+    relative = np.array([name in RELATIVE for name in DRAWN])
+    if np.any(mean[relative] == 0.0):
+        raise PopulationError("a relative figure has a zero mean")
+    return np.where(relative, samples / np.where(relative, mean, 1.0) - 1.0, samples - mean)
+
+
+def draw(samples, count, seed):
+    """Parts from a normal distribution with the samples' covariance of deviations.
+
+    Each part is a weighted sum of the sample deviations with independent standard normal
+    weights over the square root of n - 1, so the draw keeps the sample covariance, its
+    correlations included, without factoring a rank-deficient matrix.
+    """
+    spread = deviations(samples)
+    weights = np.random.default_rng(seed).standard_normal((count, spread.shape[0]))
+    drawn = weights @ spread / math.sqrt(spread.shape[0] - 1)
+    return {index: dict(zip(DRAWN, map(float, row))) for index, row in enumerate(drawn)}
+
+
+# one corner's population
+
+def error_pct(frequency):
+    return 100.0 * (frequency / F0_TARGET_HZ - 1.0)
+
+
+def corner_folder(corner, kind):
+    if kind == "nominal":
+        return BUILD / "nominal" / "spec" / "population_nominal" / corner
+    return BUILD / corner / "mismatch" / "spec" / "model_blocks"
+
+
+def run_corner(corner, parts=PARTS, folder=None):
+    data = json.loads((corner_folder(corner, "nominal") / "nominal.json").read_text())
+    if data.get("corner") != corner:
+        raise PopulationError(f"{corner}: nominal data are for {data.get('corner')}")
+    samples, seeds = read_samples(corner_folder(corner, "mismatch"), corner)
+    seed = SEED + CORNERS.index(corner)
+    drawn = draw(samples, parts, seed)
+    simulator = Simulator(folder or BUILD / corner / "parts")
+    try:
+        outcomes = run_parts(simulator, data, drawn, design_phase_offset_deg())
+    finally:
+        simulator.close()
+    return {
+        "corner": corner,
+        "netlist": data["netlist"],
+        "seed": seed,
+        "sample_seeds": seeds,
+        "nominal": data["checks"],
+        "simulations": {
+            "mismatch": len(seeds),
+            "nominal": data["checks"]["simulations"],
+            "parts": simulator.runs,
+            "part_runs": simulator.part_runs,
+        },
+        "deviations": deviations(samples).tolist(),
+        "outcomes": [asdict(outcome) for outcome in outcomes.values()],
+    }
+
+
+def summary(result):
+    """The table's figures for one corner, in percent from 61.24 kHz."""
+    outcomes = result["outcomes"]
+    failed = [outcome for outcome in outcomes if outcome["failures"]]
+    untrimmed = np.array([error_pct(o["untrimmed_hz"]) for o in outcomes if o["untrimmed_hz"] is not None])
+    complete = [o for o in outcomes if not o["failures"]]
+    if untrimmed.size == 0 or not complete:
+        raise PopulationError(f"{result['corner']}: no part was measured")
+    trimmed = np.array([error_pct(o["trimmed_hz"]) for o in complete])
+    held = {
+        name: np.array([error_pct(o["held_hz"][name]) for o in complete])
+        for name in (condition_name(temp, vdd) for temp, vdd in EXTREMES)
+    }
+    worst = np.array([largest([(name, error_pct(value)) for name, value in o["held_hz"].items()])[1] for o in complete])
+    codes = np.array([o["code"] for o in complete])
+    return {
+        "parts": len(outcomes),
+        "failed": len(failed),
+        "complete": len(complete),
+        "untrimmed": untrimmed,
+        "trimmed": trimmed,
+        "held": held,
+        "worst": worst,
+        "codes": codes,
+    }
+
+
+# the run and its report
+
+RESULTS = BUILD / "results.json"
+DOC = ROOT / "doc" / "population.rst"
+FIGURE = ROOT / "doc" / "population.png"
+GENERATED = ("doc/population.rst", "doc/population.png")
+
+
+def commit():
+    """The commit that ran, marked when tracked sources differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    changes = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                             text=True, check=True).stdout.splitlines()
+    changed = [line[3:] for line in changes if line[3:] not in GENERATED]
+    return f"{head} with uncommitted changes" if changed else head
+
+
+def main_run(corners, parts):
+    started = time.monotonic()
+    results = {"commit": commit(), "parts": parts, "corners": []}
+    for corner in corners:
+        result = run_corner(corner, parts)
+        results["corners"].append(result)
+        figures = summary(result)
+        print(f"{corner}: {figures['complete']} of {figures['parts']} parts trimmed, {figures['failed']} failed, "
+              f"trimmed error {figures['trimmed'].min():+.3f} to {figures['trimmed'].max():+.3f} %, "
+              f"worst held {figures['worst'].min():+.3f} to {figures['worst'].max():+.3f} %")
+    results["minutes"] = (time.monotonic() - started) / 60.0
+    RESULTS.parent.mkdir(parents=True, exist_ok=True)
+    RESULTS.write_text(json.dumps(results, indent=1) + "\n")
+    print(f"written {RESULTS.relative_to(ROOT)}")
+    return 0
+
+
+def _span(values, digits=3):
+    return f"{values.min():+.{digits}f} to {values.max():+.{digits}f}"
+
+
+def _table(header, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return lines
+
+
+def provenance(results):
+    corners = results["corners"]
+    parts = sum(len(corner["outcomes"]) for corner in corners)
+    seeds = ", ".join(str(corner["seed"]) for corner in corners)
+    samples = sorted({len(corner["sample_seeds"]) for corner in corners})
+    simulations = sum(sum(corner["simulations"][key] for key in ("mismatch", "nominal", "parts")) for corner in corners)
+    part_runs = sum(corner["simulations"]["part_runs"] for corner in corners)
+    return (
+        f"make population on commit {results['commit']}: {parts} parts ({results['parts']} a corner), "
+        f"numpy seeds {seeds}, {'/'.join(map(str, samples))} mismatch samples a corner, "
+        f"{simulations} ngspice runs ({part_runs} part simulations)"
+    )
+
+
+def write_report(results):
+    corners = results["corners"]
+    names = [corner["corner"] for corner in corners]
+    figures = [summary(corner) for corner in corners]
+    count = lambda values, limit: str(int(np.sum(np.abs(values) > limit)))
+    rows = [
+        ["parts"] + [str(f["parts"]) for f in figures],
+        ["failed parts"] + [str(f["failed"]) for f in figures],
+        ["untrimmed f0 at code 31 (kHz), mean"]
+        + [f"{F0_TARGET_HZ * (1 + f['untrimmed'].mean() / 100) / 1e3:.2f}" for f in figures],
+        ["untrimmed error (%), sigma"] + [f"{f['untrimmed'].std(ddof=1):.3f}" for f in figures],
+        ["untrimmed error (%), range"] + [_span(f["untrimmed"], 2) for f in figures],
+        ["trimmed code, range"] + [f"{f['codes'].min()} to {f['codes'].max()}" for f in figures],
+        ["trimmed error (%), sigma"] + [f"{f['trimmed'].std(ddof=1):.3f}" for f in figures],
+        ["trimmed error (%), range"] + [_span(f["trimmed"]) for f in figures],
+        ["parts beyond 2 % trimmed"] + [count(f["trimmed"], 2.0) for f in figures],
+    ]
+    for temp, vdd in EXTREMES:
+        name = condition_name(temp, vdd)
+        rows.append([f"held error at {name} (%), range"] + [_span(f["held"][name]) for f in figures])
+    rows += [
+        ["worst held error (%), range"] + [_span(f["worst"]) for f in figures],
+        ["parts beyond 5 % held"] + [count(f["worst"], 5.0) for f in figures],
+        ["parts beyond 3 % held (stretch)"] + [count(f["worst"], 3.0) for f in figures],
+    ]
+    checks = [
+        ["transistor filter (kHz)"] + [f"{c['nominal']['transistor_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["model filter (kHz)"] + [f"{c['nominal']['model_filter_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["population part (kHz)"] + [f"{c['nominal']['part_f0_hz'] / 1e3:.3f}" for c in corners],
+    ]
+    for code in map(str, CHECK_CODES):
+        checks.append(
+            [f"interpolation error at code {code} (%)"]
+            + [f"{c['nominal']['interpolation_pct'][code]:+.3f}" for c in corners]
+        )
+
+    first = corners[0]
+    capacitor_sigma = max(
+        100.0 * np.std([sample[DRAWN.index(name)] for sample in corner["deviations"]], ddof=1)
+        for corner in corners
+        for name in ("c1_pf", "c2_pf")
+    )
+    offset = design_phase_offset_deg()
+    netlists = sorted({corner["netlist"] for corner in corners})
+    lines = [
+        f".. generated by {provenance(results)}; do not edit",
+        "",
+        "Population trim",
+        "===============",
+        "",
+        f"The production trim was run on {results['parts']} model parts at each sign-off corner. A part is the "
+        "DVCCCTA's Verilog-A model with its parameters fitted to block simulations of the core "
+        f"({', '.join(netlists)}) at the corner's process, moved by deviations drawn from "
+        f"{len(first['sample_seeds'])} mismatch samples of the same block simulations. Every part is trimmed at "
+        "27 C and 1.8 V by the search and the phase reading of the production trim, with the stored design phase "
+        f"offset of {offset:+.3f} deg, and f0 is read as the band-pass centre of an AC sweep at vout.",
+        "",
+        "Results",
+        "-------",
+        "",
+        "Errors are in percent from 61.24 kHz. The untrimmed error is f0 at code 31 and the trimmed error f0 at "
+        "the chosen code, both at 27 C and 1.8 V. A held error is f0 at the chosen code at one of the four "
+        "crossings of -20 and 85 C with 1.62 and 1.98 V, and the worst held error is the largest of the four in "
+        "magnitude, sign kept. The specification holds the trimmed error within 2 % and the held error within "
+        "5 % (3 % as a stretch). The untrimmed rows count every part whose code-31 sweep has a band-pass centre, "
+        "and the other rows every part that was measured throughout.",
+        "",
+    ]
+    lines += _table(["figure"] + names, rows)
+    lines += [
+        "",
+        ".. image:: population.png",
+        "",
+        "Failed parts",
+        "------------",
+        "",
+    ]
+    failures = [
+        [corner["corner"], str(outcome["part"]), failure["stage"], failure["reason"]]
+        for corner in corners
+        for outcome in corner["outcomes"]
+        for failure in outcome["failures"]
+    ]
+    if failures:
+        lines += [
+            "A part fails when its trim reading is refused as a failed measurement or a sweep has no band-pass "
+            "centre. Every failure is listed below, and a failed part is left out of the trimmed and held rows.",
+            "",
+        ]
+        lines += _table(["corner", "part", "stage", "reason"], failures)
+    else:
+        lines.append(
+            "No part failed. A trim reading refused as a failed measurement, or a sweep with no band-pass centre, "
+            "would fail its part, and such a part would be listed here."
+        )
+    lines += [
+        "",
+        "Model parts",
+        "-----------",
+        "",
+        "The nominal parameters come from the block simulations of tolquad.model at 27 C and 1.8 V and at the "
+        "four crossings, each at codes 0, 31 and 63, and are interpolated linearly in the code between them. "
+        "IB1, IBD and IB2 at every code come from a dc sweep of the bias block with its outputs held at the "
+        "core's pin voltages, and vref and vref2 from the same sweep. The part's core is the OSDI model alone, "
+        "fed by current sources for IB1, IBD and IB2 and by dc sources for vref and vref2. C1 and C2 are plain "
+        "capacitors of the measured value. The buffer is a one-pole follower, with the dc gain, pole and input "
+        "capacitance of the transistor buffer into the 5 pF ADC load at each temperature and supply. Each input "
+        "is fed through 1 kOhm, as on the filter benches. The tone transient has the timing and amplitude of the "
+        "production trim.",
+        "",
+        "A part draws the figures that the block benches print under mismatch: IB1, IB2, the slope factors, the "
+        "pole and zero of the X stage and of the OTA, the node capacitances, go2, the two input offsets and C1 "
+        "and C2. Each sample's deviation from the samples' mean is taken as a ratio for the positive figures and "
+        "as a difference for the zeros and offsets. Parts are drawn from a normal distribution with the "
+        "covariance of those deviations, so correlations such as that of gm1 with gm2 are kept, and the "
+        "deviations are applied to the nominal parameters of every temperature, supply and code. The samples "
+        "are taken at the corner's own temperature and supply.",
+        "",
+        "Some variation is left out. A part's IB1 and IB2 deviate by the same ratio at every code, so the "
+        "code-to-code mismatch of the trim DAC, which the sweep bench's trim_step row covers, is not drawn. "
+        "IBD, vref, vref2 and the buffer keep their nominal values. C1 and C2 are drawn, but their sigma across "
+        f"the samples is at most {capacitor_sigma:.4f} %, since the kit's MIM mismatch is small at 20 pF.",
+        "",
+        "The nominal part at code 31 and 27 C, 1.8 V is checked against the model in the filter with the "
+        "transistor bias block and buffer, and against the transistor filter. The interpolation is checked at "
+        "codes 15 and 47 against parts built from block simulations at those codes.",
+        "",
+    ]
+    lines += _table(["f0 at code 31, or check"] + names, checks)
+    minutes = results["minutes"]
+    lines += [
+        "",
+        f"The part simulations took {minutes:.1f} minutes, with at most {WORKERS} ngspice processes of one "
+        f"thread at a time and up to {BATCH} parts in each deck.",
+    ]
+    DOC.write_text("\n".join(lines) + "\n")
+    plot(results, corners, figures)
+
+
+def plot(results, corners, figures):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    panels = [
+        ("untrimmed", "untrimmed error at code 31 (%)", None),
+        ("trimmed", "trimmed error (%)", 2.0),
+        ("worst", "worst held error (%)", 5.0),
+    ]
+    figure, axes = plt.subplots(1, 3, figsize=(9.0, 3.1), dpi=90)
+    for axis, (key, label, limit) in zip(axes, panels):
+        values = np.concatenate([f[key] for f in figures])
+        bins = np.linspace(values.min(), values.max(), 41)
+        for corner, f in zip(corners, figures):
+            axis.hist(f[key], bins=bins, histtype="step", label=corner["corner"])
+        if limit is not None:
+            for edge in (-limit, limit):
+                if values.min() - 0.5 < edge < values.max() + 0.5:
+                    axis.axvline(edge, color="grey", linewidth=0.8, linestyle=":")
+        axis.set_xlabel(label, fontsize=8)
+        axis.tick_params(labelsize=7)
+        axis.grid(True, linewidth=0.3)
+    axes[0].set_ylabel("parts", fontsize=8)
+    axes[0].legend(fontsize=7)
+    figure.text(0.995, 0.01, "generated by " + provenance(results), fontsize=6, ha="right", color="grey")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(FIGURE)
+    plt.close(figure)
+
+
+def main():
+    command = sys.argv[1] if len(sys.argv) > 1 else ""
+    try:
+        if command == "nominal":
+            return main_nominal()
+        if command == "run":
+            corners = sys.argv[2:] or list(CORNERS)
+            unknown = [corner for corner in corners if corner not in CORNERS]
+            if unknown:
+                raise PopulationError(f"unknown corner {', '.join(unknown)}")
+            return main_run(corners, PARTS)
+        if command == "report":
+            write_report(json.loads(RESULTS.read_text()))
+            print(f"written {DOC.relative_to(ROOT)} and {FIGURE.relative_to(ROOT)}")
+            return 0
+    except (OSError, ValueError, SimulationError, RecordError, PopulationError, subprocess.CalledProcessError) as error:
+        print(f"population: {error}", file=sys.stderr)
+        return 1
+    print("usage: python3 -m tolquad.population nominal | run [CORNER ...] | report", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
