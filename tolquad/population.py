@@ -753,7 +753,11 @@ def summary(result):
         name: np.array([error_pct(o["held_hz"][name]) for o in complete])
         for name in (condition_name(temp, vdd) for temp, vdd in EXTREMES)
     }
-    worst = np.array([largest([(name, error_pct(value)) for name, value in o["held_hz"].items()])[1] for o in complete])
+    picks = [largest([(name, error_pct(value)) for name, value in o["held_hz"].items()]) for o in complete]
+    worst = np.array([value for _, value in picks])
+    places = [name for name, _ in picks]
+    commonest = max(sorted(set(places)), key=places.count)
+    drift = np.array([error_pct(o["held_hz"][commonest]) - error_pct(o["trimmed_hz"]) for o in complete])
     codes = np.array([o["code"] for o in complete])
     return {
         "parts": len(outcomes),
@@ -763,6 +767,8 @@ def summary(result):
         "trimmed": trimmed,
         "held": held,
         "worst": worst,
+        "worst_place": (commonest, places.count(commonest)),
+        "drift": drift,
         "codes": codes,
     }
 
@@ -824,7 +830,8 @@ def provenance(results):
     part_runs = sum(corner["simulations"]["part_runs"] for corner in corners)
     return (
         f"make population on commit {results['commit']}: {parts} parts ({results['parts']} a corner), "
-        f"numpy seeds {seeds}, {'/'.join(map(str, samples))} mismatch samples a corner, "
+        f"numpy seeds {seeds}, {'/'.join(map(str, samples))} mismatch samples a corner "
+        f"(seeds {min(min(c['sample_seeds']) for c in corners)} to {max(max(c['sample_seeds']) for c in corners)}), "
         f"{simulations} ngspice runs ({part_runs} part simulations)"
     )
 
@@ -842,6 +849,7 @@ def write_report(results):
         ["untrimmed error (%), sigma"] + [f"{f['untrimmed'].std(ddof=1):.3f}" for f in figures],
         ["untrimmed error (%), range"] + [_span(f["untrimmed"], 2) for f in figures],
         ["trimmed code, range"] + [f"{f['codes'].min()} to {f['codes'].max()}" for f in figures],
+        ["trimmed error (%), mean"] + [f"{f['trimmed'].mean():+.3f}" for f in figures],
         ["trimmed error (%), sigma"] + [f"{f['trimmed'].std(ddof=1):.3f}" for f in figures],
         ["trimmed error (%), range"] + [_span(f["trimmed"]) for f in figures],
         ["parts beyond 2 % trimmed"] + [count(f["trimmed"], 2.0) for f in figures],
@@ -850,6 +858,7 @@ def write_report(results):
         name = condition_name(temp, vdd)
         rows.append([f"held error at {name} (%), range"] + [_span(f["held"][name]) for f in figures])
     rows += [
+        ["worst held error (%), mean"] + [f"{f['worst'].mean():+.3f}" for f in figures],
         ["worst held error (%), range"] + [_span(f["worst"]) for f in figures],
         ["parts beyond 5 % held"] + [count(f["worst"], 5.0) for f in figures],
         ["parts beyond 3 % held (stretch)"] + [count(f["worst"], 3.0) for f in figures],
@@ -898,6 +907,13 @@ def write_report(results):
         "",
     ]
     lines += _table(["figure"] + names, rows)
+    lines.append("")
+    for corner, f in zip(names, figures):
+        place, number = f["worst_place"]
+        lines.append(
+            f"At {corner} the worst held error falls at {place} for {number} of {f['complete']} parts, where f0 "
+            f"moves by {f['drift'].mean():+.2f} % from its trimmed value on average (sigma {f['drift'].std(ddof=1):.2f} %)."
+        )
     lines += [
         "",
         ".. image:: population.png",
@@ -949,6 +965,8 @@ def write_report(results):
         "",
         "Some variation is left out. A part's IB1 and IB2 deviate by the same ratio at every code, so the "
         "code-to-code mismatch of the trim DAC, which the sweep bench's trim_step row covers, is not drawn. "
+        "The samples hold one temperature and supply, so a part's temperature and supply coefficients are the "
+        "nominal ones and its drift from the trimmed value varies little from part to part. "
         "IBD, vref, vref2 and the buffer keep their nominal values. C1 and C2 are drawn, but their sigma across "
         f"the samples is at most {capacitor_sigma:.4f} %, since the kit's MIM mismatch is small at 20 pF.",
         "",

@@ -80,6 +80,12 @@ The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted ba
 
 The procedure reports the untrimmed pole at code 31, the trimmed error, and the error with the code held. A run at the trim condition (27 C, 1.8 V) also holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V and prints the signed error of largest magnitude as held_worst_pct, with its temperature and supply. f0 is always read as the band-pass centre of an AC sweep at vout, never from the trim's own phase criterion.
 
+## Population trim
+
+`make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its code, with C1, C2 and a one-pole buffer fitted to the transistor buffer. The parts are trimmed by the same search and phase reading as the transistor filter, many parts to one ngspice deck, and f0 is read from AC sweeps at code 31, at the chosen code and with the code held. The run takes about 20 minutes on 2 cores.
+
+The results, with the untrimmed spread, the trimmed error, the held drift and every failed part, are in doc/population.rst and doc/population.png. The run's own files are in build/population.
+
 ## Use
 
 The project needs `signoff`, the sign-off command of this design flow, installed on the machine; only SIGNOFF PASS, its last line, is signed off. It also needs ngspice, Magic and netgen, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs what is missing). `make layout-plot` also needs KLayout.
@@ -99,6 +105,7 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | `make blocks` | runs the block benches used while sizing (add `CORNER=ss_cold` for another corner) |
 | `make crossings` | runs every block bench at the four supply and temperature crossings of every corner and writes doc/crossings.rst |
 | `make mismatch` | writes the per-device mismatch budget, doc/mismatch.rst, on the schematic |
+| `make population` | trims 1,000 model parts at each corner and writes doc/population.rst and doc/population.png |
 | `make offset-300` | runs the offset bench with 300 seeds at tt into build/offset-300.log |
 | `make plots` | redraws doc/responses.png |
 
