@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import textwrap
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -566,8 +567,16 @@ def run_parts(simulator, data, deviations, offset_deg):
     return outcomes
 
 
+def _succeeded(results, what):
+    failed = [result for result in results.values() if isinstance(result, Exception)]
+    if failed:
+        raise PopulationError(f"nominal part {what} failed: {failed[0]}")
+    return results
+
+
 def nominal_checks(session, data, folder):
-    """The part deck at nominal against the model filter, and the interpolation against block runs."""
+    """The part deck at nominal against the model filter, the interpolation against block runs,
+    and the angle that the tone reads when the part's centre lies on the tone."""
     simulator = Simulator(folder, workers=1)
     try:
         typical = condition(data, TRIM_TEMP, TRIM_VDD)
@@ -577,17 +586,26 @@ def nominal_checks(session, data, folder):
             capacitors = {"c1": block.c1, "c2": block.c2}
             parts[code] = nominal_values(typical, code, asdict(parameters), capacitors)
             parts[100 + code] = nominal_values(typical, code)
-        results = simulator.batches("check", sweep_batch, TRIM_TEMP, TRIM_VDD, parts, centre_reader)
+        results = _succeeded(simulator.batches("check", sweep_batch, TRIM_TEMP, TRIM_VDD, parts, centre_reader), "sweep")
+
+        every = {code: nominal_values(typical, code) for code in range(CODE_MAX + 1)}
+        centres = _succeeded(simulator.batches("codes", sweep_batch, TRIM_TEMP, TRIM_VDD, every, centre_reader), "sweep")
+        below = [code for code in range(CODE_MAX) if centres[code] <= F0_TARGET_HZ < centres[code + 1]]
+        if len(below) != 1:
+            raise PopulationError("the nominal part's f0 does not cross 61.24 kHz once over the codes")
+        pair = {code: every[code] for code in (below[0], below[0] + 1)}
+        angles = _succeeded(simulator.batches("angle", tone_batch, TRIM_TEMP, TRIM_VDD, pair, tone_reader(0.0)), "tone")
     finally:
         simulator.close()
-    failed = {index: result for index, result in results.items() if isinstance(result, Exception)}
-    if failed:
-        raise PopulationError(f"nominal part sweep failed: {next(iter(failed.values()))}")
     checks = data["checks"]
     checks["part_f0_hz"] = results[CODE_DEFAULT]
     checks["interpolation_pct"] = {
         str(code): 100.0 * (results[100 + code] / results[code] - 1.0) for code in CHECK_CODES
     }
+    low, high = pair
+    share = (F0_TARGET_HZ - centres[low]) / (centres[high] - centres[low])
+    checks["part_angle_deg"] = angles[low] + share * (angles[high] - angles[low])
+    checks["part_angle_slope_deg_pct"] = (angles[high] - angles[low]) / (error_pct(centres[high]) - error_pct(centres[low]))
     checks["simulations"] = session.count + simulator.runs
 
 
@@ -637,6 +655,7 @@ def main_nominal():
     print(f"part_against_model_pct = {100.0 * (checks['part_f0_hz'] / checks['model_filter_f0_hz'] - 1.0):.4f}")
     for code, value in checks["interpolation_pct"].items():
         print(f"interpolation_code{code}_pct = {value:.4f}")
+    print(f"part_angle_deg = {checks['part_angle_deg']:.3f}")
     print(f"simulations = {checks['simulations']}")
     return 0
 
@@ -863,24 +882,29 @@ def write_report(results):
         ["parts beyond 5 % held"] + [count(f["worst"], 5.0) for f in figures],
         ["parts beyond 3 % held (stretch)"] + [count(f["worst"], 3.0) for f in figures],
     ]
+    first = corners[0]
+    offset = design_phase_offset_deg()
+    capacitor_sigma = max(
+        100.0 * np.std([sample[DRAWN.index(name)] for sample in corner["deviations"]], ddof=1)
+        for corner in corners
+        for name in ("c1_pf", "c2_pf")
+    )
     checks = [
         ["transistor filter (kHz)"] + [f"{c['nominal']['transistor_f0_hz'] / 1e3:.3f}" for c in corners],
         ["model filter (kHz)"] + [f"{c['nominal']['model_filter_f0_hz'] / 1e3:.3f}" for c in corners],
         ["population part (kHz)"] + [f"{c['nominal']['part_f0_hz'] / 1e3:.3f}" for c in corners],
     ]
+    checks.append(["tone angle with f0 on the tone (deg)"] + [f"{c['nominal']['part_angle_deg']:+.3f}" for c in corners])
+    checks.append(
+        ["trim shift from it (%)"]
+        + [f"{(offset - c['nominal']['part_angle_deg']) / c['nominal']['part_angle_slope_deg_pct']:+.3f}" for c in corners]
+    )
     for code in map(str, CHECK_CODES):
         checks.append(
             [f"interpolation error at code {code} (%)"]
             + [f"{c['nominal']['interpolation_pct'][code]:+.3f}" for c in corners]
         )
 
-    first = corners[0]
-    capacitor_sigma = max(
-        100.0 * np.std([sample[DRAWN.index(name)] for sample in corner["deviations"]], ddof=1)
-        for corner in corners
-        for name in ("c1_pf", "c2_pf")
-    )
-    offset = design_phase_offset_deg()
     netlists = sorted({corner["netlist"] for corner in corners})
     lines = [
         f".. generated by {provenance(results)}; do not edit",
@@ -974,6 +998,12 @@ def write_report(results):
         "transistor bias block and buffer, and against the transistor filter. The interpolation is checked at "
         "codes 15 and 47 against parts built from block simulations at those codes.",
         "",
+        "The trim leaves a part where its tone angle, the angle of -vout conj(vin3), equals the stored design "
+        f"phase offset of {offset:+.3f} deg, which was measured on the transistor filter at tt. The nominal part's "
+        "angle with its band-pass centre on the tone is read from tone transients at the two codes that bracket "
+        "61.24 kHz. Where it differs from the stored offset, the trim moves f0 by the difference over the "
+        "angle's slope (the trim shift row), and the trimmed error's mean in the results follows that shift.",
+        "",
     ]
     lines += _table(["f0 at code 31, or check"] + names, checks)
     minutes = results["minutes"]
@@ -991,13 +1021,14 @@ def plot(results, corners, figures):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    from matplotlib.ticker import MaxNLocator
 
     panels = [
         ("untrimmed", "untrimmed error at code 31 (%)", None),
         ("trimmed", "trimmed error (%)", 2.0),
         ("worst", "worst held error (%)", 5.0),
     ]
-    figure, axes = plt.subplots(1, 3, figsize=(9.0, 3.1), dpi=90)
+    figure, axes = plt.subplots(1, 3, figsize=(9.0, 3.3), dpi=90)
     for axis, (key, label, limit) in zip(axes, panels):
         values = np.concatenate([f[key] for f in figures])
         bins = np.linspace(values.min(), values.max(), 41)
@@ -1008,12 +1039,15 @@ def plot(results, corners, figures):
                 if values.min() - 0.5 < edge < values.max() + 0.5:
                     axis.axvline(edge, color="grey", linewidth=0.8, linestyle=":")
         axis.set_xlabel(label, fontsize=8)
+        axis.xaxis.set_major_locator(MaxNLocator(6))
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("parts", fontsize=8)
-    axes[0].legend(fontsize=7)
-    figure.text(0.995, 0.01, "generated by " + provenance(results), fontsize=6, ha="right", color="grey")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    handles, labels = axes[0].get_legend_handles_labels()
+    figure.legend(handles, labels, loc="upper center", ncol=len(labels), fontsize=7, frameon=False)
+    caption = textwrap.fill("generated by " + provenance(results), 150)
+    figure.text(0.5, 0.01, caption, fontsize=6, ha="center", va="bottom", color="grey")
+    figure.tight_layout(rect=(0, 0.08, 1, 0.93))
     figure.savefig(FIGURE)
     plt.close(figure)
 
