@@ -96,6 +96,12 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 | ib2_unit_dropped | the bias block copies IB2 through three mirror units instead of four, so the model's gm1 and gm2 fall by a quarter | q (ac bench) |
 | dda_drain_swapped | one DDA input device drawn with its drain on the wrong side of the load | LVS of the drawn core (signoff/tolquad_core.toml) |
 
+## Population trim
+
+`make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its code, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same search and phase reading as the transistor filter, many parts to one ngspice deck, and f0 is read from AC sweeps at code 31, at the chosen code and with the code held. The run takes about 12 minutes on 2 cores.
+
+The results, with the untrimmed spread, the trimmed error, the held drift and every failed part, are in doc/population.rst and doc/population.png. The run's own files are in build/population.
+
 ## Use
 
 The project needs `signoff`, the sign-off command of this design flow, installed on the machine; only SIGNOFF PASS, its last line, is signed off. It also needs ngspice, OpenVAF, Magic and netgen, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy, scipy, matplotlib and pytest (`.ci/run` installs what is missing). `make layout-plot` also needs KLayout.
@@ -116,6 +122,7 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | `make blocks` | runs the block benches used while sizing (add `CORNER=ss_cold` for another corner) |
 | `make crossings` | runs every block bench at the four supply and temperature crossings of every corner and writes doc/crossings.rst |
 | `make mismatch` | writes the per-device mismatch budget, doc/mismatch.rst, on the schematic |
+| `make population` | trims 1,000 model parts at each corner and writes doc/population.rst and doc/population.png |
 | `make offset-300` | runs the offset bench with 300 seeds at tt into build/offset-300.log |
 | `make plots` | redraws doc/responses.png |
 | `make datasheet-plots` | reruns the sweep, trim, held f0, noise density and operating point benches at tt on the extracted core, redraws doc/trim_f0.png, doc/held_f0.png and doc/noise_density.png and records the runs in doc/datasheet_runs.json |
