@@ -117,3 +117,23 @@ The whole filter at tt, on the schematic, was read a second time after it first 
      - high
      - The X loop's outputs are held at their diodes' drain voltages by matched cascodes. The OTA's gm still rises 2.47% from 1.62 to 1.98 V at -20 C; lengthening its mirrors, tail or pair did not move it, and about 1% of it comes from the input common mode following vdd/2 (doc/failures.rst).
      - f0_held and f0_held_stretch at every corner (whole run); ota and dvcc block benches at the crossings (doc/crossings.rst). The 1% supply aim is not met.
+
+Population trim
+---------------
+
+``make population`` on commit e8ad520 trimmed 1,000 model parts at each corner with the design phase offset then stored (the band-pass peak alone). It found one case, P1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - With the code held, f0 falls 4.82% at -20 C and 1.62 V for every part and rises 2.4 to 2.9% at 85 C and 1.98 V. A part trimmed onto 61.24 kHz keeps only what its quantisation leaves of the 5% held limit, and 465 of 1,000 parts at tt, 968 at ss_cold and 16 at ff_hot read beyond it. The sign-off's one part a corner passed at -4.88% because its trim landed 0.1% low.
+     - high
+     - The trim aims 0.9% above 61.24 kHz, a shift of 1.035 degrees in the design phase offset at the measured Q, which splits the drift. The drift itself is the X loop's: nx = 2 IB1/(gX VT) moves from 1.72 at -20 C to 1.49 at 85 C, while the OTA's n2 moves only from 1.40 to 1.36 (model fits at tt). A bias term of about -660 ppm/K against PTAT would centre it within the 3% stretch; it is not designed.
+     - f0_trimmed and f0_held at every corner (whole run); ``make population`` (doc/population.rst); pytest of the target shift.

@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from . import CODE_DEFAULT, F0_TARGET_HZ
-from .record import RecordError, read_ac, read_wrdata
-from .response import band_pass_centre
+from .record import RecordError, read_wrdata
 from .spice import ROOT, Session, SimulationError
-from .trim import sweep_deck
+from .trim import sweep_deck, sweep_f0_hz
 
 OSDI = ROOT / "build" / "model" / "dvcccta.osdi"
 BOLTZMANN = 1.380649e-23
@@ -284,12 +283,6 @@ def block_parameters(session, temp, vdd, code):
     return block, fit(block)
 
 
-def filter_f0_hz(session, name, deck):
-    (path,) = session.run(name, deck, ["sweep.txt"])
-    frequency, response = read_ac(path)
-    return band_pass_centre(frequency, response)[0]
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -308,9 +301,11 @@ def main():
     try:
         block, parameters = block_parameters(session, temp, vdd, code)
         if not blocks_only:
-            model_deck = model_filter(parameters) + sweep_deck(temp, vdd, code, top="tolquad_model")
-            model_f0 = filter_f0_hz(session, "model_filter", model_deck)
-            transistor_f0 = filter_f0_hz(session, "transistor_filter", sweep_deck(temp, vdd, code))
+            model = model_filter(parameters)
+            model_f0 = sweep_f0_hz(
+                session, "model_filter", lambda solver: model + sweep_deck(temp, vdd, code, "tolquad_model", solver)
+            )
+            transistor_f0 = sweep_f0_hz(session, "transistor_filter", lambda solver: sweep_deck(temp, vdd, code, solver=solver))
     except (SimulationError, RecordError, FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

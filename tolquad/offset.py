@@ -1,4 +1,5 @@
 import json
+import math
 import re
 import subprocess
 import sys
@@ -10,6 +11,16 @@ from .trim import DESIGN_PHASE
 COMMAND = ["signoff", "sim", "signoff/tolquad.toml", "ac", "--corner", "tt", "--samples", "0"]
 LOG = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "spec" / "ac" / "tt" / "run.log"
 CORE = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "netlists" / "dvcccta.spice"
+
+# f0 held at the trimmed code falls about 4.8% at -20 C and 1.62 V and rises about 2.9% at
+# 85 C and 1.98 V, so the trim aims 0.9% above 61.24 kHz to split that drift
+TARGET_ABOVE_PCT = 0.9
+
+
+def target_shift_deg(q, above_pct):
+    """Band-pass phase at the tone, against its peak phase, when f0 sits above_pct over the tone."""
+    ratio = 1.0 + above_pct / 100.0
+    return math.degrees(math.atan(q * (ratio - 1.0 / ratio)))
 
 
 def main():
@@ -39,11 +50,21 @@ def main():
     if len(found) != 1:
         print(f"offset: {LOG} holds {len(found)} peak_phase_deg lines, expected one", file=sys.stderr)
         return 1
-    value = float(found[0])
+    quality = re.findall(r"^q = (\S+)$", text, re.MULTILINE)
+    if len(quality) != 1:
+        print(f"offset: {LOG} holds {len(quality)} q lines, expected one", file=sys.stderr)
+        return 1
+    peak = float(found[0])
+    shift = target_shift_deg(float(quality[0]), TARGET_ABOVE_PCT)
+    value = peak + shift
     DESIGN_PHASE.write_text(
         json.dumps(
             {
                 "phase_offset_deg": round(value, 3),
+                "peak_phase_deg": round(peak, 3),
+                "q": round(float(quality[0]), 4),
+                "target_above_pct": TARGET_ABOVE_PCT,
+                "target_shift_deg": round(shift, 3),
                 "source": "typical corner, code 31",
                 "netlists": netlists[0].removeprefix("Not a sign-off. ").split("; runs in")[0],
                 "core_netlist": core.removeprefix("* "),
@@ -54,7 +75,7 @@ def main():
         )
         + "\n"
     )
-    print(f"phase_offset_deg {value:.3f} written to {DESIGN_PHASE.relative_to(ROOT)}")
+    print(f"phase_offset_deg {value:.3f} (peak {peak:.3f}, shift {shift:+.3f}) written to {DESIGN_PHASE.relative_to(ROOT)}")
     return 0
 
 

@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ
-from .model import OSDI, Parameters, block_parameters, filter_f0_hz, model_filter, model_session
+from .model import OSDI, Parameters, block_parameters, model_filter, model_session
 from .phase import MeasurementError, record_error_deg
 from .raw import read_raw
 from .record import Record, RecordError, read_wrdata
@@ -31,6 +31,7 @@ from .trim import (
     TRIM_VDD,
     design_phase_offset_deg,
     sweep_deck,
+    sweep_f0_hz,
 )
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -177,12 +178,15 @@ def nominal(session, netlist_name):
     # the population's part against the model and the transistors, at the default code
     typical = condition(data, TRIM_TEMP, TRIM_VDD)
     parameters = Parameters(**typical["blocks"][str(CODE_DEFAULT)]["parameters"])
+    model = model_filter(parameters)
     data["checks"] = {
-        "transistor_f0_hz": filter_f0_hz(session, "transistor_filter", sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT)),
-        "model_filter_f0_hz": filter_f0_hz(
+        "transistor_f0_hz": sweep_f0_hz(
+            session, "transistor_filter", lambda solver: sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, solver=solver)
+        ),
+        "model_filter_f0_hz": sweep_f0_hz(
             session,
             "model_filter",
-            model_filter(parameters) + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, top="tolquad_model"),
+            lambda solver: model + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, "tolquad_model", solver),
         ),
     }
     return data

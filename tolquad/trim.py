@@ -3,6 +3,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from . import CODE_DEFAULT, F0_TARGET_HZ
 from .phase import MeasurementError, record_error_deg
 from .record import RecordError, read_ac, read_tran
@@ -58,19 +60,40 @@ def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolqu
     )
 
 
-def sweep_deck(temp, vdd, code, top="tolquad"):
-    """Inverted band-pass AC sweep around the pole."""
+def sweep_deck(temp, vdd, code, top="tolquad", solver="klu"):
+    """Inverted band-pass AC sweep around the pole.
+
+    The operating point is solved with klu and a 10 Tohm shunt, as in the sweep bench; the
+    sparse solver is the fallback for an operating point that klu misses.
+    """
+    options = "option klu rshunt=1e13\n" if solver == "klu" else ""
     return (
         _conditions(temp, vdd, code, top)
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
         + "vs3 s3 0 dc {vcm} ac 1\n"
         + ".control\n"
+        + options
         + "save v(vout)\n"
         + "ac dec 400 10k 400k\n"
         + "wrdata sweep.txt vr(vout) vi(vout)\n"
         + ".endc\n"
     )
+
+
+# a live band-pass peaks near -0.3 dB at vout; a dead output means the operating point
+# fell back to a transient one
+DEAD_PEAK_DB = -3.0
+
+
+def sweep_f0_hz(session, name, deck):
+    """Band-pass centre of the sweep deck(solver), solved again with the sparse solver if dead."""
+    for solver, suffix in (("klu", ""), ("sparse", "_sparse")):
+        (path,) = session.run(name + suffix, deck(solver), ["sweep.txt"])
+        frequency, response = read_ac(path)
+        if 20.0 * np.log10(np.max(np.abs(response))) >= DEAD_PEAK_DB:
+            return band_pass_centre(frequency, response)[0]
+    raise RecordError(f"{name}: the output is dead with both solvers")
 
 
 class Trim:
@@ -84,9 +107,7 @@ class Trim:
 
     def f0_hz(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
         name = f"sweep_{code}_{temp:g}C_{vdd:g}V"
-        (path,) = self.session.run(name, sweep_deck(temp, vdd, code), ["sweep.txt"])
-        frequency, response = read_ac(path)
-        return band_pass_centre(frequency, response)[0]
+        return sweep_f0_hz(self.session, name, lambda solver: sweep_deck(temp, vdd, code, solver=solver))
 
 
 def error_pct(f0_hz):

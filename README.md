@@ -76,7 +76,7 @@ The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each de
 
 ## Trim
 
-The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset (buffer and loop lag at the pole) is measured once on the schematic at tt by `make phase-offset` and stored in tolquad/design_phase.json. The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
+The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset has two parts, both written to tolquad/design_phase.json by `make phase-offset`. The first is the phase at vout at the band-pass peak (buffer and loop lag), measured once at tt on the extracted core. The second is the band-pass phase that puts the trimmed pole 0.9% above the tone. With the code held, f0 falls about 4.8% at -20 C and 1.62 V and rises about 2.9% at 85 C and 1.98 V, so a pole trimmed onto 61.24 kHz would leave the cold end a few tenths of a percent from the specification's 5%, and `make population` on commit e8ad520 put 465 of 1,000 parts at tt beyond it (doc/failures.rst). Aiming 0.9% high splits the drift and leaves the trimmed error well within 2%. The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
 
 The procedure reports the untrimmed pole at code 31, the trimmed error, and the error with the code held. A run at the trim condition (27 C, 1.8 V) also holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V and prints the signed error of largest magnitude as held_worst_pct, with its temperature and supply. f0 is always read as the band-pass centre of an AC sweep at vout, never from the trim's own phase criterion.
 
