@@ -71,6 +71,22 @@ class Block:
         return BOLTZMANN * (self.temp + 273.15) / CHARGE
 
 
+def supply_and_trim(temp, vdd, code):
+    """Conditions, supply, PTAT reference and static trim pins, as in bench/fixture.sp."""
+    trims = "".join(
+        f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
+    )
+    return (
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        ".param vcm={vdd/2}\n"
+        f".param code={code}\n"
+        "vsupply vdd 0 {vdd}\n"
+        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
+        "rref iref 0 100meg\n" + trims
+    )
+
+
 def transistor_fixture():
     """The bias block feeding the core through ammeters, the buffer on lp, and C1 and C2 on their own."""
     capacitors = "".join(
@@ -97,9 +113,6 @@ def block_deck(temp, vdd, code, fixture=None):
     The fixture feeds bib1, bibd and bib2 and drives vref and vref2; by default it is the
     transistor bias block and the core.
     """
-    trims = "".join(
-        f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
-    )
     runs = []
     for drive in DRIVES:
         source = {"y1": "vhy1", "y2": "vhy2", "z": "vhz", "lp": "vhlp"}[drive]
@@ -110,14 +123,7 @@ def block_deck(temp, vdd, code, fixture=None):
             f"alter {source} acmag=0\n"
         )
     return (
-        f".temp {temp}\n"
-        f".param vdd={vdd}\n"
-        ".param vcm={vdd/2}\n"
-        f".param code={code}\n"
-        "vsupply vdd 0 {vdd}\n"
-        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
-        "rref iref 0 100meg\n"
-        + trims
+        supply_and_trim(temp, vdd, code)
         + (transistor_fixture() if fixture is None else fixture)
         + "vmb1 bib1 ib1 0\n"
         "vmbd bibd ibd 0\n"

@@ -14,13 +14,13 @@ from pathlib import Path
 import numpy as np
 
 from . import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ
-from .model import OSDI, Parameters, block_parameters, model_filter, model_session
+from .model import OSDI, Parameters, block_parameters, model_filter, model_session, supply_and_trim
 from .phase import MeasurementError, record_error_deg
 from .raw import read_raw
 from .record import Record, RecordError, read_wrdata
 from .response import band_pass_centre
 from .search import binary_search, largest
-from .spice import ROOT, SPICEINIT, SimulationError
+from .spice import ROOT, SPICEINIT, SimulationError, run_ngspice
 from .trim import (
     EXTREMES,
     FIT_PERIODS,
@@ -67,21 +67,6 @@ class PopulationError(RuntimeError):
 
 # nominal benches at the corner's process
 
-def _supply_and_trim(temp, vdd, code):
-    trims = "".join(
-        f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
-    )
-    return (
-        f".temp {temp}\n"
-        f".param vdd={vdd}\n"
-        ".param vcm={vdd/2}\n"
-        f".param code={code}\n"
-        "vsupply vdd 0 {vdd}\n"
-        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
-        "rref iref 0 100meg\n" + trims
-    )
-
-
 def _bias_block(pins):
     """The bias block alone, its current outputs held at the core's pin voltages."""
     return (
@@ -119,7 +104,7 @@ def bias_sweep_deck(temp, vdd, pins):
 def buffer_deck(temp, vdd, pins):
     """The buffer into the ADC load, fed by the bias block at the default code, driven at its input."""
     return (
-        _supply_and_trim(temp, vdd, CODE_DEFAULT)
+        supply_and_trim(temp, vdd, CODE_DEFAULT)
         + _bias_block(pins)
         + "vbuffer drive 0 dc {vcm} ac 1\n"
         "vain drive inp 0\n"
@@ -365,22 +350,7 @@ class Simulator:
         target = self.folder / f"{name}.raw"
         target.unlink(missing_ok=True)
         deck.write_text(f"{name}\n" + body.replace("write parts.raw", f"write {target.name}") + ".end\n")
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=self.folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-            check=False,
-        )
-        log.write_text(result.stdout)
-        if result.returncode != 0:
-            raise SimulationError(f"{deck}: ngspice exited {result.returncode}, see {log}")
-        for line in result.stdout.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-                raise SimulationError(f"{deck}: {line.strip()}")
+        run_ngspice(deck, log)
         if not target.is_file():
             raise SimulationError(f"{deck}: ngspice wrote no {target.name}, see {log}")
         try:

@@ -17,6 +17,26 @@ class SimulationError(RuntimeError):
     """ngspice did not run, or did not write what the deck asked for."""
 
 
+def run_ngspice(deck, log):
+    """Run one deck in its own folder, one thread; any error line in its output fails it."""
+    result = subprocess.run(
+        ["ngspice", "-b", deck.name],
+        cwd=deck.parent,
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        env={**os.environ, "OMP_NUM_THREADS": "1"},
+        check=False,
+    )
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {result.returncode}, see {log}")
+    for line in result.stdout.splitlines():
+        lowered = line.lower()
+        if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
+            raise SimulationError(f"{deck}: {line.strip()}")
+
+
 class Session:
     """Writes decks around the corner's header and netlist and runs ngspice in one folder."""
 
@@ -48,22 +68,7 @@ class Session:
             f".include {ROOT / 'spice' / 'tolquad.spice'}\n"
             f"{body}\n.end\n"
         )
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=self.folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            env={**os.environ, "OMP_NUM_THREADS": "1"},
-            check=False,
-        )
-        log.write_text(result.stdout)
-        if result.returncode != 0:
-            raise SimulationError(f"{deck}: ngspice exited {result.returncode}, see {log}")
-        for line in result.stdout.splitlines():
-            lowered = line.lower()
-            if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered:
-                raise SimulationError(f"{deck}: {line.strip()}")
+        run_ngspice(deck, log)
         missing = [output for output in outputs if not (self.folder / output).is_file()]
         if missing:
             raise SimulationError(f"{deck}: ngspice wrote no {', '.join(missing)}, see {log}")
