@@ -23,13 +23,13 @@ The table below is written by `python3 -m tolquad.results` from one whole run of
 
 <!-- results: written by python3 -m tolquad.results from the run named below -->
 
-Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 985c4ad (.ci/run wall time 27 min 02 s, 8 cores shared with two other jobs). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 336afcb (.ci/run wall time 22 min 05 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at least -2, at most 2 | % | -0.095 | -0.008 | 0.102 | met |
-| f0_held | at least -5, at most 5 | % | -4.877 to 2.615 | -4.867 to 2.318 | -4.657 to 2.962 | met |
-| f0_held_stretch | at least -3, at most 3 | % | -4.877 to 2.615 | -4.867 to 2.318 | -4.657 to 2.962 | missed (stretch) |
+| f0_trimmed | at least -2, at most 2 | % | 0.727 | 0.738 | 1.006 | met |
+| f0_held | at least -5, at most 5 | % | -4.1 to 3.457 | -4.162 to 3.071 | -3.803 to 3.894 | met |
+| f0_held_stretch | at least -3, at most 3 | % | -4.1 to 3.457 | -4.162 to 3.071 | -3.803 to 3.894 | missed (stretch) |
 | trim_low | at most 46 | kHz | 45.78 |  |  | met |
 | trim_high | at least 77 | kHz | 77.31 |  |  | met |
 | trim_step | at most 1.1 | % | 0.9764 to 1.049 | 0.9698 to 1.056 | 0.9852 to 1.05 | met |
@@ -41,7 +41,7 @@ Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 
 | noise | at most 200 | uV | 76.17 | 65.89 | 88.97 | met |
 | thd | at most -40 | dB | -57.8 | -47.63 | -72.18 | met |
 | idd | at most 25 | uA | 21.56 |  |  | met |
-| model_agreement | at least -3, at most 3 | % | 0.3677 | 0.6184 | 0.0332 | met |
+| model_agreement | at least -3, at most 3 | % | 0.3677 | 0.6186 | 0.033 | met |
 | function_typ | at most -20 | dB | -22.3 |  |  | met |
 | function | at most -30 | dB | -39.13 | -60.28 | -35.09 | met |
 | buffer_pm | at least 45 | deg | 70.47 | 72.02 | 69.3 | met |
@@ -111,7 +111,7 @@ Two commands serve most uses:
 - `make trim` runs the production trim at tt on the extracted core and prints, for each supply and temperature at which the code is held, the chosen code, the untrimmed f0, the trimmed error and the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which is empty at present. The whole of .ci/run takes about 23 to 27 minutes on 8 cores (27 min 02 s in the run named in the results table, with two other jobs on the machine), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which is empty at present. The whole of .ci/run takes about 22 to 27 minutes on 8 cores (22 min 05 s in the run named in the results table; 27 min 02 s on commit 985c4ad with two other jobs on the machine), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
 
 | Target | What it does |
 |---|---|
