@@ -83,7 +83,7 @@ An input that carries no signal is held at the common mode.
 Operating point
 ---------------
 
-The table gives the operating point at tt, 27 C and 1.8 V with the trim code at 31, the middle of its range. Each figure names the run that printed it. gX and gm are designed equal, so each equals their geometric mean, which is 2 pi f0 C.
+The table gives the operating point at tt, 27 C and 1.8 V with the trim code at 31, the middle of its range. Each figure names the run that printed it. gX, gm1 and gm2 are the block measurements of the model bench on the extracted core. gm1 includes the output conductances at z, and o1 is drawn larger than o2 to cancel the quadrature part of the loop's excess phase, so Q rests on gX against gm1 and f0 on gX with gm2.
 
 {{operating_point}}
 
@@ -122,9 +122,6 @@ Plots
 -----
 
 {{plots}}
-
-Population
-----------
 
 {{population}}
 

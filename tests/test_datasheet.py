@@ -189,7 +189,7 @@ def test_missing_population_fails(tmp_path):
 def test_population_included(tmp_path):
     (tmp_path / "population.rst").write_text("table\n")
     (tmp_path / "population.png").write_bytes(b"")
-    assert population_section(tmp_path, True) == ".. include:: population.rst\n\n.. image:: population.png"
+    assert population_section(tmp_path, True) == ".. include:: population.rst"
 
 
 def test_population_not_recorded(tmp_path):

@@ -21,7 +21,6 @@ TARGET = ROOT / "doc" / "datasheet.rst"
 RUNS = ROOT / "doc" / "datasheet_runs.json"
 PENDING = ROOT / "signoff" / "pending"
 CONFIGS = (ROOT / "signoff" / "tolquad.toml", ROOT / "signoff" / "tolquad_core.toml")
-CAPACITANCE_F = 20e-12
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 PLOTS = [
     ("trim_f0.png", "Pole frequency at every trim code, and the step to each code from the one below, at tt"),
@@ -365,13 +364,21 @@ def operating_point(run, plots):
     idd = value_at(run, "idd", "tt")
     point = plots["operating_point"]
     figures = point["figures"]
+    model_log = run.folder / "spec" / "model" / "tt" / "command.log"
+
+    def block(name):
+        return log_figure(model_log, name)
+
     bench = "op bench"
     signoff = f"run {run.name}"
     rows = [
         ["C1, C2", "20 pF each", "design value, sixteen 25 by 25 um MIM capacitors each (spice/tolquad.spice)"],
         ["f0", f"{f0 / 1e3:.4g} kHz", f"ac bench at tt, {signoff}"],
         ["Q", number(q), f"q row at tt, {signoff}"],
-        ["gX = gm", f"{2 * math.pi * f0 * CAPACITANCE_F * 1e6:.3g} uS", "2 pi f0 C, from f0 above and 20 pF"],
+        ["C1, C2 as simulated", f"{block('c1_pf'):.4g} pF each", f"model bench at tt, {signoff}"],
+        ["gX", f"{block('gx_us'):.3g} uS", f"Z current per volt of y1 - y2, model bench at tt, {signoff}"],
+        ["gm1", f"{block('gm1_us'):.3g} uS", f"damping at z with its output conductances, model bench at tt, {signoff}"],
+        ["gm2", f"{block('gm2_us'):.3g} uS", f"o2 current per volt of z, model bench at tt, {signoff}"],
         ["IB1", f"{figures['ib1_ua']:.3g} uA", bench],
         ["IB2", f"{figures['ib2_ua']:.3g} uA", bench],
         ["IBD (DVCC input stage)", f"{figures['ibd_ua']:.3g} uA", bench],
@@ -419,14 +426,14 @@ def plots_section(plots):
 
 def population_section(folder, recorded):
     if not recorded:
-        return "The population run is not recorded yet: ``make population`` writes its table and histograms."
+        return "Population trim\n---------------\n\nThe population run is not recorded yet: ``make population`` writes its table and histograms."
     missing = [name for name in ("population.rst", "population.png") if not (folder / name).is_file()]
     if missing:
         raise DatasheetError(
             f"{', '.join(str(folder / name) for name in missing)} missing: run make population first,"
             " or pass --no-population"
         )
-    return ".. include:: population.rst\n\n.. image:: population.png"
+    return ".. include:: population.rst"
 
 
 def build(template, fields):

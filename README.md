@@ -100,7 +100,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 
 `make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its code, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same search and phase reading as the transistor filter, many parts to one ngspice deck, and f0 is read from AC sweeps at code 31, at the chosen code and with the code held. The run takes about 12 minutes on 2 cores.
 
-The results, with the untrimmed spread, the trimmed error, the held drift and every failed part, are in doc/population.rst and doc/population.png. The run's own files are in build/population.
+The results, with the untrimmed spread, the trimmed error, the held drift and every failed part, are in doc/population.rst and doc/population.png. On commit 336afcb, with the trim aimed 0.9% high, no part of the 3,000 lay beyond the specification's 2% trimmed or 5% held limits (worst held -4.93% at ss_cold and +4.71% at ff_hot), and every part missed the 3% held stretch. The run's own files are in build/population.
 
 ## Use
 
