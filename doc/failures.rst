@@ -156,6 +156,9 @@ Tian probe current sign
 temper inside .control
    temper is not a vector inside .control. The block bench that needs it uses a B source, v = temper + 273.15, and reads that node.
 
+Schematic core included after the extracted one
+   The command benches' decks included spice/dvcccta.spice after the run's netlist, which already holds the extracted dvcccta. ngspice keeps the first definition of a subcircuit and warns about the second, so the extracted core ran, but the deck's meaning hung on that rule. The decks now include only the run's netlist and spice/tolquad.spice.
+
 Model
 -----
 

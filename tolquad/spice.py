@@ -64,7 +64,6 @@ class Session:
             f"{name}\n"
             f".include {self.header}\n"
             f".include {self.netlist}\n"
-            f".include {ROOT / 'spice' / 'dvcccta.spice'}\n"
             f".include {ROOT / 'spice' / 'tolquad.spice'}\n"
             f"{body}\n.end\n"
         )
