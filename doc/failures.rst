@@ -168,6 +168,9 @@ Excess phase as one pole
 Two-point AC sweep
    `ac lin 2 1k 61.24k` gives one point in ngspice 45, so the block deck's reader found a single row. The deck runs three points and keeps the two ends.
 
+Bias sweep with the core attached
+   The population's sweep of IB1, IBD and IB2 over all 64 codes first ran the bias block into the extracted core. Every code's operating point then fell back on gmin stepping, and one deck took about 60 s instead of 7 s. The sweep now holds the bias block's outputs at the core's pin voltages, and its currents agree with the block runs within 0.1%.
+
 Held drift left to the trim's quantisation
    The trim aimed the pole at 61.24 kHz, and the held drift at -20 C and 1.62 V is -4.82%, so the sign-off's one part a corner met the 5% held limit only by the 0.1% that its quantisation happened to leave (-4.877% at tt). ``make population`` on commit e8ad520 showed 465 of 1,000 parts at tt and 968 at ss_cold beyond 5%. The design phase offset now carries a target shift that puts the trimmed pole 0.9% above the tone, and the trim bench reads a trimmed error of +0.73%, +0.74% and +1.01% and a held range of -4.16% to +3.89% over the three corners (signoff sim of the trim bench at each corner, on the commit that adds this note).
 

@@ -45,7 +45,7 @@ def main():
     axes.set_ylim(-50, 5)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("vout (dB)")
-    axes.set_title("Tolquad at vout, schematic, tt, code 31", fontsize=10)
+    axes.set_title("Tolquad at vout, extracted core, tt, code 31", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.text(0.99, 0.01, " ".join(COMMAND), fontsize=6, ha="right", color="grey")

@@ -55,7 +55,7 @@ The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 30
 
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
-doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, source and run, generated from the run named in the results table and from `make population`. The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt on the extracted core, on the netlists of commit 1cb9991).
+doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, source and run, generated from the run named in the results table and from `make population`. The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt on the extracted core, redrawn on commit 25022b6).
 
 ## Ports
 
