@@ -1,6 +1,8 @@
 tolquad core, the drawn dvcccta in the filter, band-pass at lp
 .param vcm={vdd/2}
 .param code=31
+.param qcode=8
+.param ap=0
 .include spice/dvcccta.spice
 .include spice/bias.spice
 .include spice/buffer.spice
@@ -9,7 +11,7 @@ tolquad core, the drawn dvcccta in the filter, band-pass at lp
 
 * the bias block, buffer and capacitors as schematic around the drawn core. an ideal vref
 * would hide the follower's output resistance, which x's signal current makes part of q
-xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 tolquad
+xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ap vdd 0 tolquad
 
 * inverted band-pass from vin3
 vs1 s1 0 dc {vcm} ac 0

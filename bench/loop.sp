@@ -1,5 +1,7 @@
 tolquad loop gains of the dvcc input loop and the output buffer
 .param code=31
+.param qcode=8
+.param ap=0
 .param vcm={vdd/2}
 .include bench/fixture.sp
 
@@ -13,9 +15,9 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm}
 
 * the macro drawn open at w to wf and at the buffer's out to inn
-xbias iref trim0 trim1 trim2 trim3 trim4 trim5 ib1 ibd ib2 ibuf vref vref2 vdd 0 bias
+xbias iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ib1 ibd ib2 ibuf vref vref2 vdd 0 bias
 xdvcc y1 vin2 w wf vref z vref ib1 ibd vdd 0 dvcc
-xota z vref2 z lp ib2 vdd 0 ota
+xota z vref2 z lp ib2 ap vdd 0 ota
 xbuffer lp inn vout ibuf vdd 0 buffer
 xc1_1 z vin3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xc1_2 z vin3 sky130_fd_pr__cap_mim_m3_1 w=50 l=50

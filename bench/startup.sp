@@ -1,11 +1,13 @@
 tolquad start-up from a 10 us supply ramp
 .param code=31
+.param qcode=8
+.param ap=0
 .param vcm={vdd/2}
 .include spice/dvcccta.spice
 .include spice/tolquad.spice
 .include bench/fixture.sp
 
-xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 tolquad
+xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ap vdd 0 tolquad
 .param ramp=1
 
 * the preamp's common mode rises with the supply

@@ -1,11 +1,13 @@
 tolquad f0 at every trim code
 .param code=0
+.param qcode=8
+.param ap=0
 .param vcm={vdd/2}
 .include spice/dvcccta.spice
 .include spice/tolquad.spice
 .include bench/fixture.sp
 
-xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 tolquad
+xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ap vdd 0 tolquad
 
 vs1 s1 0 dc {vcm}
 vs2 s2 0 dc {vcm}

@@ -1,5 +1,5 @@
 * typed out by spice/bias.py; edit the script, not this file
-.subckt bias iref trim0 trim1 trim2 trim3 trim4 trim5 ib1 ibd ib2 ibuf vref vref2 vdd vss
+.subckt bias iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ib1 ibd ib2 ibuf vref vref2 vdd vss
 
 * each mirror's lvt cascode shares its unit devices' gate, on the diode side too, so the units'
 * drains sit at the same fixed voltage on both sides and none follows vdd

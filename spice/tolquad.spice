@@ -1,9 +1,9 @@
-.subckt tolquad vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+.subckt tolquad vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ap vdd vss
 
-xbias iref trim0 trim1 trim2 trim3 trim4 trim5 ib1 ibd ib2 ibuf vref vref2 vdd vss bias
+xbias iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ib1 ibd ib2 ibuf vref vref2 vdd vss bias
 
 * x tied to vref; lp closes the loop at y1, vin2 enters at y2
-xcore lp vin2 vref z lp vref vref2 ib1 ibd ib2 vdd vss dvcccta
+xcore lp vin2 vref z lp vref vref2 ib1 ibd ib2 ap vdd vss dvcccta
 
 * c1 = 20 pf, z to vin3, sixteen 25 um squares for a common-centroid array
 xc1_1 z vin3 sky130_fd_pr__cap_mim_m3_1 w=25 l=25

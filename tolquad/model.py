@@ -93,7 +93,7 @@ def transistor_fixture():
         f"x{name}_{unit} {name} 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n" for name in ("c1", "c2") for unit in range(1, 17)
     )
     return (
-        "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
+        "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
         "xcore y1 y2 vref z lp vref vref2 ib1 ibd ib2 vdd 0 dvcccta\n"
         "* the buffer on the held lp, so ibuf sees its own load\n"
         "xbuffer hlp vout vout ibuf vdd 0 buffer\n"

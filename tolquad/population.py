@@ -70,7 +70,7 @@ class PopulationError(RuntimeError):
 def _bias_block(pins):
     """The bias block alone, its current outputs held at the core's pin voltages."""
     return (
-        "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
+        "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
         f"vmb1 bib1 0 {pins['vib1']:.6g}\n"
         f"vmbd bibd 0 {pins['vibd']:.6g}\n"
         f"vmb2 bib2 0 {pins['vib2']:.6g}\n"

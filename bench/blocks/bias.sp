@@ -20,7 +20,7 @@ vibd ibd 0 0.5
 vibuf ibuf 0 0.5
 ivref 0 vref dc 0 ac 0
 
-xdut iref trim0 trim1 trim2 trim3 trim4 trim5 ib1 ibd ib2 ibuf vref vref2 vdd 0 bias
+xdut iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ib1 ibd ib2 ibuf vref vref2 vdd 0 bias
 
 .control
 

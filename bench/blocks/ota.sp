@@ -3,11 +3,12 @@ ota block bench
 
 vdd vdd 0 {vdd}
 vinn inn 0 {vdd/2}
+vap ap 0 0
 vinp inp 0 dc {vdd/2} ac 1
 vo1 o1 0 {vdd/2}
 vo2 o2 0 {vdd/2}
 iib2 0 ib2 {ib}
-xdut inp inn o1 o2 ib2 vdd 0 ota
+xdut inp inn o1 o2 ib2 ap vdd 0 ota
 bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 
 .control
