@@ -28,6 +28,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/dvcccta.tcl < /dev/null > build/layout/magic.log 2>&1
 	@test -s build/layout/dvcccta.gds || { tail -20 build/layout/magic.log; exit 1; }
 
+# the targets that simulate the drawn core draw it first when it is missing or older than its script
+GDS := build/layout/dvcccta.gds
+$(GDS): layout/dvcccta.tcl
+	$(MAKE) layout
+
 # the picture is a tracked file, so only this target writes it
 layout-plot: layout
 	klayout -zz -r layout/plot.py
@@ -42,11 +47,11 @@ signoff:
 	for config in $(SIGNED); do cat build/signoff-$$(basename $$config .toml).log; done; \
 	exit $$status
 
-trim:
+trim: $(GDS)
 	signoff sim signoff/tolquad.toml trim --corner $(CORNER)
 
-phase-offset:
-	$(PYTHON) -m tolquad.offset
+phase-offset: $(GDS)
+	$(PYTHON) -m tolquad.tester.offset
 
 blocks: dvcc-block dvcc-loop ota-block bias-block buffer-block
 
@@ -72,16 +77,16 @@ crossings:
 	signoff sim bench/blocks/crossings.toml dvcc_block dvcc_loop ota_block bias_block buffer_block \
 		--corner tt,ss_cold,ff_hot,ss_passives_low,ff_passives_high \
 		--at temp=-20,85 --at vdd=1.62,1.98 --out build/crossings > build/crossings.log
-	$(PYTHON) -m tolquad.crossings build/crossings.log doc/crossings.rst "commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m tolquad.docs.crossings build/crossings.log doc/crossings.rst "commit $$(git rev-parse --short HEAD)"
 
-offset-300:
+offset-300: $(GDS)
 	mkdir -p build
 	rm -rf build/offset-300
 	signoff sim signoff/tolquad.toml dc --corner tt --samples 300 --out build/offset-300 | tee build/offset-300.log
 
 # each device's share of q, f0 and offset sigma, on the schematic, outside CI
 mismatch:
-	$(PYTHON) -m tolquad.mismatch --corner $(CORNER) --source "schematic, commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) -m tolquad.docs.mismatch --corner $(CORNER) --source "schematic, commit $$(git rev-parse --short HEAD)"
 
 # the production trim on model parts drawn from the block benches under mismatch, outside CI
 POPULATION_CORNERS := tt ss_cold ff_hot
@@ -98,21 +103,21 @@ population: model layout
 	signoff sim bench/population.toml population_nominal --corner $$(echo $(POPULATION_CORNERS) | tr ' ' ,) -j 2 \
 		--out build/population/nominal > build/population/nominal.log || { cat build/population/nominal.log; exit 1; }
 	cat build/population/nominal.log
-	$(PYTHON) -m tolquad.population run $(POPULATION_CORNERS)
-	$(PYTHON) -m tolquad.population report
+	$(PYTHON) -m tolquad.model.population run $(POPULATION_CORNERS)
+	$(PYTHON) -m tolquad.docs.population
 
 clean:
 	rm -rf build
 
-plots:
-	$(PYTHON) -m tolquad.plots
+plots: $(GDS)
+	$(PYTHON) -m tolquad.docs.plots
 
 # each plot from its own simulation at tt, outside CI
 datasheet-plots: layout
-	$(PYTHON) -m tolquad.datasheet_plots
+	$(PYTHON) -m tolquad.docs.datasheet_plots
 
 # tables from the last whole run, which RUN describes; DATASHEET_OPTIONS passes --core-run,
 # --signoff-dir or --no-population
 datasheet:
 	@test -n "$(RUN)" || { echo 'usage: make datasheet RUN="the run, in words" [DATASHEET_OPTIONS=...]'; exit 1; }
-	$(PYTHON) -m tolquad.datasheet --run "$(RUN)" $(DATASHEET_OPTIONS)
+	$(PYTHON) -m tolquad.docs.datasheet --run "$(RUN)" $(DATASHEET_OPTIONS)

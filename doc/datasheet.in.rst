@@ -100,8 +100,8 @@ The trim bench and a tester use the same measurement code. On a tester the proce
 2. Drive trim0 to trim5 to the trial code at CMOS levels. The pins drive the trim DAC's switches directly and nothing latches them, so the code must stay applied.
 3. Apply the tone to vin3 around 0.9 V. The trim bench starts each code from its operating point and lets six periods (98 us) pass before the fit. A tester must also let the bias settle after a code change, which the benches have not simulated.
 4. Record vin3 and vout over the next four periods and store the record as a CSV file with the columns time, vin3 and vout, in seconds and volts. The trim bench takes 200 points a period. The fit needs no fixed rate, but no other rate has been run.
-5. Read the record with ``tolquad.record.read_tester_csv`` and take the phase error from ``tolquad.phase.record_error_deg`` with the tone frequency, the design phase offset and four periods. A ``RecordError`` or ``MeasurementError`` rejects the part.
-6. ``tolquad.search.binary_search`` calls steps 2 to 5 for each trial code and returns the chosen code with every reading.
+5. Read the record with ``tolquad.tester.record.read_tester_csv`` and take the phase error from ``tolquad.tester.phase.record_error_deg`` with the tone frequency, the design phase offset and four periods. A ``RecordError`` or ``MeasurementError`` rejects the part.
+6. ``tolquad.tester.search.binary_search`` calls steps 2 to 5 for each trial code and returns the chosen code with every reading.
 7. Program the chosen code into the chip's trim store, which then drives trim0 to trim5 for as long as the part is powered.
 
 The trim bench runs this procedure on ngspice transient output instead of a tester record, then reads f0 at the chosen code from an AC sweep at vout and holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V.

@@ -5,7 +5,7 @@
 // (equation 12, the non-ideal gains alpha and beta).
 //
 // Continuous-time only: no cross, timer, transition, idtmod or absdelay.
-// Parameters are fitted by tolquad.model from block simulations at the corner
+// Parameters are fitted by tolquad.model.fit from block simulations at the corner
 // and netlist that the whole-filter benches use; the defaults below are a
 // first guess at tt and carry no figure of the design.
 

@@ -1,6 +1,6 @@
 import pytest
 
-from tolquad.crossings import CORNERS, CROSSINGS, FIGURES, CrossingsError, parse, table
+from tolquad.docs.crossings import CORNERS, CROSSINGS, FIGURES, CrossingsError, parse, table
 
 
 def log_lines(bench, skip=None):

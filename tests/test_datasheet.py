@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from tolquad.datasheet import (
+from tolquad.docs.datasheet import (
     DatasheetError,
     Value,
     load_run,

@@ -5,7 +5,7 @@ from dataclasses import asdict, replace
 import numpy as np
 import pytest
 
-from tolquad.model import (
+from tolquad.model.fit import (
     FIT_HZ,
     LOW_HZ,
     Block,
@@ -19,7 +19,7 @@ from tolquad.model import (
     pole_zero,
     read_block,
 )
-from tolquad.record import RecordError
+from tolquad.tester.record import RecordError
 
 OMEGA = 2.0 * math.pi * FIT_HZ
 TEMP = 27.0

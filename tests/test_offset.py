@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from tolquad.offset import target_shift_deg
+from tolquad.tester.offset import target_shift_deg
 
 
 def test_target_shift_known_answer():

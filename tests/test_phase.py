@@ -3,8 +3,8 @@ import pytest
 
 from biquad import inverted_band_pass, tone_record, write_wrdata
 from tolquad import F0_TARGET_HZ
-from tolquad.phase import MeasurementError, fit_phasor, inverted_bp_error_deg, record_error_deg, wrap_deg
-from tolquad.record import Record, read_tester_csv, read_tran
+from tolquad.tester.phase import MeasurementError, fit_phasor, inverted_bp_error_deg, record_error_deg, wrap_deg
+from tolquad.tester.record import Record, read_tester_csv, read_tran
 
 RATIOS = [0.98, 0.99, 1.01, 1.02, 0.75, 1.3]
 STARTS = [0.0, 90.0, 180.0, 270.0]

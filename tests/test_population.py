@@ -6,9 +6,9 @@ import pytest
 
 from biquad import inverted_band_pass
 from tolquad import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ
-from tolquad.model import BOLTZMANN, CHARGE, Parameters
-from tolquad.phase import MeasurementError
-from tolquad.population import (
+from tolquad.model.fit import BOLTZMANN, CHARGE, Parameters
+from tolquad.tester.phase import MeasurementError
+from tolquad.model.population import (
     CONDITIONS,
     DRAWN,
     SAMPLES,
@@ -23,10 +23,10 @@ from tolquad.population import (
     summary,
     trim_parts,
 )
-from tolquad.raw import read_raw
-from tolquad.record import RecordError
-from tolquad.response import band_pass_centre
-from tolquad.search import binary_search
+from tolquad.model.raw import read_raw
+from tolquad.tester.record import RecordError
+from tolquad.tester.response import band_pass_centre
+from tolquad.tester.search import binary_search
 from tolquad.spice import SimulationError
 
 SLOPE = 1.3
@@ -130,9 +130,9 @@ def test_ideal_parts_trim_to_their_known_code(tmp_path):
 
 
 def test_missing_model_fails(tmp_path, monkeypatch):
-    import tolquad.population
+    import tolquad.model.population
 
-    monkeypatch.setattr(tolquad.population, "OSDI", tmp_path / "none.osdi")
+    monkeypatch.setattr(tolquad.model.population, "OSDI", tmp_path / "none.osdi")
     with pytest.raises(SimulationError, match="missing"):
         Simulator(tmp_path)
 

@@ -2,11 +2,11 @@ import numpy as np
 import pytest
 
 from biquad import inverted_band_pass, write_wrdata
-from tolquad.record import RecordError, read_ac, read_tester_csv, read_tran
-from tolquad.response import band_pass_centre
+from tolquad.tester.record import RecordError, read_ac, read_tester_csv, read_tran
+from tolquad.tester.response import band_pass_centre
 from tolquad.spice import Session, SimulationError
-from tolquad.phase import MeasurementError
-from tolquad.trim import design_phase_offset_deg
+from tolquad.tester.phase import MeasurementError
+from tolquad.tester.trim import design_phase_offset_deg
 
 CASES = "tests/cases"
 

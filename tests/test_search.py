@@ -3,7 +3,7 @@ import pytest
 
 from biquad import inverted_band_pass
 from tolquad import CODE_MAX, F0_TARGET_HZ
-from tolquad.search import binary_search, largest, nearer
+from tolquad.tester.search import binary_search, largest, nearer
 
 SPREADS = [0.80, 0.85, 0.93, 0.97, 1.0, 1.004, 1.05, 1.11, 1.2]
 

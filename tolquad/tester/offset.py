@@ -3,9 +3,8 @@ import math
 import re
 import subprocess
 import sys
-from pathlib import Path
 
-from .spice import ROOT
+from ..spice import ROOT
 from .trim import DESIGN_PHASE
 
 COMMAND = ["signoff", "sim", "signoff/tolquad.toml", "ac", "--corner", "tt", "--samples", "0"]
@@ -69,7 +68,7 @@ def main():
                 "netlists": netlists[0].removeprefix("Not a sign-off. ").split("; runs in")[0],
                 "core_netlist": core.removeprefix("* "),
                 "run": " ".join(COMMAND),
-                "generated_by": "python3 -m tolquad.offset (make phase-offset)",
+                "generated_by": "python3 -m tolquad.tester.offset (make phase-offset)",
             },
             indent=2,
         )

@@ -5,12 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import CODE_DEFAULT, F0_TARGET_HZ
+from .. import CODE_DEFAULT, F0_TARGET_HZ, Q_CODE_DEFAULT
 from .phase import MeasurementError, record_error_deg
 from .record import RecordError, read_ac, read_tran
 from .response import band_pass_centre
 from .search import binary_search, largest
-from .spice import ROOT, Session, SimulationError
+from ..spice import ROOT, Session, SimulationError
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
@@ -30,12 +30,14 @@ def design_phase_offset_deg(path=DESIGN_PHASE):
         raise MeasurementError(f"{path}: no design phase offset ({error})") from error
 
 
-def _conditions(temp, vdd, code, top):
+def _conditions(temp, vdd, code, top, qcode=Q_CODE_DEFAULT):
     return (
         f".temp {temp}\n"
         f".param vdd={vdd}\n"
         f".param vcm={{vdd/2}}\n"
         f".param code={code}\n"
+        f".param qcode={qcode}\n"
+        ".param ap=0\n"
         f".include {ROOT / 'bench' / 'fixture.sp'}\n"
         f"xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ap vdd 0 {top}\n"
     )

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .record import RecordError
+from ..tester.record import RecordError
 
 
 def read_raw(path):

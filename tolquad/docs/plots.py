@@ -7,9 +7,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import F0_TARGET_HZ
-from .record import RecordError
-from .spice import ROOT
+from .. import F0_TARGET_HZ
+from ..tester.record import RecordError
+from ..spice import ROOT
 
 COMMAND = ["signoff", "sim", "signoff/tolquad.toml", "ac", "--corner", "tt", "--samples", "0"]
 RUN = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "spec" / "ac" / "tt"

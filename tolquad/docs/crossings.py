@@ -78,7 +78,7 @@ def main(log, target, run):
 
 if __name__ == "__main__":
     if len(sys.argv) != 4:
-        print("usage: python3 -m tolquad.crossings LOG TARGET RUN", file=sys.stderr)
+        print("usage: python3 -m tolquad.docs.crossings LOG TARGET RUN", file=sys.stderr)
         sys.exit(2)
     try:
         main(*sys.argv[1:])

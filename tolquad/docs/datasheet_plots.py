@@ -11,10 +11,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import CODE_MAX, F0_TARGET_HZ
-from .record import RecordError, read_ac, read_wrdata
-from .response import band_pass_centre
-from .spice import ROOT
+from .. import CODE_MAX, F0_TARGET_HZ
+from ..tester.record import RecordError, read_ac, read_wrdata
+from ..tester.response import band_pass_centre
+from ..spice import ROOT
 
 SIGNOFF = ROOT / "build" / "signoff"
 DOC = ROOT / "doc"
@@ -238,7 +238,7 @@ def main():
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
     record = {
-        "generated_by": "python3 -m tolquad.datasheet_plots (make datasheet-plots)",
+        "generated_by": "python3 -m tolquad.docs.datasheet_plots (make datasheet-plots)",
         "commit": label,
         "held_code": code,
         "plots": runs,

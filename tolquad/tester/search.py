@@ -1,4 +1,4 @@
-from . import CODE_BITS, CODE_MAX
+from .. import CODE_BITS, CODE_MAX
 
 
 def largest(entries):

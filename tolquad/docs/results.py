@@ -8,12 +8,11 @@ import csv
 import sys
 import tomllib
 from collections import defaultdict
-from pathlib import Path
 
-from .spice import ROOT
+from ..spice import ROOT
 
 RUN = ROOT / "build" / "signoff" / "tolquad"
-BEGIN = "<!-- results: written by python3 -m tolquad.results from the run named below -->"
+BEGIN = "<!-- results: written by python3 -m tolquad.docs.results from the run named below -->"
 END = "<!-- end of results -->"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -48,7 +47,7 @@ def spread(values):
 
 def main():
     if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 -m tolquad.results 'RUN DESCRIPTION'")
+        raise SystemExit("usage: python3 -m tolquad.docs.results 'RUN DESCRIPTION'")
     run = sys.argv[1]
     names = spec_names()
     rows = table_rows(RUN / "spec" / "table.md")

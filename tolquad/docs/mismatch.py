@@ -14,7 +14,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 STEP_MV = 2.0
 
 # sigma of one device's threshold times sqrt(w l), mV um, from the kit's vth0_slope

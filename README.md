@@ -19,9 +19,9 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-The table below is written by `python3 -m tolquad.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row is met on the extracted core, signoff/pending is empty, and both configurations end SIGNOFF PASS. A stretch row is printed and gates nothing; the two stretch rows, f0_held_stretch and offset_stretch, are missed.
+The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row is met on the extracted core, signoff/pending is empty, and both configurations end SIGNOFF PASS. A stretch row is printed and gates nothing; the two stretch rows, f0_held_stretch and offset_stretch, are missed.
 
-<!-- results: written by python3 -m tolquad.results from the run named below -->
+<!-- results: written by python3 -m tolquad.docs.results from the run named below -->
 
 Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 336afcb (.ci/run wall time 22 min 05 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
@@ -84,7 +84,7 @@ The procedure reports the untrimmed pole at code 31, the trimmed error, and the 
 
 model/dvcccta.va is the DVCCCTA written as its port equations for OpenVAF, in the notation of the reference paper (Section II, equations 1 and 2, and the non-ideal gains of Section IV, equation 12). X follows alpha (y1 - y2) through Rx, and Z copies IX with gain beta. o1 and o2 sink gm1 (vz - vref2) and gm2 (vz - vref2) with their own gains. Rx = nx VT/(2 IB1) and gm = IB2/(2 n VT) follow the bias currents that flow into the model's ib1 and ib2 pins, so the model tracks the trim code through the transistor bias block. Each transconductance carries one pole and one zero for its excess phase and droop at f0. The node capacitances at y1, y2, z and o2, the o2 output conductance and two input-referred offsets complete it. The model is continuous-time only.
 
-The model bench (`python3 -m tolquad.model`, bench model of signoff/tolquad.toml) fits the model at each corner from block simulations on the same netlist as the other benches, the extracted core fed by the bias block. The core's signal pins are held through ammeters with x on vref. An operating point gives the bias currents and the offsets. AC runs at 1 kHz and at 61.24 kHz, driving y1, y2, z and lp in turn, give the Z current per volt of (y1 - y2) (gX, never the conductance seen at X), the damping at z (gm1 with the output conductances), the o2 current per volt of z (gm2), and the node admittances. Gain, pole and zero come from both frequencies by least squares, and o1 takes o2's pole and zero, since they share the OTA's mirror nodes. The bench then runs spice/tolquad.spice with the model in place of the core (the kit's C1 and C2, the bias block and the buffer as in the filter) and the transistor filter, both at code 31 as an AC sweep at vout from vin3. It prints each fitted parameter, model_f0_khz, transistor_f0_khz and bp_f0_error_pct, the model's band-pass centre against the transistors'. `make model` builds build/model/dvcccta.osdi, and CI stops if openvaf is missing.
+The model bench (`python3 -m tolquad.model.fit`, bench model of signoff/tolquad.toml) fits the model at each corner from block simulations on the same netlist as the other benches, the extracted core fed by the bias block. The core's signal pins are held through ammeters with x on vref. An operating point gives the bias currents and the offsets. AC runs at 1 kHz and at 61.24 kHz, driving y1, y2, z and lp in turn, give the Z current per volt of (y1 - y2) (gX, never the conductance seen at X), the damping at z (gm1 with the output conductances), the o2 current per volt of z (gm2), and the node admittances. Gain, pole and zero come from both frequencies by least squares, and o1 takes o2's pole and zero, since they share the OTA's mirror nodes. The bench then runs spice/tolquad.spice with the model in place of the core (the kit's C1 and C2, the bias block and the buffer as in the filter) and the transistor filter, both at code 31 as an AC sweep at vout from vin3. It prints each fitted parameter, model_f0_khz, transistor_f0_khz and bp_f0_error_pct, the model's band-pass centre against the transistors'. `make model` builds build/model/dvcccta.osdi, and CI stops if openvaf is missing.
 
 ## Planted faults
 
@@ -98,7 +98,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 
 ## Population trim
 
-`make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its code, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same search and phase reading as the transistor filter, many parts to one ngspice deck, and f0 is read from AC sweeps at code 31, at the chosen code and with the code held. The run takes about 12 minutes on 2 cores.
+`make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model.fit are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its code, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same search and phase reading as the transistor filter, many parts to one ngspice deck, and f0 is read from AC sweeps at code 31, at the chosen code and with the code held. The run takes about 12 minutes on 2 cores.
 
 The results, with the untrimmed spread, the trimmed error, the held drift and every failed part, are in doc/population.rst and doc/population.png. On commit 336afcb, with the trim aimed 0.9% high, no part of the 3,000 lay beyond the specification's 2% trimmed or 5% held limits (worst held -4.93% at ss_cold and +4.71% at ff_hot), and every part missed the 3% held stretch. The run's own files are in build/population.
 
