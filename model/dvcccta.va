@@ -12,9 +12,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module dvcccta_va(y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, vss);
-    inout y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, vss;
-    electrical y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, vss;
+module dvcccta_va(y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss);
+    inout y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss;
+    electrical y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss;
     electrical dx, d1, d2;  // the controlling voltages after their excess-phase poles
 
     // equation 2 with weak-inversion slope factors in place of the bipolar 1:
@@ -42,12 +42,15 @@ module dvcccta_va(y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, vss);
     // input-referred offsets: vosx on y1 - y2 (the Z path and o1 together), vos2 on z - vref2 for o2
     parameter real vosx = 0.0;
     parameter real vos2 = 0.0;
+    // all-pass: the share of o1 left with ap high, and the level at which ap counts as high
+    parameter real share1 = 1.0 from (0:inf);
+    parameter real vap = 0.9 from (0:inf);
     // bias inputs, each the resistance that the core's input diode shows at the fitted point
     parameter real rb1 = 4.0e6 from (0:inf);
     parameter real rbd = 1.0e6 from (0:inf);
     parameter real rb2 = 1.0e6 from (0:inf);
 
-    real ib1_in, ib2_in, rx, gm1, gm2, ix, vd, vz;
+    real ib1_in, ib2_in, rx, gm1, gm2, ix, vd, vz, high;
 
     analog begin
         // bias currents drawn from the bias block
@@ -60,6 +63,9 @@ module dvcccta_va(y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, vss);
         // equation 2
         rx = nx * $vt / (2.0 * max(ib1_in, 1e-15));
         gm1 = ib2_in / (2.0 * n1 * $vt);
+        // ap is a static CMOS level; a smooth step keeps the Newton iterations away from an edge
+        high = 0.5 * (1.0 + tanh((V(ap, vss) - vap) / 0.05));
+        gm1 = gm1 * (1.0 + (share1 - 1.0) * high);
         gm2 = ib2_in / (2.0 * n2 * $vt);
 
         // equation 1: X follows alpha (y1 - y2), less its offset, through its pole and zero

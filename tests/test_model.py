@@ -16,6 +16,7 @@ from tolquad.model.fit import (
     model_card,
     model_filter,
     model_session,
+    o1_share,
     pole_zero,
     read_block,
 )
@@ -132,7 +133,7 @@ def model_fixture(parameters):
         + "ib2 0 bib2 dc {}\n".format(IB2)
         + f"vvref vref 0 dc {VREF}\n"
         + f"vvref2 vref2 0 dc {VREF2}\n"
-        + "ncore y1 y2 vref z z lp vref vref2 ib1 ibd ib2 0 dvcccta_fit\n"
+        + "ncore y1 y2 vref z z lp vref vref2 ib1 ibd ib2 ap 0 dvcccta_fit\n"
         + model_card(parameters)
         + "cc1 c1 0 20p\n"
         + "cc2 c2 0 20p\n"
@@ -151,3 +152,28 @@ def test_model_round_trip(tmp_path):
     assert block.ib1 == pytest.approx(IB1, rel=1e-6)
     assert block.c1 == pytest.approx(20e-12, rel=1e-6)
     close(fit(block), KNOWN, 1e-3)
+
+
+def test_model_round_trip_with_ap_high(tmp_path):
+    """ap high keeps share1 of o1 in the compiled model, and the two fits give it back."""
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* no kit\n")
+    netlist.write_text("* no cells\n")
+    session = model_session(header, netlist, tmp_path / "run")
+    part = replace(KNOWN, share1=0.567)
+    fits = []
+    for ap in (0, 1):
+        deck = block_deck(TEMP, 1.8, 31, fixture=model_fixture(part), ap=ap)
+        paths = session.run(f"round_trip_{ap}", deck, ["block_op.txt"])
+        fits.append(fit(read_block(paths[0].parent, TEMP)))
+    assert fits[0].n1 == pytest.approx(KNOWN.n1, rel=1e-3)
+    assert o1_share(*fits) == pytest.approx(0.567, rel=1e-3)
+
+
+def test_o1_share_refuses_a_mode_that_switches_nothing():
+    assert o1_share(KNOWN, replace(KNOWN, n1=KNOWN.n1 / 0.5)) == pytest.approx(0.5)
+    with pytest.raises(FitError, match="ap does not switch"):
+        o1_share(KNOWN, KNOWN)
+    with pytest.raises(FitError, match="ap does not switch"):
+        o1_share(KNOWN, replace(KNOWN, n1=KNOWN.n1 * 0.8))

@@ -44,6 +44,8 @@ class Parameters:
     rb1: float
     rbd: float
     rb2: float
+    # o1 with ap high against o1 with ap low
+    share1: float = 1.0
 
 
 @dataclass
@@ -111,7 +113,7 @@ def transistor_fixture():
     )
 
 
-def block_deck(temp, vdd, code, fixture=None):
+def block_deck(temp, vdd, code, fixture=None, ap=0):
     """The core with its signal pins held; x on vref as in the filter.
 
     Each pin is held through a zero-volt source, so i(va...) is the current out of that pin.
@@ -129,7 +131,7 @@ def block_deck(temp, vdd, code, fixture=None):
             f"alter {source} acmag=0\n"
         )
     return (
-        supply_and_trim(temp, vdd, code)
+        supply_and_trim(temp, vdd, code, ap=ap)
         + (transistor_fixture() if fixture is None else fixture)
         + "vmb1 bib1 ib1 0\n"
         "vmbd bibd ibd 0\n"
@@ -262,7 +264,7 @@ def model_subckt(parameters, name="dvcccta_model"):
     """The model in place of the core, with the core's ports; o1 tied to z as in dvcccta."""
     return (
         f".subckt {name} y1 y2 x z lp vref vref2 ib1 ibd ib2 ap vdd vss\n"
-        "ncore y1 y2 x z z lp vref vref2 ib1 ibd ib2 vss dvcccta_fit\n"
+        "ncore y1 y2 x z z lp vref vref2 ib1 ibd ib2 ap vss dvcccta_fit\n"
         + model_card(parameters)
         + f".ends {name}\n"
     )
@@ -289,10 +291,23 @@ def model_session(header, netlist, folder):
     return Session(header, netlist, folder, init=[f"osdi {OSDI}"])
 
 
-def block_parameters(session, temp, vdd, code):
+def block_parameters(session, temp, vdd, code, all_pass=False):
+    """The core's block measurements and fit; with all_pass, share1 from a second run with ap high."""
     paths = session.run(f"block_{code}_{temp:g}C_{vdd:g}V", block_deck(temp, vdd, code), BLOCK_OUTPUTS)
     block = read_block(paths[0].parent, temp)
-    return block, fit(block)
+    parameters = fit(block)
+    if all_pass:
+        paths = session.run(f"block_{code}_{temp:g}C_{vdd:g}V_ap", block_deck(temp, vdd, code, ap=1), BLOCK_OUTPUTS)
+        parameters.share1 = o1_share(parameters, fit(read_block(paths[0].parent, temp)))
+    return block, parameters
+
+
+def o1_share(normal, all_pass):
+    """o1 with ap high against o1 with ap low, from the damping fits of the two runs."""
+    share = normal.n1 / all_pass.n1
+    if not 0.2 < share < 1.0:
+        raise FitError(f"o1 keeps {share:.3g} of itself with ap high: ap does not switch a part of o1")
+    return share
 
 
 def main():
@@ -311,7 +326,7 @@ def main():
     code = CODE_DEFAULT
 
     try:
-        block, parameters = block_parameters(session, temp, vdd, code)
+        block, parameters = block_parameters(session, temp, vdd, code, all_pass=not blocks_only)
         if not blocks_only:
             model = model_filter(parameters)
             model_f0 = sweep_f0_hz(
@@ -335,6 +350,8 @@ def main():
     for key in ("cy1", "cy2", "cz", "co2"):
         print(f"{key}_ff = {getattr(parameters, key) * 1e15:.4g}")
     print(f"go2_ns = {parameters.go2 * 1e9:.4g}")
+    if not blocks_only:
+        print(f"o1_ap_share = {parameters.share1:.5g}")
     print(f"vosx_mv = {parameters.vosx * 1e3:.4g}")
     print(f"vos2_mv = {parameters.vos2 * 1e3:.4g}")
     print(f"c1_pf = {block.c1 * 1e12:.5g}")

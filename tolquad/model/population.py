@@ -254,7 +254,7 @@ def part_netlist(index, values):
     return (
         f".model part{index} dvcccta_va {card}\n"
         f"n{node} {node}lp {node}vin2 {node}vref {node}z {node}z {node}lp {node}vref {node}vref2 "
-        f"{node}ib1 {node}ibd {node}ib2 0 part{index}\n"
+        f"{node}ib1 {node}ibd {node}ib2 0 0 part{index}\n"
         f"i{node}b1 0 {node}ib1 {values['ib1']:.8g}\n"
         f"i{node}bd 0 {node}ibd {values['ibd']:.8g}\n"
         f"i{node}b2 0 {node}ib2 {values['ib2']:.8g}\n"
