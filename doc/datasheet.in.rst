@@ -40,7 +40,13 @@ Pins
      - 1 uA PTAT reference at 27 C, flowing into the pin
    * - trim0 to trim5
      - input
-     - static trim code, trim0 the LSB, CMOS levels
+     - static f0 trim code, trim0 the LSB, CMOS levels
+   * - qtrim0 to qtrim3
+     - input
+     - static Q trim code, qtrim0 the LSB, CMOS levels; code 8 is the untrimmed Q
+   * - ap
+     - input
+     - static CMOS level, high for the all-pass mode and low in every other mode
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
@@ -48,37 +54,48 @@ Pins
 Modes
 -----
 
-An input that carries no signal is held at the common mode.
+An input that carries no signal is held at the common mode. In the all-pass mode (condition (v) of the reference paper, Section III) ap switches off a half unit of the OTA's o1 output equal to half of o2, so o1 falls from 1.156 to 0.656 of o2 and the numerator becomes the mirror image of the denominator, with the loop's excess phase still cancelled. The pole Q is then 2.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 14 14 14 38
+   :widths: 18 13 13 13 7 36
 
    * - Mode
      - vin1
      - vin2
      - vin3
+     - ap
      - Response at vout
    * - low-pass
      - common mode
      - signal
      - common mode
+     - low
      - non-inverting low-pass
    * - inverted band-pass
      - common mode
      - common mode
      - signal
+     - low
      - band-pass, 180 degrees at f0
    * - high-pass
      - signal
      - common mode
      - signal
+     - low
      - high-pass
    * - notch
      - signal
      - signal
      - signal
+     - low
      - notch at f0
+   * - all-pass
+     - signal
+     - signal
+     - signal
+     - high
+     - all-pass, pole and zero at f0 with Q = 2
 
 Operating point
 ---------------

@@ -64,15 +64,18 @@ doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, s
 | vin1, vin2, vin3 | input | filter inputs at a common mode of vdd/2; the mode is set by which inputs carry the signal |
 | vout | output | buffered filter output into the ADC's 5 pF sampling load |
 | iref | input | 1 uA PTAT reference at 27 C, flowing into the pin |
-| trim0 to trim5 | input | static trim code, trim0 the LSB, CMOS levels |
+| trim0 to trim5 | input | static f0 trim code, trim0 the LSB, CMOS levels |
+| qtrim0 to qtrim3 | input | static Q trim code, qtrim0 the LSB, CMOS levels; code 8 is the untrimmed Q |
+| ap | input | static CMOS level, high for the all-pass mode and low in every other mode |
 | vdd, vss | supply | 1.62 to 1.98 V |
 
-| Mode | vin1 | vin2 | vin3 | Response at vout |
-|---|---|---|---|---|
-| low-pass | common mode | signal | common mode | non-inverting low-pass |
-| inverted band-pass | common mode | common mode | signal | band-pass, 180 degrees at f0 |
-| high-pass | signal | common mode | signal | high-pass |
-| notch | signal | signal | signal | notch at f0 |
+| Mode | vin1 | vin2 | vin3 | ap | Response at vout |
+|---|---|---|---|---|---|
+| low-pass | common mode | signal | common mode | low | non-inverting low-pass |
+| inverted band-pass | common mode | common mode | signal | low | band-pass, 180 degrees at f0 |
+| high-pass | signal | common mode | signal | low | high-pass |
+| notch | signal | signal | signal | low | notch at f0 |
+| all-pass | signal | signal | signal | high | all-pass, pole and zero at f0 with Q = 2 |
 
 ## Trim
 
