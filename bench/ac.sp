@@ -26,6 +26,8 @@ alter vs3 acmag=1
 ac dec 400 100 2meg
 set bp = $curplot
 wrdata response_bp.txt v(vout)
+* vin3 beside it, for the Q trim's design phase offsets (make phase-offset)
+wrdata response_bp_vin3.txt v(vin3)
 let mag = db(v(vout))
 meas ac peak_db max mag from=10k to=400k
 let rel = mag - peak_db

@@ -94,6 +94,16 @@ The pole is trimmed at 27 C and 1.8 V in the inverted band-pass mode. A 61.24 kH
 
 The six bits are searched from the MSB. A trial bit is kept when the error is negative and cleared when it is positive, and after the LSB the better of the two codes that bracket the crossing is kept, so the error left is within half a step. A search takes six or seven readings. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio of vout to vin3 implies a band-pass peak gain outside 0.5 to 2 (a live part gives about 0.97). A vout stuck at a level, a vout of noise alone or a vout 60 dB down therefore stops the trim with an error, and the part is rejected.
 
+The Q trim follows the f0 trim at the chosen f0 code; the f0 code is searched with the Q code at 8. Two tones of 7.5 mVpp each are applied to vin3 together, at f_t/r and f_t r, where f_t = 61.24 kHz x 1.009 is the pole that the f0 trim aims at. Both are fitted together by least squares at both frequencies, with an offset and a drift, over four periods of the low tone after two periods of settling. Each tone's phase error is the angle of -Vout conj(Vin3) at that tone less that tone's design phase offset, wrapped to (-180, 180]. A band-pass gives tan(error) = -Q (f/f0 - f0/f) at each tone, so the tangents t1 and t2 at f1 and f2 give the pole and its Q together:
+
+   f0^2 = (t2 f1 - t1 f2) / (t2/f1 - t1/f2),   Q = -t1 / (f1/f0 - f0/f1)
+
+r is sqrt(5/2) = 1.581. The phase moves with Q most where x - 1/x = 1/Q, r = 1.618 at Q = 1, and r = 1.581 keeps 99.86% of that slope. Each tone then reads about 43.5 degrees at Q = 1, well inside 90. f2/f1 = 2.5 is not an integer, so no harmonic of the low tone falls on the high one, and two periods of the low tone are exactly five of the high one, so the fitted window holds whole periods of both. The four bits are searched from the MSB. Q rises with the code by about 1.5% a step, so a trial bit is cleared when Q reads over 1 and kept when under, and of the two codes that bracket Q = 1 the one with the smaller |Q - 1| is kept. A search takes four or five readings.
+
+Every rule of the f0 reading holds at each tone: an error over 90 degrees, a fit residual over 10% of the tone's rms, or a gain that no live band-pass gives is a failed measurement. A Q reading also fails when either tone at vin3 is under a quarter of the other (a tone is missing), when the low tone does not read positive and the high tone negative (the pole lies outside the tones, as when the tones are swapped), and when the pair solves to an f0 outside 0.7 to 1.43 times the tone centre or a Q outside 0.5 to 2. An output of the wrong sign reads near 180 degrees and fails at once.
+
+Each tone's design phase offset is the phase of -vout against vin3 at that tone less the ideal band-pass phase of the f0 and Q fitted to the magnitude of the same AC sweep between its -3 dB points, at tt with f0 code 31 and Q code 8, and without the f0 trim's target shift. ``make phase-offset`` stores both offsets, the tones and the fitted pole in tolquad/design_phase.json. The tones are small because the offsets come from a small-signal sweep: on the schematic the transient phase stood within 0.07 degrees of the AC phase at 7.5 mVpp a tone, against 0.22 degrees at 15 mVpp.
+
 The trim bench and a tester use the same measurement code. On a tester the procedure is as follows.
 
 1. Power the part at 1.8 V and 27 C with 1 uA into iref, and hold vin1 and vin2 at 0.9 V.
@@ -102,9 +112,10 @@ The trim bench and a tester use the same measurement code. On a tester the proce
 4. Record vin3 and vout over the next four periods and store the record as a CSV file with the columns time, vin3 and vout, in seconds and volts. The trim bench takes 200 points a period. The fit needs no fixed rate, but no other rate has been run.
 5. Read the record with ``tolquad.tester.record.read_tester_csv`` and take the phase error from ``tolquad.tester.phase.record_error_deg`` with the tone frequency, the design phase offset and four periods. A ``RecordError`` or ``MeasurementError`` rejects the part.
 6. ``tolquad.tester.search.binary_search`` calls steps 2 to 5 for each trial code and returns the chosen code with every reading.
-7. Program the chosen code into the chip's trim store, which then drives trim0 to trim5 for as long as the part is powered.
+7. With trim0 to trim5 at the chosen code, drive qtrim0 to qtrim3 to each trial Q code, apply both Q tones to vin3 (``tolquad.tester.trim.q_design`` gives the tones and their offsets), record two periods of the low tone to settle and four to fit, and read Q with ``tolquad.tester.qphase.record_q``. ``tolquad.tester.search.q_search`` calls this for each trial Q code and returns the chosen Q code with every reading.
+8. Program both chosen codes into the chip's trim store, which then drives trim0 to trim5 and qtrim0 to qtrim3 for as long as the part is powered.
 
-The trim bench runs this procedure on ngspice transient output instead of a tester record, then reads f0 at the chosen code from an AC sweep at vout and holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V.
+The trim bench runs this procedure on ngspice transient output instead of a tester record, then reads f0 and Q at both chosen codes from an AC sweep at vout and holds both codes at the four combinations of -20 and 85 C with 1.62 and 1.98 V.
 
 Model
 -----

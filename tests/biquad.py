@@ -25,3 +25,30 @@ def write_wrdata(path, scale, *vectors):
             for vector in vectors:
                 fields += [f"{value:.12e}", f"{vector[index]:.12e}"]
             handle.write(" ".join(fields) + "\n")
+
+
+def two_tone_record(
+    f0,
+    tones,
+    q=1.0,
+    starts_deg=(0.0, 0.0),
+    lags_deg=(0.0, 0.0),
+    amplitude=7.5e-3,
+    common=0.9,
+    periods=8,
+    per_period=256,
+):
+    """vin3 carrying two tones and the settled vout of an ideal inverted band-pass.
+
+    Each tone has its own extra lag lags_deg[i] at vout. periods and per_period count the low tone.
+    """
+    low = min(tones)
+    time = np.arange(periods * per_period) / (per_period * low)
+    vin3 = np.full_like(time, common)
+    vout = np.full_like(time, common)
+    for tone, start, lag in zip(tones, starts_deg, lags_deg):
+        phase = np.radians(start)
+        response = inverted_band_pass(tone, f0, q) * np.exp(1j * np.radians(lag))
+        vin3 += amplitude * np.sin(2 * np.pi * tone * time + phase)
+        vout += amplitude * abs(response) * np.sin(2 * np.pi * tone * time + phase + np.angle(response))
+    return time, vin3, vout

@@ -71,3 +71,26 @@ def test_largest_keeps_sign_in_both_orders():
 def test_largest_of_nothing_fails():
     with pytest.raises(ValueError):
         largest([])
+
+
+def test_search_over_four_bits():
+    # the same search over the Q code's four bits: ends, and the crossing of a rising reading
+    assert binary_search(lambda code: -1.0, bits=4)[0] == 15
+    assert binary_search(lambda code: +1.0, bits=4)[0] == 0
+    code, readings = binary_search(lambda code: code - 5.3, bits=4)
+    assert code == 5
+    assert [trial for trial, _ in readings] == [8, 4, 6, 5]
+    code, _ = binary_search(lambda code: code - 5.7, bits=4)
+    assert code == 6
+
+
+def test_search_needs_a_bit():
+    with pytest.raises(ValueError):
+        binary_search(lambda code: 0.0, bits=0)
+
+
+def test_search_reads_only_codes_that_exist():
+    for bits in (4, 6):
+        seen = []
+        binary_search(lambda code: seen.append(code) or -1.0, bits=bits)
+        assert max(seen) == (1 << bits) - 1

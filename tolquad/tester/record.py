@@ -95,6 +95,17 @@ def read_ac(path):
     return frequency, real + 1j * imaginary
 
 
+def read_ac_vector(path):
+    """An AC record written by `wrdata FILE v(node)`: frequency, real and imaginary columns."""
+    table = _rows(path)
+    if table.shape[1] != 3:
+        raise RecordError(f"{path}: {table.shape[1]} columns, expected 3 (frequency, real, imaginary)")
+    frequency = table[:, 0]
+    if table.shape[0] < 8 or np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise RecordError(f"{path}: frequency must be positive and rising over at least 8 points")
+    return frequency, table[:, 1] + 1j * table[:, 2]
+
+
 def _checked(record, path):
     if len(record.time) < 16:
         raise RecordError(f"{path}: only {len(record.time)} samples")

@@ -7,9 +7,10 @@ import numpy as np
 
 from .. import CODE_DEFAULT, F0_TARGET_HZ, Q_CODE_DEFAULT
 from .phase import MeasurementError, record_error_deg
+from .qphase import Q_TONE_RATIO, q_tones, record_q
 from .record import RecordError, read_ac, read_tran
 from .response import band_pass_centre
-from .search import binary_search, largest
+from .search import binary_search, largest, q_search
 from ..spice import ROOT, Session, SimulationError
 
 TRIM_TEMP = 27.0
@@ -21,6 +22,18 @@ STEPS_PER_PERIOD = 200
 DESIGN_PHASE = ROOT / "tolquad" / "design_phase.json"
 EXTREMES = [(-20.0, 1.62), (-20.0, 1.98), (85.0, 1.62), (85.0, 1.98)]
 
+# The Q tones are 7.5 mVpp each. Their offsets come from the small-signal AC sweep; on the schematic
+# at tt the transient's phase stood +0.08 and -0.22 degrees from the AC phase at the low and high tone
+# with 15 mVpp a tone (0.6% of Q), +0.02 and -0.07 with 7.5 mVpp (0.2%), 0.00 and -0.04 with 3.75. The pole settles with a time constant 2Q/w0
+# near 5 us, so two periods of the low tone (51 us) settle it from the operating point, and four more
+# (two common periods of both tones) are fitted. Gear integration: the trapezoidal rule rings on vin3
+# here and scattered the readings by +-0.3 degrees at four times the run time.
+Q_TONE_VPP = 7.5e-3
+Q_SETTLE_PERIODS = 2
+Q_FIT_PERIODS = 4
+Q_STEPS_PER_HIGH_PERIOD = 200
+Q_TARGET = 1.0
+
 
 def design_phase_offset_deg(path=DESIGN_PHASE):
     try:
@@ -28,6 +41,25 @@ def design_phase_offset_deg(path=DESIGN_PHASE):
         return float(data["phase_offset_deg"])
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise MeasurementError(f"{path}: no design phase offset ({error})") from error
+
+
+def q_design(path=DESIGN_PHASE):
+    """The Q tones and their design phase offsets (low tone first).
+
+    The tones are centred on the pole the f0 trim aims at, 61.24 kHz times 1 + target_above_pct/100,
+    and must be the tones at which the offsets were measured.
+    """
+    try:
+        data = json.loads(Path(path).read_text())
+        centre = F0_TARGET_HZ * (1.0 + float(data["target_above_pct"]) / 100.0)
+        stored = [float(value) for value in data["q_tones_hz"]]
+        offsets = tuple(float(value) for value in data["q_phase_offset_deg"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: no Q tone offsets ({error!r})") from error
+    tones = q_tones(centre, Q_TONE_RATIO)
+    if len(stored) != 2 or len(offsets) != 2 or not np.allclose(stored, tones, rtol=1e-6, atol=0.0):
+        raise MeasurementError(f"{path}: Q offsets were taken at tones {stored} Hz, the trim reads at {list(tones)} Hz")
+    return tones, offsets
 
 
 def _conditions(temp, vdd, code, top, qcode=Q_CODE_DEFAULT):
@@ -62,7 +94,29 @@ def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolqu
     )
 
 
-def sweep_deck(temp, vdd, code, top="tolquad", solver="klu"):
+def two_tone_deck(temp, vdd, code, qcode, tones, top="tolquad"):
+    """Inverted band-pass with both Q tones on vin3 in one transient, settled from the operating point."""
+    low, high = tones
+    step = 1.0 / (high * Q_STEPS_PER_HIGH_PERIOD)
+    stop = (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low
+    amplitude = Q_TONE_VPP / 2
+    return (
+        _conditions(temp, vdd, code, top, qcode)
+        + "vs1 s1 0 {vcm}\n"
+        + "vs2 s2 0 {vcm}\n"
+        + f"vs3 s3 s3h sin({{vcm}} {amplitude} {low:.9g})\n"
+        + f"vs3h s3h 0 sin(0 {amplitude} {high:.9g})\n"
+        + ".options method=gear\n"
+        + ".control\n"
+        + "save v(vin3) v(vout)\n"
+        + f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+        + "linearize v(vin3) v(vout)\n"
+        + "wrdata tone.txt v(vin3) v(vout)\n"
+        + ".endc\n"
+    )
+
+
+def sweep_deck(temp, vdd, code, top="tolquad", solver="klu", qcode=Q_CODE_DEFAULT):
     """Inverted band-pass AC sweep around the pole.
 
     The operating point is solved with klu and a 10 Tohm shunt, as in the sweep bench; the
@@ -70,7 +124,7 @@ def sweep_deck(temp, vdd, code, top="tolquad", solver="klu"):
     """
     options = "option klu rshunt=1e13\n" if solver == "klu" else ""
     return (
-        _conditions(temp, vdd, code, top)
+        _conditions(temp, vdd, code, top, qcode)
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
         + "vs3 s3 0 dc {vcm} ac 1\n"
@@ -88,28 +142,52 @@ def sweep_deck(temp, vdd, code, top="tolquad", solver="klu"):
 DEAD_PEAK_DB = -3.0
 
 
-def sweep_f0_hz(session, name, deck):
-    """Band-pass centre of the sweep deck(solver), solved again with the sparse solver if dead."""
+def sweep_pole(session, name, deck):
+    """Band-pass centre and Q (-3 dB points) of the sweep deck(solver), solved again with the sparse
+    solver if dead."""
     for solver, suffix in (("klu", ""), ("sparse", "_sparse")):
         (path,) = session.run(name + suffix, deck(solver), ["sweep.txt"])
         frequency, response = read_ac(path)
         if 20.0 * np.log10(np.max(np.abs(response))) >= DEAD_PEAK_DB:
-            return band_pass_centre(frequency, response)[0]
+            return band_pass_centre(frequency, response)
     raise RecordError(f"{name}: the output is dead with both solvers")
 
 
+def sweep_f0_hz(session, name, deck):
+    """Band-pass centre of the sweep deck(solver)."""
+    return sweep_pole(session, name, deck)[0]
+
+
 class Trim:
-    def __init__(self, session, offset_deg):
+    def __init__(self, session, offset_deg, q_tones_hz=None, q_offsets_deg=None):
         self.session = session
         self.offset_deg = offset_deg
+        self.q_tones_hz = q_tones_hz
+        self.q_offsets_deg = q_offsets_deg
+        self.transients = 0
+        self.q_readings = {}
 
     def phase_error_deg(self, code):
+        self.transients += 1
         (path,) = self.session.run(f"tone_{code}", tone_deck(TRIM_TEMP, TRIM_VDD, code), ["tone.txt"])
         return record_error_deg(read_tran(path), F0_TARGET_HZ, self.offset_deg, FIT_PERIODS)
 
-    def f0_hz(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD):
-        name = f"sweep_{code}_{temp:g}C_{vdd:g}V"
-        return sweep_f0_hz(self.session, name, lambda solver: sweep_deck(temp, vdd, code, solver=solver))
+    def q_reading(self, code, qcode):
+        """Q and f0 read from one two-tone transient at the f0 code and a trial Q code."""
+        self.transients += 1
+        deck = two_tone_deck(TRIM_TEMP, TRIM_VDD, code, qcode, self.q_tones_hz)
+        (path,) = self.session.run(f"qtone_{code}_{qcode}", deck, ["tone.txt"])
+        reading = record_q(read_tran(path), self.q_tones_hz, self.q_offsets_deg, Q_FIT_PERIODS)
+        self.q_readings[qcode] = reading
+        return reading
+
+    def pole(self, code, qcode=Q_CODE_DEFAULT, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        """Band-pass centre and Q of an AC sweep at vout."""
+        name = f"sweep_{code}_q{qcode}_{temp:g}C_{vdd:g}V"
+        return sweep_pole(self.session, name, lambda solver: sweep_deck(temp, vdd, code, solver=solver, qcode=qcode))
+
+    def f0_hz(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD, qcode=Q_CODE_DEFAULT):
+        return self.pole(code, qcode, temp, vdd)[0]
 
 
 def error_pct(f0_hz):
@@ -130,16 +208,20 @@ def main():
         return 2
 
     try:
-        trim = Trim(session, design_phase_offset_deg())
-        untrimmed = trim.f0_hz(CODE_DEFAULT)
+        tones, q_offsets = q_design()
+        trim = Trim(session, design_phase_offset_deg(), tones, q_offsets)
+        untrimmed, q_untrimmed = trim.pole(CODE_DEFAULT)
         code, readings = binary_search(trim.phase_error_deg)
-        trimmed = trim.f0_hz(code)
+        # the Q trim follows the f0 trim, at its code, with the tones about the trimmed pole
+        q_code, q_readings = q_search(lambda qcode: trim.q_reading(code, qcode).q, target=Q_TARGET)
+        # f0 and Q after both trims come from an AC sweep, never from the trim's own readings
+        trimmed, q_trimmed = trim.pole(code, q_code)
         if (hold_temp, hold_vdd) == (TRIM_TEMP, TRIM_VDD):
             held = trimmed
-            drift = [(condition, error_pct(trim.f0_hz(code, *condition))) for condition in EXTREMES]
+            drift = [(condition, error_pct(trim.f0_hz(code, *condition, qcode=q_code))) for condition in EXTREMES]
             (worst_temp, worst_vdd), worst = largest(drift)
         else:
-            held = trim.f0_hz(code, hold_temp, hold_vdd)
+            held = trim.f0_hz(code, hold_temp, hold_vdd, qcode=q_code)
             drift = None
     except (SimulationError, RecordError, MeasurementError) as error:
         print(f"trim: {error}", file=sys.stderr)
@@ -147,7 +229,17 @@ def main():
 
     for trial, reading in readings:
         print(f"trim: code {trial:2d} phase error {reading:+.3f} deg", file=sys.stderr)
+    low, high = tones
+    print(f"trim: Q tones {low / 1e3:.4f} and {high / 1e3:.4f} kHz, offsets {q_offsets[0]:+.3f} and {q_offsets[1]:+.3f} deg", file=sys.stderr)
+    for trial, _ in q_readings:
+        reading = trim.q_readings[trial]
+        print(
+            f"trim: q code {trial:2d} reads Q {reading.q:.4f}, f0 {reading.f0_hz / 1e3:.4f} kHz "
+            f"(errors {reading.errors_deg[0]:+.3f} and {reading.errors_deg[1]:+.3f} deg)",
+            file=sys.stderr,
+        )
     print(f"code = {code}")
+    print(f"q_code = {q_code}")
     print(f"f0_untrimmed_khz = {untrimmed / 1e3:.4f}")
     print(f"untrimmed_error_pct = {error_pct(untrimmed):.3f}")
     print(f"f0_error_pct = {error_pct(trimmed):.3f}")
@@ -158,6 +250,9 @@ def main():
         print(f"held_worst_pct = {worst:.3f}")
         print(f"held_worst_temp = {worst_temp:g}")
         print(f"held_worst_vdd = {worst_vdd:g}")
+    print(f"q_untrimmed = {q_untrimmed:.4f}")
+    print(f"q_trimmed = {q_trimmed:.4f}")
+    print(f"transients = {trim.transients}")
     print(f"simulations = {session.count}")
     return 0
 

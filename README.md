@@ -78,6 +78,8 @@ doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, s
 
 The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset has two parts, both written to tolquad/design_phase.json by `make phase-offset`. The first is the phase at vout at the band-pass peak (buffer and loop lag), measured once at tt on the extracted core. The second is the band-pass phase that puts the trimmed pole 0.9% above the tone. With the code held, f0 falls about 4.8% at -20 C and 1.62 V and rises about 2.9% at 85 C and 1.98 V, so a pole trimmed onto 61.24 kHz would leave the cold end a few tenths of a percent from the specification's 5%, and `make population` on commit e8ad520 put 465 of 1,000 parts at tt beyond it (doc/failures.rst). Aiming 0.9% high splits the drift and leaves the trimmed error well within 2%. The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
 
+The Q trim follows the f0 trim, at the chosen f0 code (Q code 8 while the f0 code is searched). Two tones of 7.5 mVpp each, at f_t/r and f_t r, are applied to vin3 together in one transient, where f_t = 61.24 kHz x (1 + 0.9/100) is the pole that the f0 trim aims at, so the Q trim follows it. Both tones are fitted together (least squares at both frequencies, plus offset and drift) over four periods of the low tone after two periods of settling, and each tone's phase error is the angle of -Vout conj(Vin3) at that tone less that tone's own design phase offset, wrapped to (-180, 180]. With tan(error) = -Q (f/f0 - f0/f) at each tone and t1, t2 the tangents at f1 and f2, the pair gives f0^2 = (t2 f1 - t1 f2)/(t2/f1 - t1/f2) and Q = -t1/(f1/f0 - f0/f1). r is sqrt(5/2) = 1.581: the phase moves with Q most at r = 1.618 (x - 1/x = 1/Q), and 1.581 keeps 99.86% of that, each tone reads about 43.5 degrees at Q = 1, f2/f1 = 2.5 is not an integer, so no harmonic of the low tone lands on the high one, and two periods of the low tone are exactly five of the high one, so the fit holds whole periods of both. The four bits are searched from the MSB on the sign of Q - 1. Q rises with the code by about 1.5% a step, so a reading over 1 clears the trial bit, and of the two codes that bracket Q = 1 the one with the smaller |Q - 1| is kept. Every rule of the f0 reading holds at each tone (error over 90 degrees, fit residual, band-pass gain), and a reading is also a failed measurement when a tone is missing at vin3 (under a quarter of the other), when the low tone does not read positive and the high tone negative (the pole lies outside the tones, as with the tones swapped), or when the pair solves to an f0 outside 0.7 to 1.43 times the tone centre or a Q outside 0.5 to 2. A flipped output reads near 180 degrees and fails the 90 degree rule. Each tone's design phase offset is the phase of -vout against vin3 at that tone less the ideal band-pass phase of the f0 and Q fitted to the AC sweep's magnitude between its -3 dB points, at tt, f0 code 31 and Q code 8, without the f0 trim's target shift; `make phase-offset` writes both to tolquad/design_phase.json beside the f0 offset. Q after trim is the -3 dB Q of an AC sweep at vout with both codes (q_trimmed, 0.98 to 1.02), never the trim's own reading, and the held f0 is read with both codes.
+
 The procedure reports the untrimmed pole at code 31, the trimmed error, and the error with the code held. A run at the trim condition (27 C, 1.8 V) also holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V and prints the signed error of largest magnitude as held_worst_pct, with its temperature and supply. f0 is always read as the band-pass centre of an AC sweep at vout, never from the trim's own phase criterion.
 
 ## Model
