@@ -277,9 +277,10 @@ def test_design_offsets_from_a_known_sweep(f0, q):
 
 
 def test_design_offsets_fail_outside_the_sweep():
-    frequency, vout, vin3 = sweep(61e3, 1.0, lambda frequency: 0.0 * frequency)
-    keep = frequency < 80e3
-    with pytest.raises(RecordError):
+    # a sweep that holds the pole's -3 dB points (Q = 2) but not the tones
+    frequency, vout, vin3 = sweep(61e3, 2.0, lambda frequency: 0.0 * frequency)
+    keep = (frequency > 42e3) & (frequency < 90e3)
+    with pytest.raises(RecordError, match="outside the sweep"):
         q_tone_offsets(frequency[keep], vout[keep], vin3[keep], TONES)
 
 
