@@ -5,9 +5,10 @@ import numpy as np
 import pytest
 
 from biquad import inverted_band_pass
-from tolquad import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ
+from tolquad import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ, Q_CODE_DEFAULT, Q_CODE_MAX
 from tolquad.model.fit import BOLTZMANN, CHARGE, Parameters
 from tolquad.tester.phase import MeasurementError
+from tolquad.tester.qphase import q_tones
 from tolquad.model.population import (
     CONDITIONS,
     DRAWN,
@@ -37,6 +38,8 @@ SOURCE = 1e3
 # 0.38 %, so the centre crosses the target near code 40.3
 CROSSING = 39.92
 STEP = 0.01
+# the Q dac: Q goes as (Q_FIXED + code) with f0 held, about 1.5% of Q at code 8 a step
+Q_FIXED = 58.67
 
 
 def thermal_voltage(temp):
@@ -84,6 +87,8 @@ def ideal_nominal():
         "ib2": [2.0 * SLOPE * vt * g for g in conductance],
         "vref": [1.12] * (CODE_MAX + 1),
         "vref2": [0.9] * (CODE_MAX + 1),
+        "q_ib1": [(Q_FIXED + code) / (Q_FIXED + Q_CODE_DEFAULT) for code in range(Q_CODE_MAX + 1)],
+        "q_ib2": [(Q_FIXED + Q_CODE_DEFAULT) / (Q_FIXED + code) for code in range(Q_CODE_MAX + 1)],
     }
     conditions = [
         {"temp": temp, "vdd": vdd, "blocks": {"0": block, "31": block, "63": block}, "bias": bias,
@@ -103,13 +108,15 @@ def test_ideal_parts_trim_to_their_known_code(tmp_path):
         1: {"ib1_na": 0.0201, "ib2_na": 0.0201},
         # gm2 a thousandth of its value: vout some 60 dB down, so the reading must be refused
         2: {"n2": 999.0},
+        # gm1 3.03% low: Q 3.03% high at every code
+        3: {"n1": 0.0303},
     }
     try:
-        outcomes = run_parts(simulator, ideal_nominal(), deviations, offset_deg=0.0)
+        outcomes = run_parts(simulator, ideal_nominal(), deviations, 0.0, (q_tones(F0_TARGET_HZ), (0.0, 0.0)))
     finally:
         simulator.close()
 
-    plain, raised, dead = outcomes[0], outcomes[1], outcomes[2]
+    plain, raised, dead, damped = outcomes[0], outcomes[1], outcomes[2], outcomes[3]
     assert plain.failures == [] and raised.failures == []
     assert plain.code == 40
     assert raised.code == 38
@@ -122,11 +129,24 @@ def test_ideal_parts_trim_to_their_known_code(tmp_path):
     for name, temp in (("85 C 1.98 V", 85.0), ("-20 C 1.62 V", -20.0)):
         assert plain.held_hz[name] == pytest.approx(nodal_centre(40, temp=temp), rel=1e-4)
 
+    # the 1 kOhm source into C1 leaves the ideal part's Q 1.14% under 1, so the Q trim takes it one
+    # step up; the damped part sits 1.8% over 1 and goes one step down
+    assert plain.q_untrimmed == pytest.approx(0.9886, abs=0.001)
+    assert plain.q_code == raised.q_code == Q_CODE_DEFAULT + 1
+    assert damped.failures == []
+    assert damped.q_untrimmed == pytest.approx(1.0303 * plain.q_untrimmed, rel=2e-3)
+    assert damped.q_code == Q_CODE_DEFAULT - 1
+    for part in (plain, raised, damped):
+        assert part.q_trimmed == pytest.approx(1.0, abs=0.005)
+    # the Q code moves f0 by no more than the sources' share
+    assert damped.trimmed_hz == pytest.approx(damped.f0_trimmed_hz, rel=3e-4)
+
     assert dead.code is None
     assert [failure["stage"] for failure in dead.failures][:2] == ["untrimmed sweep", "trim"]
     assert "failed measurement" in dead.failures[1]["reason"]
     figures = summary({"corner": "ideal", "outcomes": [asdict(outcome) for outcome in outcomes.values()]})
-    assert (figures["parts"], figures["failed"], figures["complete"]) == (3, 1, 2)
+    assert (figures["parts"], figures["failed"], figures["complete"]) == (4, 1, 3)
+    assert sorted(figures["q_codes"]) == [7, 9, 9]
 
 
 def test_missing_model_fails(tmp_path, monkeypatch):

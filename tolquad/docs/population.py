@@ -68,6 +68,13 @@ def write_report(results):
         ["trimmed error (%), sigma"] + [f"{f['trimmed'].std(ddof=1):.3f}" for f in figures],
         ["trimmed error (%), range"] + [_span(f["trimmed"]) for f in figures],
         ["parts beyond 2 % trimmed"] + [count(f["trimmed"], 2.0) for f in figures],
+        ["Q before the Q trim, mean"] + [f"{f['q_untrimmed'].mean():.4f}" for f in figures],
+        ["Q before the Q trim, range"] + [f"{f['q_untrimmed'].min():.4f} to {f['q_untrimmed'].max():.4f}" for f in figures],
+        ["Q code, range"] + [f"{f['q_codes'].min()} to {f['q_codes'].max()}" for f in figures],
+        ["Q after the Q trim, mean"] + [f"{f['q_trimmed'].mean():.4f}" for f in figures],
+        ["Q after the Q trim, sigma (%)"] + [f"{100 * f['q_trimmed'].std(ddof=1) / f['q_trimmed'].mean():.3f}" for f in figures],
+        ["Q after the Q trim, range"] + [f"{f['q_trimmed'].min():.4f} to {f['q_trimmed'].max():.4f}" for f in figures],
+        ["parts beyond 0.98 to 1.02 after the Q trim"] + [count(f["q_trimmed"] - 1.0, 0.02) for f in figures],
     ]
     for temp, vdd in EXTREMES:
         name = condition_name(temp, vdd)
@@ -113,13 +120,16 @@ def write_report(results):
         f"({', '.join(netlists)}) at the corner's process, moved by deviations drawn from "
         f"{len(first['sample_seeds'])} mismatch samples of the same block simulations. Every part is trimmed at "
         "27 C and 1.8 V by the search and the phase reading of the production trim, with the stored design phase "
-        f"offset of {offset:+.3f} deg, and f0 is read as the band-pass centre of an AC sweep at vout.",
+        f"offset of {offset:+.3f} deg. The Q trim follows at the chosen f0 code, with the two-tone reading and "
+        "the Q tones' stored design phase offsets of the production procedure. f0 and Q are read as the "
+        "band-pass centre and the -3 dB Q of an AC sweep at vout.",
         "",
         "Results",
         "~~~~~~~",
         "",
         "Errors are in percent from 61.24 kHz. The untrimmed error is f0 at code 31 and the trimmed error f0 at "
-        "the chosen code, both at 27 C and 1.8 V. A held error is f0 at the chosen code at one of the four "
+        "both chosen codes, both at 27 C and 1.8 V. Q before the Q trim is read at the chosen f0 code and Q "
+        "code 8, and Q after it at both chosen codes. A held error is f0 at both chosen codes at one of the four "
         "crossings of -20 and 85 C with 1.62 and 1.98 V, and the worst held error is the largest of the four in "
         "magnitude, sign kept. The specification holds the trimmed error within 2 % and the held error within "
         "5 % (3 % as a stretch). The untrimmed rows count every part whose code-31 sweep has a band-pass centre, "
@@ -185,6 +195,9 @@ def write_report(results):
         "",
         "Some variation is left out. A part's IB1 and IB2 deviate by the same ratio at every code, so the "
         "code-to-code mismatch of the trim DAC, which the sweep bench's trim_step row covers, is not drawn. "
+        "The Q code scales IB1 and IB2 by the ratios of a dc sweep of the nominal bias block over the Q codes "
+        "at f0 code 31, the same at every f0 code and for every part, so the Q trim DAC's own mismatch is not "
+        "drawn either. "
         "The samples hold one temperature and supply, so a part's temperature and supply coefficients are the "
         "nominal ones and its drift from the trimmed value varies little from part to part. "
         "IBD, vref, vref2 and the buffer keep their nominal values. C1 and C2 are drawn, but their sigma across "
@@ -223,13 +236,21 @@ def plot(results, corners, figures):
         ("untrimmed", "untrimmed error at code 31 (%)", None),
         ("trimmed", "trimmed error (%)", 2.0),
         ("worst", "worst held error (%)", 5.0),
+        ("q_untrimmed", "Q before the Q trim", None),
+        ("q_trimmed", "Q after the Q trim", None),
     ]
-    figure, axes = plt.subplots(1, 3, figsize=(9.0, 3.3), dpi=90)
+    figure, grid = plt.subplots(2, 3, figsize=(9.0, 5.6), dpi=90)
+    axes = list(grid.flat)
+    axes[-1].set_visible(False)
     for axis, (key, label, limit) in zip(axes, panels):
         values = np.concatenate([f[key] for f in figures])
         bins = np.linspace(values.min(), values.max(), 41)
         for corner, f in zip(corners, figures):
             axis.hist(f[key], bins=bins, histtype="step", label=corner["corner"])
+        if key == "q_trimmed":
+            for edge in (0.98, 1.02):
+                if values.min() - 0.01 < edge < values.max() + 0.01:
+                    axis.axvline(edge, color="grey", linewidth=0.8, linestyle=":")
         if limit is not None:
             for edge in (-limit, limit):
                 if values.min() - 0.5 < edge < values.max() + 0.5:
@@ -239,11 +260,12 @@ def plot(results, corners, figures):
         axis.tick_params(labelsize=7)
         axis.grid(True, linewidth=0.3)
     axes[0].set_ylabel("parts", fontsize=8)
+    axes[3].set_ylabel("parts", fontsize=8)
     handles, labels = axes[0].get_legend_handles_labels()
     figure.legend(handles, labels, loc="upper center", ncol=len(labels), fontsize=7, frameon=False)
     caption = textwrap.fill("generated by " + provenance(results), 150)
     figure.text(0.5, 0.01, caption, fontsize=6, ha="center", va="bottom", color="grey")
-    figure.tight_layout(rect=(0, 0.08, 1, 0.93))
+    figure.tight_layout(rect=(0, 0.05, 1, 0.95))
     figure.savefig(FIGURE)
     plt.close(figure)
 

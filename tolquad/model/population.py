@@ -12,13 +12,14 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ, Q_CODE_DEFAULT
+from .. import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ, Q_CODE_DEFAULT, Q_CODE_MAX
 from .fit import OSDI, Parameters, block_parameters, model_filter, model_session, supply_and_trim
 from ..tester.phase import MeasurementError, record_error_deg
 from .raw import read_raw
 from ..tester.record import Record, RecordError, read_wrdata
 from ..tester.response import band_pass_centre
-from ..tester.search import binary_search, largest
+from ..tester.qphase import record_q
+from ..tester.search import binary_search, largest, q_search
 from ..spice import ROOT, SPICEINIT, SimulationError, run_ngspice
 from ..tester.trim import (
     EXTREMES,
@@ -28,7 +29,13 @@ from ..tester.trim import (
     TONE_VPP,
     TRIM_TEMP,
     TRIM_VDD,
+    Q_FIT_PERIODS,
+    Q_SETTLE_PERIODS,
+    Q_STEPS_PER_HIGH_PERIOD,
+    Q_TARGET,
+    Q_TONE_VPP,
     design_phase_offset_deg,
+    q_design,
     sweep_deck,
     sweep_f0_hz,
 )
@@ -101,6 +108,27 @@ def bias_sweep_deck(temp, vdd, pins):
     )
 
 
+def bias_q_sweep_deck(temp, vdd, pins):
+    """IB1 and IB2 at every Q code, at the default f0 code, in one dc sweep of the Q code."""
+    trims = "".join(f"vtrim{bit} trim{bit} 0 {vdd * ((CODE_DEFAULT >> bit) & 1):g}\n" for bit in range(6))
+    trims += "".join(
+        f"bqtrim{bit} qtrim{bit} 0 v = {vdd}*(floor((v(qcode)+0.5)/{1 << bit})-2*floor((v(qcode)+0.5)/{2 << bit}))\n"
+        for bit in range(4)
+    )
+    return (
+        f".temp {temp}\n"
+        f".param vdd={vdd}\n"
+        "vsupply vdd 0 {vdd}\n"
+        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
+        "rref iref 0 100meg\n"
+        "vqcode qcode 0 0\n" + trims + _bias_block(pins) + ".control\n"
+        "option klu\n"
+        f"dc vqcode 0 {Q_CODE_MAX} 1\n"
+        "wrdata bias_q_sweep.txt i(vmb1) i(vmb2)\n"
+        ".endc\n"
+    )
+
+
 def buffer_deck(temp, vdd, pins):
     """The buffer into the ADC load, fed by the bias block at the default code, driven at its input."""
     return (
@@ -155,6 +183,14 @@ def nominal(session, netlist_name):
         if codes.size != CODE_MAX + 1 or not np.allclose(codes, np.arange(CODE_MAX + 1), atol=1e-6):
             raise RecordError(f"{path}: expected codes 0 to {CODE_MAX}")
         bias = {"ib1": list(ib1), "ibd": list(ibd), "ib2": list(ib2), "vref": list(vref), "vref2": list(vref2)}
+        (path,) = session.run(f"bias_q_{temp:g}C_{vdd:g}V", bias_q_sweep_deck(temp, vdd, pins), ["bias_q_sweep.txt"])
+        qcodes, (q_ib1, q_ib2) = read_wrdata(path, 2)
+        if qcodes.size != Q_CODE_MAX + 1 or not np.allclose(qcodes, np.arange(Q_CODE_MAX + 1), atol=1e-6):
+            raise RecordError(f"{path}: expected Q codes 0 to {Q_CODE_MAX}")
+        # the Q code scales IB1 and IB2 through separate units after the f0 dacs, so its effect is
+        # kept as ratios to Q code 8 and applied at every f0 code
+        bias["q_ib1"] = list(q_ib1 / q_ib1[Q_CODE_DEFAULT])
+        bias["q_ib2"] = list(q_ib2 / q_ib2[Q_CODE_DEFAULT])
         (path,) = session.run(f"buffer_{temp:g}C_{vdd:g}V", buffer_deck(temp, vdd, pins), ["buffer_ac.txt"])
         conditions.append({"temp": temp, "vdd": vdd, "blocks": blocks, "bias": bias, "buffer": read_buffer(path)})
     data = {"netlist": netlist_name, "conditions": conditions}
@@ -216,10 +252,12 @@ def interpolated(entry, code):
     return model, capacitors
 
 
-def nominal_values(entry, code, model=None, capacitors=None):
+def nominal_values(entry, code, model=None, capacitors=None, qcode=Q_CODE_DEFAULT):
     if model is None:
         model, capacitors = interpolated(entry, code)
     bias = {key: entry["bias"][key][code] for key in ("ib1", "ibd", "ib2", "vref", "vref2")}
+    bias["ib1"] *= entry["bias"]["q_ib1"][qcode]
+    bias["ib2"] *= entry["bias"]["q_ib2"][qcode]
     return {"model": dict(model), **capacitors, **bias, "buffer": dict(entry["buffer"])}
 
 
@@ -239,8 +277,8 @@ def apply_deviation(values, deviation):
     return values
 
 
-def part_values(data, deviation, temp, vdd, code):
-    return apply_deviation(nominal_values(condition(data, temp, vdd), code), deviation)
+def part_values(data, deviation, temp, vdd, code, qcode=Q_CODE_DEFAULT):
+    return apply_deviation(nominal_values(condition(data, temp, vdd), code, qcode=qcode), deviation)
 
 
 # part decks: the model alone, no kit device
@@ -301,6 +339,37 @@ def tone_batch(temp, vdd, parts):
         "write parts.raw\n"
         ".endc\n"
     )
+
+
+def q_tone_batch(tones):
+    """Both Q tones on vin3 of every part at once, with the timing and amplitude of the production Q trim."""
+    low, high = tones
+    step = 1.0 / (high * Q_STEPS_PER_HIGH_PERIOD)
+    stop = (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low
+    amplitude = Q_TONE_VPP / 2
+
+    def deck(temp, vdd, parts):
+        vectors = [f"v(p{index}{pin})" for index in parts for pin in ("vin3", "vout")]
+        return (
+            f".temp {temp}\n"
+            f".param vdd={vdd}\n"
+            ".param vcm={vdd/2}\n"
+            "vs1 s1 0 {vcm}\n"
+            "vs2 s2 0 {vcm}\n"
+            f"vs3 s3 s3h sin({{vcm}} {amplitude} {low:.9g})\n"
+            f"vs3h s3h 0 sin(0 {amplitude} {high:.9g})\n"
+            ".options method=gear\n"
+            + "".join(part_netlist(index, values) for index, values in parts.items())
+            + _saves(vectors)
+            + ".control\n"
+            "set filetype=binary\n"
+            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
+            "linearize\n"
+            "write parts.raw\n"
+            ".endc\n"
+        )
+
+    return deck
 
 
 def sweep_batch(temp, vdd, parts):
@@ -400,8 +469,21 @@ def tone_reader(offset_deg):
     return read
 
 
+def q_reader(tones, offsets_deg):
+    def read(index, scale, vectors):
+        record = Record(scale, _vector(vectors, f"v(p{index}vin3)").copy(), _vector(vectors, f"v(p{index}vout)").copy())
+        return record_q(record, tones, offsets_deg, Q_FIT_PERIODS).q
+
+    return read
+
+
 def centre_reader(index, scale, vectors):
     return band_pass_centre(scale, _vector(vectors, f"v(p{index}vout)"))[0]
+
+
+def pole_reader(index, scale, vectors):
+    """Centre and Q of a part's band-pass sweep."""
+    return band_pass_centre(scale, _vector(vectors, f"v(p{index}vout)"))
 
 
 # the trim: each part's binary_search in its own thread, all parts read together
@@ -459,24 +541,39 @@ class Outcome:
     part: int
     code: int | None = None
     readings: list = field(default_factory=list)
+    q_code: int | None = None
+    q_readings: list = field(default_factory=list)
     untrimmed_hz: float | None = None
+    # after the f0 trim, at Q code 8
+    f0_trimmed_hz: float | None = None
+    q_untrimmed: float | None = None
+    # after both trims
     trimmed_hz: float | None = None
+    q_trimmed: float | None = None
     held_hz: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
 
 
-def trim_parts(measure, outcomes):
-    """Searches every part's code with binary_search; measure({part: code}) reads a round of parts at once."""
+def f0_search(read):
+    return binary_search(read)
+
+
+def trim_parts(measure, outcomes, search_code=f0_search, stage="trim"):
+    """Searches every part's code with search_code; measure({part: code}) reads a round of parts at once.
+
+    The f0 search fills code and readings, the Q search (stage "q trim") q_code and q_readings.
+    """
     rounds = Rounds(measure)
     fatal = []
+    code_field, readings_field = ("code", "readings") if stage == "trim" else ("q_code", "q_readings")
 
     def search(index):
         try:
-            code, readings = binary_search(lambda code: rounds.read(index, code))
-            outcomes[index].code = code
-            outcomes[index].readings = readings
+            code, readings = search_code(lambda code: rounds.read(index, code))
+            setattr(outcomes[index], code_field, code)
+            setattr(outcomes[index], readings_field, readings)
         except (MeasurementError, RecordError) as error:
-            outcomes[index].failures.append({"stage": "trim", "reason": str(error)})
+            outcomes[index].failures.append({"stage": stage, "reason": str(error)})
         except Exception as error:
             fatal.append(error)
         finally:
@@ -496,9 +593,13 @@ def trim_parts(measure, outcomes):
     return rounds.count
 
 
-def sweep_parts(simulator, data, deviations, codes, temp, vdd, stage, outcomes, store):
-    parts = {index: part_values(data, deviations[index], temp, vdd, code) for index, code in codes.items()}
-    results = simulator.batches("sweep", sweep_batch, temp, vdd, parts, centre_reader)
+def sweep_parts(simulator, data, deviations, codes, temp, vdd, stage, outcomes, store, read=centre_reader):
+    """codes holds each part's f0 code, or its (f0 code, Q code)."""
+    parts = {}
+    for index, code in codes.items():
+        code, qcode = code if isinstance(code, tuple) else (code, Q_CODE_DEFAULT)
+        parts[index] = part_values(data, deviations[index], temp, vdd, code, qcode)
+    results = simulator.batches("sweep", sweep_batch, temp, vdd, parts, read)
     for index, result in results.items():
         if isinstance(result, Exception):
             outcomes[index].failures.append({"stage": stage, "reason": str(result)})
@@ -510,15 +611,18 @@ def condition_name(temp, vdd):
     return f"{temp:g} C {vdd:g} V"
 
 
-def run_parts(simulator, data, deviations, offset_deg):
-    """Untrimmed f0, the trim, the trimmed f0 and the held f0 of every part."""
+def run_parts(simulator, data, deviations, offset_deg, q_design_values):
+    """Untrimmed f0, both trims, f0 and Q after each, and the held f0 of every part."""
     outcomes = {index: Outcome(index) for index in deviations}
 
     def untrimmed(outcome, value):
         outcome.untrimmed_hz = value
 
+    def f0_trimmed(outcome, value):
+        outcome.f0_trimmed_hz, outcome.q_untrimmed = value
+
     def trimmed(outcome, value):
-        outcome.trimmed_hz = value
+        outcome.trimmed_hz, outcome.q_trimmed = value
 
     sweep_parts(simulator, data, deviations, {index: CODE_DEFAULT for index in deviations}, TRIM_TEMP, TRIM_VDD,
                 "untrimmed sweep", outcomes, untrimmed)
@@ -530,7 +634,25 @@ def run_parts(simulator, data, deviations, offset_deg):
 
     trim_parts(measure, outcomes)
     codes = {index: outcome.code for index, outcome in outcomes.items() if outcome.code is not None}
-    sweep_parts(simulator, data, deviations, codes, TRIM_TEMP, TRIM_VDD, "trimmed sweep", outcomes, trimmed)
+    sweep_parts(simulator, data, deviations, codes, TRIM_TEMP, TRIM_VDD, "f0 trimmed sweep", outcomes, f0_trimmed,
+                pole_reader)
+
+    # the Q trim at each part's f0 code, as on the tester
+    tones, q_offsets = q_design_values
+    q_deck = q_tone_batch(tones)
+    q_read = q_reader(tones, q_offsets)
+
+    def measure_q(asked):
+        parts = {
+            index: part_values(data, deviations[index], TRIM_TEMP, TRIM_VDD, outcomes[index].code, qcode)
+            for index, qcode in asked.items()
+        }
+        return simulator.batches("qtone", q_deck, TRIM_TEMP, TRIM_VDD, parts, q_read)
+
+    live = {index: outcome for index, outcome in outcomes.items() if outcome.code is not None and not outcome.failures}
+    trim_parts(measure_q, live, lambda read: q_search(read, target=Q_TARGET), stage="q trim")
+    codes = {index: (outcome.code, outcome.q_code) for index, outcome in live.items() if outcome.q_code is not None}
+    sweep_parts(simulator, data, deviations, codes, TRIM_TEMP, TRIM_VDD, "trimmed sweep", outcomes, trimmed, pole_reader)
     for temp, vdd in EXTREMES:
         name = condition_name(temp, vdd)
 
@@ -713,7 +835,7 @@ def run_corner(corner, parts=PARTS, folder=None):
     drawn = draw(samples, parts, seed)
     simulator = Simulator(folder or BUILD / corner / "parts")
     try:
-        outcomes = run_parts(simulator, data, drawn, design_phase_offset_deg())
+        outcomes = run_parts(simulator, data, drawn, design_phase_offset_deg(), q_design())
     finally:
         simulator.close()
     return {
@@ -752,6 +874,9 @@ def summary(result):
     commonest = max(sorted(set(places)), key=places.count)
     drift = np.array([error_pct(o["held_hz"][commonest]) - error_pct(o["trimmed_hz"]) for o in complete])
     codes = np.array([o["code"] for o in complete])
+    q_untrimmed = np.array([o["q_untrimmed"] for o in complete])
+    q_trimmed = np.array([o["q_trimmed"] for o in complete])
+    q_codes = np.array([o["q_code"] for o in complete])
     return {
         "parts": len(outcomes),
         "failed": len(failed),
@@ -763,6 +888,9 @@ def summary(result):
         "worst_place": (commonest, places.count(commonest)),
         "drift": drift,
         "codes": codes,
+        "q_untrimmed": q_untrimmed,
+        "q_trimmed": q_trimmed,
+        "q_codes": q_codes,
     }
 
 
