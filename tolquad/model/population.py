@@ -330,6 +330,7 @@ def tone_batch(temp, vdd, parts):
         "vs1 s1 0 {vcm}\n"
         "vs2 s2 0 {vcm}\n"
         f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {F0_TARGET_HZ} 0 0 0)\n"
+        ".options method=gear\n"
         + "".join(part_netlist(index, values) for index, values in parts.items())
         + _saves(vectors)
         + ".control\n"

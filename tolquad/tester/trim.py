@@ -85,6 +85,8 @@ def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolqu
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
         + f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {frequency} 0 0 {phase_deg})\n"
+        # the trapezoidal rule rings on vin3 and took 2.6 times as long; gear moved the reading 0.14 deg
+        + ".options method=gear\n"
         + ".control\n"
         + "save v(vin3) v(vout)\n"
         + f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
