@@ -27,6 +27,25 @@ SUM_UNITS = 16
 # so the ratioed mirrors use 12/12 units and every width stays above 7 um
 MIRROR_UNIT = 12
 
+# q trim: q code q scales ib1 by (q_fixed_ib1 + q)/(q_fixed_ib1 + 8) and ib2 by
+# (q_fixed_ib2 + 8)/(q_fixed_ib2 + q). each ratio sits in an nfet level of identical cells, so the
+# kit's width, length and area terms of the corner shift cancel in it.
+# the filter does not follow the ideal law: on the schematic at tt, q goes as ib1^0.649 ib2^-0.636
+# and f0 as ib1^0.414 ib2^0.483 (0.642/0.612/0.406/0.477 at ss cold, 0.660/0.657/0.420/0.490 at
+# ff hot), from the loop's excess phase. f0 holds when (q_fixed_ib2 + 8)/(q_fixed_ib1 + 8) is
+# 0.483/0.414 = 1.17, and the q step, about 1.21/(q_fixed_ib1 + 8), stays under 1.6% at ff hot
+# with q_fixed_ib1 = 74
+Q_FIXED_IB1 = 77
+Q_FIXED_IB2 = 92
+Q_CELL = (3, 12)
+# ib1's level runs at ib1_taps times ib1, from that many copies of the old ib1 tap, for speed at
+# start-up and for the tap's matching; its pfet source divides by ib1_taps again
+IB1_TAPS = 2
+# the pfet source cells that turn each level's sink back into a source: two l = 20 in series,
+# moderate inversion near 1 ua a square, so their gates sit no lower than about 0.35 v at ss cold
+Q_MIRROR_IB1 = (12, 20)
+Q_MIRROR_IB2 = (20, 20)
+
 # lvt cascodes, w and l per unit of current
 REFERENCE_CASCODE = (8, 1)
 UNIT_CASCODE = (4, 1)
@@ -110,6 +129,81 @@ def bits(name):
             lines.append(device(f"xbit{name}{bit}_{index}", f"cell{name}{bit}", f"bus{name}", "vss", "vss", NFET, width, length, reason))
         lines.append(device(f"xon{name}{bit}", f"dac{name}", f"steer{bit}", f"cell{name}{bit}", "vss", NFET, 0.42, 0.5, "switch in triode, drop of a few mv"))
         lines.append(device(f"xoff{name}{bit}", "vdd", f"dump{bit}", f"cell{name}{bit}", "vss", NFET, 0.42, 0.5, "switch"))
+    return lines
+
+
+def qcells(prefix, drain, gate, count, size, reason):
+    """Identical nfet cells of a q trim level, each its own instance."""
+    width, length = size
+    return [
+        device(f"{prefix}_{index}", drain, gate, "vss", "vss", NFET, width, length, reason if index == 1 else f"same as {prefix}_1")
+        for index in range(1, count + 1)
+    ]
+
+
+def qswitched(name, common, gate, size, diode):
+    """The four binary groups of a q trim level, each steered to common or to vdd."""
+    lines = []
+    for bit in range(4):
+        cell = f"{name}cell{bit}"
+        lines += qcells(f"x{name}bit{bit}", cell, gate, 2**bit, size, f"q cell, bit {bit}")
+        side = "its current is drawn from the diode node" if diode else "its current joins the output"
+        lines.append(device(f"x{name}on{bit}", common, f"qsteer{bit}", cell, "vss", NFET, 0.42, 0.5, f"switch in triode, {side} when the bit is high"))
+        lines.append(device(f"x{name}off{bit}", "vdd", f"qdump{bit}", cell, "vss", NFET, 0.42, 0.5, "switch, the cell draws from vdd when the bit is low"))
+    return lines
+
+
+def pstack(name, drain, gate, size, reason):
+    """One pfet of the q trim's source level: two devices of l = 20 in series, the kit's longest bin."""
+    width, length = size
+    middle = f"{name[1:]}mid"
+    return [
+        device(f"{name}a", middle, gate, "vdd", "vdd", PFET, width, length, reason),
+        device(f"{name}b", drain, gate, middle, "vdd", PFET, width, length, f"lower half of {name}a"),
+    ]
+
+
+def qkick(name, node):
+    """Start-up kick of a q trim diode node, as the banks' but with a sense of w/l 10 for its higher density."""
+    return [
+        f"* {node} carries about 20 pf of cells, so it is kicked up until it is some 100 mv short of its level",
+        device(f"xkickp{name}", f"kick{name}", "divide", "vdd", "vdd", PFET, 0.42, 16, "about 6 na pull-up"),
+        device(f"xsense{name}", f"kick{name}", node, "vss", "vss", NFET, 5, 0.5, "w/l 10, holds the kick's gate near 0 v once the node is up"),
+        device(f"xkick{name}", "vdd", f"kick{name}", node, "vss", NFET, 1, 0.5, "off with its gate near 0 v once the node is up"),
+    ]
+
+
+def qtrim(name, tap, output, size, mirror, switched_diode, current, fixed, scale=1):
+    """q trim level from tap (the bias's own source into an nfet diode) to output (a pfet source).
+
+    current is the output's in mirror units for the cascodes; the pfet source's diode has scale cells."""
+    lines = []
+    units = fixed + 8
+    width, _ = size
+    cascode = (width, 1)
+    if switched_diode:
+        lines.append(f"* diode side: {fixed} cells and the switched groups, so the output goes as 1/({fixed} + q)")
+        lines += qcells(f"x{name}fix", f"{name}base", tap, fixed, size, "q cell, the fixed part of the diode")
+        lines += qswitched(name, f"{name}base", tap, size, True)
+        lines.append(ncascode(f"x{name}dc", tap, tap, f"{name}base", units, "lvt, 12 times the cell's w/l holds the cells near 0.12 v, as the dac's", cascode))
+        lines.append(f"* output: {units} cells")
+        lines += qcells(f"x{name}out", f"{name}dac", tap, units, size, "q cell of the output")
+    else:
+        lines.append(f"* diode side: {units} cells")
+        lines += qcells(f"x{name}dio", f"{name}base", tap, units, size, "q cell of the diode")
+        lines.append(ncascode(f"x{name}dc", tap, tap, f"{name}base", units, "lvt, 12 times the cell's w/l holds the cells near 0.12 v, as the dac's", cascode))
+        lines.append(f"* output: {fixed} cells and the switched groups, so the output goes as {fixed} + q")
+        lines += qcells(f"x{name}fix", f"{name}dac", tap, fixed, size, "q cell, the fixed part of the output")
+        lines += qswitched(name, f"{name}dac", tap, size, False)
+    lines.append(ncascode(f"x{name}oc", f"{name}p", tap, f"{name}dac", units, "same density as the diode's cascode at q code 8", cascode))
+    lines += qkick(name, tap)
+    lines.append(f"* pfet source of {scale}:1, identical cells, long, so its mismatch stays small at this area")
+    for index in range(1, scale + 1):
+        suffix = "" if scale == 1 else f"_{index}"
+        lines += pstack(f"x{name}pd{suffix}", f"{name}ptop", f"{name}p", mirror, "diode cell")
+    lines.append(pcascode(f"x{name}pdc", f"{name}p", f"{name}p", f"{name}ptop", current * scale, "lvt, the density of xsumc's, holds the diode's drain as the output's"))
+    lines += pstack(f"x{name}po", f"{name}potop", f"{name}p", mirror, "output cell, same as the diode's")
+    lines.append(pcascode(f"x{name}poc", output, f"{name}p", f"{name}potop", current, "same density as the diode's cascode"))
     return lines
 
 
@@ -201,11 +295,28 @@ def netlist():
     add(device("xsum", "sumtop", "sum", "vdd", "vdd", PFET, SUM_WIDTH, MIRROR_UNIT, "sum_width, about 2 mirror units"))
     add(pcascode("xsumc", "sum", "sum", "sumtop", SUM_WIDTH / MIRROR_UNIT, "same density as xfixedpc"))
     add("* ib1 against the four ib2 units sets q; trim it with this width")
-    add(device("xib1", "ib1top", "sum", "vdd", "vdd", PFET, IB1_WIDTH * MIRROR_UNIT / 6, MIRROR_UNIT, "ib1_width/6 of a mirror unit"))
-    add(pcascode("xib1c", "ib1", "sum", "ib1top", IB1_WIDTH / 6, "same density as xsumc"))
+    add("* ib1's tap: ib1_taps copies of the old single ib1 device into the q trim level, which divides by ib1_taps")
+    for index in range(1, IB1_TAPS + 1):
+        add(device(f"xib1_{index}", "ib1top", "sum", "vdd", "vdd", PFET, IB1_WIDTH * MIRROR_UNIT / 6, MIRROR_UNIT, "ib1_width/6 of a mirror unit" if index == 1 else "same as xib1_1"))
+    add(pcascode("xib1c", "qain", "sum", "ib1top", IB1_TAPS * IB1_WIDTH / 6, "same density as xsumc"))
     for index in range(1, IB2_UNITS + 1):
         add(device(f"xib2_{index}", "ib2top", "sum", "vdd", "vdd", PFET, MIRROR_UNIT, MIRROR_UNIT, "mirror unit, separate for matching"))
-    add(pcascode("xib2c", "ib2", "sum", "ib2top", IB2_UNITS, "same density as xsumc"))
+    add(pcascode("xib2c", "qbin", "sum", "ib2top", IB2_UNITS, "same density as xsumc"))
+
+    add("")
+    add("* q trim inputs, qtrim0 the lsb")
+    for bit in range(4):
+        add(device(f"xqdump{bit}", f"qdump{bit}", f"qtrim{bit}", "vss", "vss", NFET, 0.42, 0.5, "minimum, static"))
+        add(device(f"xqdumpp{bit}", f"qdump{bit}", f"qtrim{bit}", "vdd", "vdd", PFET, 0.42, 0.5, "minimum, static"))
+        add(device(f"xqsteer{bit}", f"qsteer{bit}", f"qdump{bit}", "vss", "vss", NFET, 0.42, 0.5, "minimum, static"))
+        add(device(f"xqsteerp{bit}", f"qsteer{bit}", f"qdump{bit}", "vdd", "vdd", PFET, 0.42, 0.5, "minimum, static"))
+
+    add("")
+    add("* q trim of ib1: the switched cells on the output side of the nfet level")
+    lines += qtrim("qa", "qain", "ib1", Q_CELL, Q_MIRROR_IB1, False, IB1_WIDTH / 6, Q_FIXED_IB1, IB1_TAPS)
+    add("")
+    add("* q trim of ib2: the switched cells on the diode side of the nfet level")
+    lines += qtrim("qb", "qbin", "ib2", Q_CELL, Q_MIRROR_IB2, True, IB2_UNITS, Q_FIXED_IB2)
 
     add("")
     add("* divider of eight equal units: vref2 at 4/8 of vdd, the vref tap at 5/8")

@@ -13,6 +13,13 @@ btrim3 trim3 0 v = v(vdd)*(floor(v(code)/8+1e-3) - 2*floor(v(code)/16+1e-3))
 btrim4 trim4 0 v = v(vdd)*(floor(v(code)/16+1e-3) - 2*floor(v(code)/32+1e-3))
 btrim5 trim5 0 v = v(vdd)*(floor(v(code)/32+1e-3) - 2*floor(v(code)/64+1e-3))
 
+* q code, 8 the middle
+vqcode qcode 0 8
+bqtrim0 qtrim0 0 v = v(vdd)*(floor(v(qcode)/1+1e-3) - 2*floor(v(qcode)/2+1e-3))
+bqtrim1 qtrim1 0 v = v(vdd)*(floor(v(qcode)/2+1e-3) - 2*floor(v(qcode)/4+1e-3))
+bqtrim2 qtrim2 0 v = v(vdd)*(floor(v(qcode)/4+1e-3) - 2*floor(v(qcode)/8+1e-3))
+bqtrim3 qtrim3 0 v = v(vdd)*(floor(v(qcode)/8+1e-3) - 2*floor(v(qcode)/16+1e-3))
+
 * loads at about a consumer's diode voltage
 vib1 ib1 0 0.5
 vib2 ib2 0 0.5
@@ -63,9 +70,42 @@ set nominal2 = $&nominal2
 set nominald = $&nominald
 set nominalbuf = $&nominalbuf
 
+* q code sweep at code 31: ib1 as (a + q), ib2 as 1/(a + q), their product held
+alter vcode dc = 31
+dc vqcode 0 15 1
+let qib1 = i(vib1)
+let qib2 = i(vib2)
+let ib1_q0 = qib1[0]*1e6
+let ib1_q8 = qib1[8]*1e6
+let ib1_q15 = qib1[15]*1e6
+let ib2_q0 = qib2[0]*1e6
+let ib2_q8 = qib2[8]*1e6
+let ib2_q15 = qib2[15]*1e6
+let product = qib1*qib2/(qib1[8]*qib2[8])
+let product_spread_pct = (vecmax(product) - vecmin(product))*100
+* the ratio's square root is the q that the currents ask for, steps as a share of code 8's
+let ratio = sqrt(qib1/qib2)
+let qstep = (ratio[1,15] - ratio[0,14])/ratio[8]*100
+let ratio_step_max_pct = vecmax(qstep)
+let ratio_step_min_pct = vecmin(qstep)
+let ratio_q0 = ratio[0]/ratio[8]
+let ratio_q15 = ratio[15]/ratio[8]
+echo "ib1_ua_q0 = $&ib1_q0"
+echo "ib1_ua_q8 = $&ib1_q8"
+echo "ib1_ua_q15 = $&ib1_q15"
+echo "ib2_ua_q0 = $&ib2_q0"
+echo "ib2_ua_q8 = $&ib2_q8"
+echo "ib2_ua_q15 = $&ib2_q15"
+echo "product_spread_pct = $&product_spread_pct"
+echo "ratio_step_max_pct = $&ratio_step_max_pct"
+echo "ratio_step_min_pct = $&ratio_step_min_pct"
+echo "ratio_q0 = $&ratio_q0"
+echo "ratio_q15 = $&ratio_q15"
+alter vqcode dc = 8
+
 * vref2 noise at code 31
 noise v(vref2) vdd dec 20 1 200k
-setplot noise2
+* the integrated noise is the current plot (its number follows the dc sweeps before it)
 let noise = onoise_total*1e6
 echo "vref2_noise_uv = $&noise"
 
