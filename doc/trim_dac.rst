@@ -93,3 +93,41 @@ The table follows the span from the DAC to f0 for the DAC as it stood before thi
      - sweep, tt
 
 The largest loss is in gX, where Iq/IB1 falls from 0.998 to 0.990 and the implied slope factor rises from 1.55 to 1.59 between codes 0 and 63. The filter loses a further 1.4% between sqrt(gX gm) and f0. The ideal DAC ratio (154/91 = 1.692) loses only 0.3% in the bias block.
+
+Q trim
+------
+
+The 4-bit Q code q (qtrim0 the LSB, 8 the middle) scales IB1 by (A + q)/(A + 8) and IB2 by (B + 8)/(B + q), with A = Q_FIXED_IB1 = 77 and B = Q_FIXED_IB2 = 92. Each current passes one added nfet ratio level and one pfet source level between the sum diode and its pin:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Stage
+     - Devices
+     - Role
+   * - ib1 tap
+     - IB1_TAPS = 2 copies of the old ib1 device (12.8/12) and its lvt cascode, into qain
+     - twice IB1, for start-up speed and the tap's matching
+   * - ib1 ratio level
+     - nfet diode of A + 8 = 85 cells; output of A = 77 fixed cells and 1, 2, 4, 8 switched cells, each steered to the output or to vdd
+     - IB1 as (A + q); the cells are identical 3/12 instances, so the kit's width, length and area terms cancel in the ratio
+   * - ib1 source
+     - pfet 2:1 of identical cells (two 12/20 in series each), lvt cascodes
+     - back to a source of IB1 into the dvcc
+   * - ib2 tap
+     - the four 12/12 ib2 units as before, into qbin
+     - IB2 at q = 8
+   * - ib2 ratio level
+     - nfet diode of B = 92 fixed cells and 1, 2, 4, 8 switched cells (off cells draw from vdd); output of B + 8 = 100 cells
+     - IB2 as 1/(B + q)
+   * - ib2 source
+     - pfet 1:1 of identical cells (two 20/20 in series each), lvt cascodes
+     - back to a source of IB2 into the ota
+   * - start-up
+     - a kick on qain and on qbin, as on the banks' buses (sense w/l 10)
+     - each node carries about 20 pF of cells
+
+At q = 8 the currents are those of the single mirrors they replace within 0.15% at every corner (bias block bench at f0 code 31). The filter does not follow Q = sqrt(IB1/IB2): with the loop's excess phase, Q goes as IB1^0.65 IB2^-0.64 and f0 as IB1^0.41 IB2^0.48 (schematic, tt; 0.64/0.61/0.41/0.48 at ss_cold, 0.66/0.66/0.42/0.49 at ff_hot, from a Q sweep with IB2 held). f0 therefore holds only when IB2 moves less than IB1, (B + 8)/(A + 8) = 0.48/0.41 = 1.17; with B = A, f0 moved 0.07% a code. The Q step is about 1.21/(A + 8) and grows with the code, since each code adds a near-constant share of Q; A = 77 keeps the largest step near 1.53% at ff_hot. The range is then about 0.89 to 1.10 of Q at code 8.
+
+Tuning: A sets the step and range, B then follows as 1.17 (A + 8) - 8 to hold f0 (the qsweep bench's q_f0_shift_pct), and neither moves the currents at q = 8.

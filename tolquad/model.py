@@ -71,11 +71,20 @@ class Block:
         return BOLTZMANN * (self.temp + 273.15) / CHARGE
 
 
+# the middle Q code, at which the f0 trim and every filter deck run
+QCODE = 8
+
+
+def qtrim_pins():
+    """The Q trim pins held at the middle Q code, as bench/fixture.sp holds them."""
+    return "".join(f"vqtrim{bit} qtrim{bit} 0 {{vdd*{(QCODE >> bit) & 1}}}\n" for bit in range(4))
+
+
 def supply_and_trim(temp, vdd, code):
     """Conditions, supply, PTAT reference and static trim pins, as in bench/fixture.sp."""
     trims = "".join(
         f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
-    )
+    ) + qtrim_pins()
     return (
         f".temp {temp}\n"
         f".param vdd={vdd}\n"

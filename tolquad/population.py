@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from . import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ
-from .model import OSDI, Parameters, block_parameters, model_filter, model_session, supply_and_trim
+from .model import OSDI, Parameters, block_parameters, model_filter, model_session, qtrim_pins, supply_and_trim
 from .phase import MeasurementError, record_error_deg
 from .raw import read_raw
 from .record import Record, RecordError, read_wrdata
@@ -93,7 +93,7 @@ def bias_sweep_deck(temp, vdd, pins):
         "vsupply vdd 0 {vdd}\n"
         "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
         "rref iref 0 100meg\n"
-        "vcode code 0 0\n" + trims + _bias_block(pins) + ".control\n"
+        "vcode code 0 0\n" + trims + qtrim_pins() + _bias_block(pins) + ".control\n"
         "option klu\n"
         f"dc vcode 0 {CODE_MAX} 1\n"
         "wrdata bias_sweep.txt i(vmb1) i(vmbd) i(vmb2) v(vref) v(vref2)\n"
