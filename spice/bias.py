@@ -33,16 +33,20 @@ MIRROR_UNIT = 12
 # the filter does not follow the ideal law: on the schematic at tt, q goes as ib1^0.649 ib2^-0.636
 # and f0 as ib1^0.414 ib2^0.483 (0.642/0.612/0.406/0.477 at ss cold, 0.660/0.657/0.420/0.490 at
 # ff hot), from the loop's excess phase. f0 holds when (q_fixed_ib2 + 8)/(q_fixed_ib1 + 8) is
-# 0.483/0.414 = 1.17, and the q step, about 1.21/(q_fixed_ib1 + 8), stays under 1.6% at ff hot
-# with q_fixed_ib1 = 74
+# 0.483/0.414 = 1.17, and the q step, about 1.21/(q_fixed_ib1 + 8) and growing with the code,
+# stays near 1.53% at ff hot (1.49% at tt) with q_fixed_ib1 = 77; the range is then about 0.89 to
+# 1.10 of q at code 8. neither fixed part moves the currents at q code 8
 Q_FIXED_IB1 = 77
 Q_FIXED_IB2 = 92
 Q_CELL = (3, 12)
 # ib1's level runs at ib1_taps times ib1, from that many copies of the old ib1 tap, for speed at
-# start-up and for the tap's matching; its pfet source divides by ib1_taps again
+# start-up and for the tap's matching; its pfet source divides by ib1_taps again. every added level
+# costs a copy of its current: 4 taps gave an ib2/ib1 sigma of 0.97% at ss cold against 1.15% for
+# 2 taps (1.10% before the q trim), but 24.1 ua of supply at tt against 23.5
 IB1_TAPS = 2
 # the pfet source cells that turn each level's sink back into a source: two l = 20 in series,
-# moderate inversion near 1 ua a square, so their gates sit no lower than about 0.35 v at ss cold
+# moderate inversion at 0.5 to 1.2 ua a square, so their gates sit no lower than 0.3 v at ss cold
+# (code 63, q code 0); at 2 to 3 ua a square the vsg reached 1.3 v at tt
 Q_MIRROR_IB1 = (12, 20)
 Q_MIRROR_IB2 = (20, 20)
 
