@@ -70,7 +70,8 @@ set nominal2 = $&nominal2
 set nominald = $&nominald
 set nominalbuf = $&nominalbuf
 
-* q code sweep at code 31: ib1 as (a + q), ib2 as 1/(a + q), their product held
+* q code sweep at code 31: ib1 as (a + q), ib2 as 1/(b + q). the product moves by about 2.7%
+* over the codes by design: b > a holds the filter's f0 (spice/bias.py), which the qsweep bench reads
 alter vcode dc = 31
 dc vqcode 0 15 1
 let qib1 = i(vib1)
