@@ -943,7 +943,7 @@ def main():
     except (OSError, ValueError, SimulationError, RecordError, PopulationError, subprocess.CalledProcessError) as error:
         print(f"population: {error}", file=sys.stderr)
         return 1
-    print("usage: python3 -m tolquad.model.fit.population nominal | run [CORNER ...]", file=sys.stderr)
+    print("usage: python3 -m tolquad.model.population nominal | run [CORNER ...]", file=sys.stderr)
     return 2
 
 
