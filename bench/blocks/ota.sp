@@ -1,9 +1,10 @@
 ota block bench
 .param ib=0.52u
+.param apx=0
 
 vdd vdd 0 {vdd}
 vinn inn 0 {vdd/2}
-vap ap 0 0
+vap ap 0 {vdd*apx}
 vinp inp 0 dc {vdd/2} ac 1
 vo1 o1 0 {vdd/2}
 vo2 o2 0 {vdd/2}
@@ -54,6 +55,20 @@ foreach code 0 31 63
     echo "rout_mohm = $&rout"
     alter vo2 ac=0
     alter vinp ac=1
+    * all-pass: ap high turns off the switched half unit of o1, which should leave 0.656 of o2
+    alterparam apx=1
+    reset
+    op
+    set out1ap = $&i(vo1)
+    ac lin 3 1 61.24k
+    let g2ap = -i(vo2)
+    let g1ap = -i(vo1)
+    let ratio_ap = real(g1ap[0])/real(g2ap[0])
+    let offset12_ap = ($out2 - $out1ap)/real(g2ap[0])*1e3
+    echo "o1_over_o2_ap = $&ratio_ap"
+    echo "offset_o1_o2_ap_mv = $&offset12_ap"
+    alterparam apx=0
+    reset
   end
 end
 .endc
