@@ -15,36 +15,41 @@ xloadp drainp drainp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd
 xloadna drainn drainn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ source unit; two give w/l 4 for headroom, 49 um2 for the o1 to o2 match
 xloadnb drainn drainn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ source unit
 
-* turnaround; every sink of o1 and o2 is built from one nfet unit, w 0.42 l 20, a half of o2.
-* two units in parallel have about the w/l of the old single 0.75/20 sink (0.042 against 0.0375),
-* so the sinks keep their strong inversion and their gate area (xturn 16.8 um2 against 15),
-* and the gate area on turn stays near the landed 43 um2 (48 um2) instead of the 128 um2 of
-* series stacks, so the turnaround pole and the mirror lag (3.9 degrees at f0) hold
+* turnaround; every sink of o1 and o2 is built from one nfet unit, w 0.44 l 20, a half of o2.
+* two units in parallel have about the w/l of the old single 0.75/20 sink (0.044 against 0.0375),
+* so the sinks keep their strong inversion and about their gate area (xturn 17.6 um2 against 15),
+* and the gate area on turn stays near the landed 43 um2 (51 um2) instead of the 128 um2 of
+* series stacks, so the turnaround pole and the mirror lag (3.9 degrees at f0) hold. the unit is
+* 0.44 wide, not 0.42: at 0.42 and l near 20 the kit's ss model has a negative pclm, and the
+* filter's operating point fails at ss_cold
 xcopy turn drainp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ same as xloadp
-xturna turn turn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit, long for low gm/id
-xturnb turn turn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit
+xturna turn turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit, long for low gm/id
+xturnb turn turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit
 
 * o2, two source units and two sink units
 xsource2a o2 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ source unit
 xsource2b o2 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ source unit
-xsink2a o2 turn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit
-xsink2b o2 turn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit
+xsink2a o2 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit
+xsink2b o2 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit
 
-* o1 is 15.6% stronger than o2 (1.156 on the block bench), set on the whole filter at tt, to
-* cancel the quadrature part of the notch residue that the loop's excess phase leaves at f0.
-* the fixed part, 0.656 of o2, stays in all-pass. its source is one 9.49 um finger, in the model
-* bin above the 7 um units, and its sink one unit at 1/1.312 of its length (15.08 against 20,
-* since the narrow-width terms would spoil a ratio of widths); the two were set together on
-* the block bench so that o1 carries 1.156 of o2 with no systematic current of its own
-* (offset_o1_o2_mv 0.00), and the filter gives a notch of -27.4 db at tt
-xsource1 o1 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=9.49 l=3.5 ad=2.752 as=2.752 pd=19.56 ps=19.56 $ fixed part of o1
-xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15.08 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed part of o1
+* o1 is 17.8% stronger than o2 (1.178 on the block bench), set on the whole filter at tt: with
+* ap low the extra cancels the quadrature part of the notch residue that the loop's excess phase
+* leaves at f0 (notch -29 db at tt), and with ap high it leaves o1 at 0.678 of o2, where the
+* all-pass is flattest (0.41 db of ripple at tt, 0.43 at ss_cold, 0.49 at ff_hot). at 1.156 the
+* notch is as deep but the all-pass peaks by 0.9 db at f0 (1.17 db of ripple at ff_hot), since
+* the loop's excess phase enters the denominator's s-term by more than the numerator's.
+* the fixed part stays in all-pass. its source is one 9.82 um finger, in the model bin above the
+* 7 um units, and its sink one unit at 14.57 of its 20 um length (a ratio of lengths, since the
+* narrow-width terms would spoil a ratio of widths); the two were set together on the block
+* bench so that o1 carries its ratio with no systematic current of its own (offset_o1_o2_mv 0.09)
+xsource1 o1 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=9.82 l=3.5 ad=2.848 as=2.848 pd=20.22 ps=20.22 $ fixed part of o1
+xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=14.57 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ fixed part of o1
 
-* the half of o2 that ap removes from o1, one source unit and one sink unit, so o1 falls to
-* 0.656 of o2 and both s-terms of the all-pass are one half; a slip that halves o1 instead
-* leaves a 2.7 db peak at f0 (finding t1)
+* the half of o2 that ap removes from o1, one source unit and one sink unit, so o1 falls by half
+* of o2, to 0.678 of it, and the all-pass's two s-terms come out equal; a slip that halves o1
+* instead leaves a peak of about 2.7 db at f0 (finding t1)
 xsource1h source1h drainn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ source unit
-xsink1h sink1h turn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink unit
+xsink1h sink1h turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit
 xswitchp o1 ap source1h vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drops under 1 mv at 60 na
 xswitchn o1 apb sink1h vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xinvp apb ap vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
