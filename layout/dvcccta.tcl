@@ -51,18 +51,28 @@ set tables(dvcc) {
     xmz5  nfet_01v8      2.4   12   1  q5       ng     vss      vss
 }
 set tables(ota) {
-    xdiode   nfet_01v8  12     12   1  ib2     ib2     vss   vss
-    xtail    nfet_01v8  13.5   12   1  tail    ib2     vss   vss
-    xinp     nfet_01v8  100    1    4  drainp  inp     tail  tail
-    xinn     nfet_01v8  100    1    4  drainn  inn     tail  tail
-    xloadp   pfet_01v8  12     3    1  drainp  drainp  vdd   vdd
-    xloadn   pfet_01v8  14     3.5  1  drainn  drainn  vdd   vdd
-    xcopy    pfet_01v8  12     3    1  turn    drainp  vdd   vdd
-    xturn    nfet_01v8  0.75   20   1  turn    turn    vss   vss
-    xsource1 pfet_01v8  16.18  3.5  1  o1      drainn  vdd   vdd
-    xsink1   nfet_01v8  0.75   17.3 1  o1      turn    vss   vss
-    xsource2 pfet_01v8  14     3.5  1  o2      drainn  vdd   vdd
-    xsink2   nfet_01v8  0.75   20   1  o2      turn    vss   vss
+    xdiode    nfet_01v8  12     12    1  ib2       ib2     vss       vss
+    xtail     nfet_01v8  13.5   12    1  tail      ib2     vss       vss
+    xinp      nfet_01v8  100    1     4  drainp    inp     tail      tail
+    xinn      nfet_01v8  100    1     4  drainn    inn     tail      tail
+    xloadp    pfet_01v8  12     3     1  drainp    drainp  vdd       vdd
+    xloadna   pfet_01v8  7      3.5   1  drainn    drainn  vdd       vdd
+    xloadnb   pfet_01v8  7      3.5   1  drainn    drainn  vdd       vdd
+    xcopy     pfet_01v8  12     3     1  turn      drainp  vdd       vdd
+    xturna    nfet_01v8  0.44   20    1  turn      turn    vss       vss
+    xturnb    nfet_01v8  0.44   20    1  turn      turn    vss       vss
+    xsource2a pfet_01v8  7      3.5   1  o2        drainn  vdd       vdd
+    xsource2b pfet_01v8  7      3.5   1  o2        drainn  vdd       vdd
+    xsink2a   nfet_01v8  0.44   20    1  o2        turn    vss       vss
+    xsink2b   nfet_01v8  0.44   20    1  o2        turn    vss       vss
+    xsource1  pfet_01v8  9.82   3.5   1  o1        drainn  vdd       vdd
+    xsink1    nfet_01v8  0.44   14.57 1  o1        turn    vss       vss
+    xsource1h pfet_01v8  7      3.5   1  source1h  drainn  vdd       vdd
+    xsink1h   nfet_01v8  0.44   20    1  sink1h    turn    vss       vss
+    xswitchp  pfet_01v8  0.42   0.5   1  o1        ap      source1h  vdd
+    xswitchn  nfet_01v8  0.42   0.5   1  o1        apb     sink1h    vss
+    xinvp     pfet_01v8  0.42   0.5   1  apb       ap      vdd       vdd
+    xinvn     nfet_01v8  0.42   0.5   1  apb       ap      vss       vss
 }
 
 # mim capacitors: instance name w l top bottom
@@ -73,13 +83,18 @@ set caps {
 # instances of dvcccta and their port maps
 set instances {
     xdvcc dvcc {y1 y1 y2 y2 w w wf w x x z z vref vref ib1 ib1 ibd ibd vdd vdd vss vss}
-    xota  ota  {inp z inn vref2 o1 z o2 lp ib2 ib2 vdd vdd vss vss}
+    xota  ota  {inp z inn vref2 o1 z o2 lp ib2 ib2 ap ap vdd vdd vss vss}
 }
-set ports {y1 y2 x z lp vref vref2 ib1 ibd ib2 vdd vss}
+set ports {y1 y2 x z lp vref vref2 ib1 ibd ib2 ap vdd vss}
 
 # placement, bottom row first: each group is one well with its own ring, and
 # each entry is one finger of w/k, k being how often the device appears in the
 # plan; a leading "-" draws a dummy of that finger with every terminal on the rail
+#
+# the ota's o1 and o2 mirrors are built from units (a 7/3.5 pfet source, a 0.44/20 nfet sink),
+# each one finger: o2, the turnaround and the drainn diode two units each, the all-pass
+# switched part one, interleaved about the fixed part of o1 so that all four share a centroid.
+# the switches and the inverter sit in their own wells beside the mirrors
 #
 # devices whose bodies sit on different sources cannot share a well, so the x
 # loop pairs are matched as wells in the order abba, and xnc2 is split in two
@@ -87,11 +102,13 @@ set ports {y1 y2 x z lp vref vref2 ib1 ibd ib2 vdd vss}
 set plan {
     {
         {xota {xdiode xtail}}
-        {xota {-xturn xsink1 xturn xsink2 -xturn}}
+        {xota {-xturna xsink2a xturna xsink1h xsink1 xturnb xsink2b -xturna}}
+        {xota {xswitchn xinvn}}
     }
     {
         {xota {xloadp xcopy}}
-        {xota {-xloadn xsource1 xsource2 xloadn xloadn xsource2 xsource1 -xloadn}}
+        {xota {-xloadna xsource2a xloadna xsource1h xsource1 xloadnb xsource2b -xloadna}}
+        {xota {xswitchp xinvp}}
         {xota {xinp xinn xinn xinp xinp xinn xinn xinp}}
         {xdvcc {-xmz4 xmz4 xmz5 xmz4b -xmz4}}
     }
