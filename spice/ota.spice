@@ -32,21 +32,24 @@ xsource2b o2 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd
 xsink2a o2 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit
 xsink2b o2 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit
 
-* o1 is 17.8% stronger than o2 (1.178 on the block bench), set on the whole filter at tt: with
-* ap low the extra cancels the quadrature part of the notch residue that the loop's excess phase
-* leaves at f0 (notch -29 db at tt), and with ap high it leaves o1 at 0.678 of o2, where the
-* all-pass is flattest (0.41 db of ripple at tt, 0.43 at ss_cold, 0.49 at ff_hot). at 1.156 the
-* notch is as deep but the all-pass peaks by 0.9 db at f0 (1.17 db of ripple at ff_hot), since
-* the loop's excess phase enters the denominator's s-term by more than the numerator's.
-* the fixed part stays in all-pass. its source is one 9.82 um finger, in the model bin above the
-* 7 um units, and its sink one unit at 14.57 of its 20 um length (a ratio of lengths, since the
-* narrow-width terms would spoil a ratio of widths); the two were set together on the block
-* bench so that o1 carries its ratio with no systematic current of its own (offset_o1_o2_mv 0.09)
-xsource1 o1 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=9.82 l=3.5 ad=2.848 as=2.848 pd=20.22 ps=20.22 $ fixed part of o1
-xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=14.57 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ fixed part of o1
+* o1 is 20.3% stronger than o2 (1.203 on the block bench, 0.703 with ap high), set on the
+* extracted core in the filter: with ap high that is where the all-pass is flattest over the
+* corners (ripple 0.52 db at tt, 0.54 at ss_cold, 0.76 at ff_hot), and with ap low it still
+* cancels most of the quadrature part of the notch residue that the loop's excess phase leaves
+* at f0 (notch -26.6 db at tt). the loop's excess phase enters the all-pass denominator's s-term
+* by more than its numerator's, so the all-pass wants more o1 than the notch: at 1.156 the
+* extracted all-pass peaks by 1.2 db at f0 (1.6 db of ripple at ff_hot). the price is q, about
+* 2.5% under the 1.156 design (0.947 at tt, 0.920 at ss_cold, extracted), to be taken back
+* through ib2/ib1 in the bias block, which also moves the all-pass q with it.
+* the fixed part stays in all-pass. its source is one 10.21 um finger, in the model bin above
+* the 7 um units, and its sink one unit at 14.01 of its 20 um length (a ratio of lengths, since
+* the narrow-width terms would spoil a ratio of widths); the two are scaled together, which
+* leaves o1 next to no systematic current of its own (offset_o1_o2_mv 0.13 on the block bench)
+xsource1 o1 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=10.21 l=3.5 ad=2.961 as=2.961 pd=21 ps=21 $ fixed part of o1
+xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=14.01 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ fixed part of o1
 
 * the half of o2 that ap removes from o1, one source unit and one sink unit, so o1 falls by half
-* of o2, to 0.678 of it, and the all-pass's two s-terms come out equal; a slip that halves o1
+* of o2, to 0.703 of it, and the all-pass's two s-terms come out about equal; a slip that halves o1
 * instead leaves a peak of about 2.7 db at f0 (finding t1)
 xsource1h source1h drainn vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=3.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ source unit
 xsink1h sink1h turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ sink unit
