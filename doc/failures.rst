@@ -63,6 +63,18 @@ Q and notch at the first integration
 o1 to o2 ratio applied twice while tuning
    The first retune after the DVCC and bias changes scaled o1 in a scratch copy of the OTA that already carried the earlier 8%, so the ratio written back (1.07) was the relative step, not the total. The filter then read Q = 1.10 and a notch of -21.6 dB. The ratio written into spice/ota.spice is the total, 1.156, checked with the ac bench on the project tree itself (Q 1.006, notch -25.2 dB at tt).
 
+All-pass half unit built as series stacks
+   The first cut of the all-pass switch built o2 and the switched part of o1 from half units whose sinks were two 0.75/20 nfets in series each, because the sink length was taken to end at 20 um. That tripled the gate area on the turnaround node (about 128 um2 against 43), the o2 mirror's lag at f0 went from 3.8 to 6.4 degrees, and the ac bench moved from a notch of -27.2 dB and a peak phase of -3.24 degrees to -19.0 dB and -5.65 degrees (tt, schematic). Every sink is now one 0.44/20 unit, a half of o2: xturn and o2 two units each, the switched part one, the fixed part of o1 one unit at a shorter length. Two units have about the w/l of the old 0.75/20 sink, the gate area on turn is 51 um2, the lag is 3.93 degrees and the notch -26.6 dB on the extracted core at tt. (The kit's model files do have nfet_01v8 bins from 20 to 100 um; the unit stays at 20 because a longer half unit only adds gate area.)
+
+Half units in another model bin than their diode
+   Splitting o2's 14 um pfet source into two 7 um halves against a 14 um xloadn put 4.6 mV of systematic offset on o2 in the first cut (offset_o2_mv on the ota block bench; -2.6 mV with the sinks mended). 7 um and 14 um fall in different bins of pfet_01v8 (the bin edge is at 7 um), so the halves' copy of the diode's current was off by about 20 nA of 0.29 uA. xloadn is now two 7 um units too, and offset_o2_mv reads 0.06 mV. The fixed part of o1 (a 10.21 um finger, in the other bin) is scaled by its source width and its sink length together, which leaves offset_o1_o2_mv at 0.13 mV. The drawn fingers are the schematic's devices one for one, so the extracted core sees the same bins.
+
+Narrow long nfet at the slow corner
+   The first sink unit, 0.42/20, stopped the filter's operating point at ss_cold: the kit's ss model gives nfet_01v8 of w 0.42 a negative Pclm for l from about 19.5 um up (ngspice reports "Pclm is not positive" on a lone device, and in the filter the matrix went singular). The unit is 0.44 wide, which every corner takes.
+
+All-pass wants more o1 than the notch
+   With o1 at 1.156 of o2 (the notch's ratio) and the switched part at half of o2, the all-pass peaked by 0.9 dB at f0 on the schematic and 1.2 dB on the extracted core, and its ripple read 1.20, 0.94 and 1.58 dB at tt, ss_cold and ff_hot (extracted): the loop's excess phase enters the denominator's s-term by more than the numerator's, so o1 with ap high must sit above 0.656 of o2. A fit of the response also shows the zero 1.3 to 1.7% below the pole and 0.3 to 0.4 dB of gain above f0, which the o2 mirror's lag gives and o1 cannot take away; that floor is why the ripple never falls under about 0.4 dB. o1 is now 1.203 of o2 (0.703 with ap high), where the extracted ripple is 0.52, 0.54 and 0.76 dB. The cost is Q, about 2.5% lower (0.947, 0.920, 0.972 extracted), and q_mismatch at ss_cold, which was 0.907 and is now about 0.84; it is taken back through IB2/IB1 in the bias block (open).
+
 Corners and mismatch
 --------------------
 
@@ -158,6 +170,12 @@ temper inside .control
 
 Schematic core included after the extracted one
    The command benches' decks included spice/dvcccta.spice after the run's netlist, which already holds the extracted dvcccta. ngspice keeps the first definition of a subcircuit and warns about the second, so the extracted core ran, but the deck's meaning hung on that rule. The decks now include only the run's netlist and spice/tolquad.spice.
+
+All-pass Q read from the phase points
+   The allpass bench reads f0 = sqrt(f90 f270) and Q = f0/(f270 - f90) from the -90 and -270 degree points of the unwrapped phase, which is exact for an all-pass whose zero is the mirror image of its pole. With the planted slip (o1 halved) the pole and zero Q differ, and the reading falls between them (about 2.0 at tt against a fitted pole Q near 2.4), so ap_q does not see the slip; ap_ripple does, and the fault is aimed at it.
+
+Planted schematic fault on a drawn cell
+   A first patch for the ap_halves_o1 fault changed spice/ota.spice alone. The ota is inside the drawn dvcccta, whose rows run on the extracted layout, so the patch would have left every simulated row unchanged (and only made LVS fail). The patch changes the ota table of layout/dvcccta.tcl with the same slip, and the fault entry rebuilds the GDS with make layout.
 
 Model
 -----
