@@ -76,11 +76,17 @@ def supply_and_trim(temp, vdd, code):
     trims = "".join(
         f"vtrim{bit} trim{bit} 0 {{vdd*(floor(code/{1 << bit})-2*floor(code/{2 << bit}))}}\n" for bit in range(6)
     )
+    # the middle q code, and the all-pass switch off, as the ac bench runs
+    trims += "".join(
+        f"vqtrim{bit} qtrim{bit} 0 {{vdd*(floor(qcode/{1 << bit})-2*floor(qcode/{2 << bit}))}}\n" for bit in range(4)
+    )
+    trims += "vap ap 0 0\n"
     return (
         f".temp {temp}\n"
         f".param vdd={vdd}\n"
         ".param vcm={vdd/2}\n"
         f".param code={code}\n"
+        ".param qcode=8\n"
         "vsupply vdd 0 {vdd}\n"
         "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
         "rref iref 0 100meg\n" + trims
@@ -94,7 +100,7 @@ def transistor_fixture():
     )
     return (
         "xbias iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 bib1 bibd bib2 ibuf vref vref2 vdd 0 bias\n"
-        "xcore y1 y2 vref z lp vref vref2 ib1 ibd ib2 vdd 0 dvcccta\n"
+        "xcore y1 y2 vref z lp vref vref2 ib1 ibd ib2 ap vdd 0 dvcccta\n"
         "* the buffer on the held lp, so ibuf sees its own load\n"
         "xbuffer hlp vout vout ibuf vdd 0 buffer\n"
         "xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25\n"
@@ -253,9 +259,12 @@ def model_card(parameters, name="dvcccta_fit"):
 
 
 def model_subckt(parameters, name="dvcccta_model"):
-    """The model in place of the core, with the core's ports; o1 tied to z as in dvcccta."""
+    """The model in place of the core, with the core's ports; o1 tied to z as in dvcccta.
+
+    The model is the core with ap low; its ap port is left unused.
+    """
     return (
-        f".subckt {name} y1 y2 x z lp vref vref2 ib1 ibd ib2 vdd vss\n"
+        f".subckt {name} y1 y2 x z lp vref vref2 ib1 ibd ib2 ap vdd vss\n"
         "ncore y1 y2 x z z lp vref vref2 ib1 ibd ib2 vss dvcccta_fit\n"
         + model_card(parameters)
         + f".ends {name}\n"
@@ -268,7 +277,7 @@ def model_filter(parameters):
     swaps = [
         (".subckt tolquad ", ".subckt tolquad_model "),
         (".ends tolquad", ".ends tolquad_model"),
-        (" ib1 ibd ib2 vdd vss dvcccta\n", " ib1 ibd ib2 vdd vss dvcccta_model\n"),
+        (" ib1 ibd ib2 ap vdd vss dvcccta\n", " ib1 ibd ib2 ap vdd vss dvcccta_model\n"),
     ]
     for old, new in swaps:
         if text.count(old) != 1:

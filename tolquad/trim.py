@@ -36,6 +36,9 @@ def _conditions(temp, vdd, code, top):
         f".param vdd={vdd}\n"
         f".param vcm={{vdd/2}}\n"
         f".param code={code}\n"
+        # the f0 trim runs at the middle q code, with the all-pass switch off
+        ".param qcode=8\n"
+        ".param ap=0\n"
         f".include {ROOT / 'bench' / 'fixture.sp'}\n"
         f"xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ap vdd 0 {top}\n"
     )
