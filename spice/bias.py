@@ -12,8 +12,8 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # tuning, set at tt on the whole filter with the drawn core extracted
 FIXED_UNITS = 178
-SUM_WIDTH = 22.22
-IB1_WIDTH = 7.14
+SUM_WIDTH = 22.76
+IB1_WIDTH = 7.456
 IB2_UNITS = 4
 
 # f0 follows the product (n1 + code)(n2 + code): n1 is fixed_units, n2 is 16 per second_fixed unit

@@ -45,8 +45,8 @@ xsink2b o2 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=20 ad=0.1276 as=0.1276 
 * the 7 um units, and its sink one unit at 14.01 of its 20 um length (a ratio of lengths, since
 * the narrow-width terms would spoil a ratio of widths); the two are scaled together, which
 * leaves o1 next to no systematic current of its own (offset_o1_o2_mv 0.13 on the block bench)
-xsource1 o1 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=10.21 l=3.5 ad=2.961 as=2.961 pd=21 ps=21 $ fixed part of o1
-xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=14.01 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ fixed part of o1
+xsource1 o1 drainn vdd vdd sky130_fd_pr__pfet_01v8 w=10.52 l=3.5 ad=3.051 as=3.051 pd=21.62 ps=21.62 $ fixed part of o1
+xsink1 o1 turn vss vss sky130_fd_pr__nfet_01v8 w=0.44 l=13.6 ad=0.1276 as=0.1276 pd=1.46 ps=1.46 $ fixed part of o1
 
 * the half of o2 that ap removes from o1, one source unit and one sink unit, so o1 falls by half
 * of o2, to 0.703 of it, and the all-pass's two s-terms come out about equal; a slip that halves o1
