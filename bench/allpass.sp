@@ -9,7 +9,7 @@ tolquad all-pass at code 31, ap high, all three inputs driven
 
 xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ap vdd 0 tolquad
 
-* condition (v): vin1 = vin2 = vin3, with ap high so that o1 carries 0.656 of o2
+* condition (v) of the reference paper: vin1 = vin2 = vin3, with ap high
 vs1 s1 0 dc {vcm} ac 1
 vs2 s2 0 dc {vcm} ac 1
 vs3 s3 0 dc {vcm} ac 1

@@ -73,7 +73,34 @@ Narrow long nfet at the slow corner
    The first sink unit, 0.42/20, stopped the filter's operating point at ss_cold: the kit's ss model gives nfet_01v8 of w 0.42 a negative Pclm for l from about 19.5 um up (ngspice reports "Pclm is not positive" on a lone device, and in the filter the matrix went singular). The unit is 0.44 wide, which every corner takes.
 
 All-pass wants more o1 than the notch
-   With o1 at 1.156 of o2 (the notch's ratio) and the switched part at half of o2, the all-pass peaked by 0.9 dB at f0 on the schematic and 1.2 dB on the extracted core, and its ripple read 1.20, 0.94 and 1.58 dB at tt, ss_cold and ff_hot (extracted): the loop's excess phase enters the denominator's s-term by more than the numerator's, so o1 with ap high must sit above 0.656 of o2. A fit of the response also shows the zero 1.3 to 1.7% below the pole and 0.3 to 0.4 dB of gain above f0, which the o2 mirror's lag gives and o1 cannot take away; that floor is why the ripple never falls under about 0.4 dB. o1 is now 1.203 of o2 (0.703 with ap high), where the extracted ripple is 0.52, 0.54 and 0.76 dB. The cost is Q, about 2.5% lower (0.947, 0.920, 0.972 extracted), and q_mismatch at ss_cold, which was 0.907 and is now about 0.84; it is taken back through IB2/IB1 in the bias block (open).
+   With o1 at 1.156 of o2 (the notch's ratio) and the switched part at half of o2, the all-pass peaked by 0.9 dB at f0 on the schematic and 1.2 dB on the extracted core, and its ripple read 1.20, 0.94 and 1.58 dB at tt, ss_cold and ff_hot (extracted): the loop's excess phase enters the denominator's s-term by more than the numerator's, so o1 with ap high must sit above 0.656 of o2. A fit of the response also shows the zero 1.3 to 1.7% below the pole and 0.3 to 0.4 dB of gain above f0, which the o2 mirror's lag gives and o1 cannot take away; that floor is why the ripple never falls under about 0.4 dB. o1 is now 1.203 of o2 (0.703 with ap high), where the extracted ripple is 0.52, 0.54 and 0.76 dB. The cost is Q, about 2.5% lower (0.947, 0.920, 0.972 extracted), and q_mismatch at ss_cold, which was 0.907, fell to about 0.84.
+
+Q taken back after the all-pass trade
+   With o1 at 1.203 of o2 the extracted Q read 0.947, 0.920 and 0.972, about 6% under the landed filter, so q_mismatch missed at every corner. IB1 was raised and both outputs lowered through the sum diode so that f0 holds (Q goes as IB1^0.65 IB2^-0.64 and f0 as IB1^0.41 IB2^0.48 on the extracted core). With Q back at 1.010, 0.980 and 1.038 the all-pass ripple rose to 0.84, 0.60 and 1.21 dB, since the loop's excess phase weighs more against a smaller gm. o1's fixed part was then made 3% stronger (o1 1.223 of o2 and 0.723 with ap high, on the ota block bench) and Q centred again the same way. The ac bench reads Q 1.015, 0.984 and 1.042, ap_ripple 0.52, 0.55 and 0.77 dB, and q_mismatch 0.909 to 1.091 (signoff sim of the ac and allpass benches on the extracted core, commit 21ea2ee). A later trim of the sum diode put code 0 at 45.86 kHz, since the first retune left it at 46.03.
+
+All-pass ripple under mismatch
+   The project's row ap_ripple_mismatch (mean plus 3 sigma of 30 samples at tt, at most 1 dB) was tried three times on the extracted core. With o1 at 1.156 of o2 the nominal ripple already missed at ff_hot (1.58 dB). With o1 at 1.203 it read 1.17 dB (nominal 0.52, sigma 0.15 dB). With o1 at 1.223 and Q centred again it read 1.10 dB (nominal 0.52, sigma 0.14 dB). The o1 and o2 mirror mismatch moves the all-pass gain near f0 about twice as much as it moves the notch, and the o2 mirror's lag leaves a floor near 0.4 dB, so the row needs better o1 to o2 matching without larger mirror capacitance. Larger source units lower the drainn pole, which raises the nominal ripple and Q, so no size was found that meets both. The row stays pending with 1.10 dB.
+
+Narrow pfet units for IB1's Q trim
+   The first plan for the Q trim hung small pfet units directly on the sum diode. The kit's corner shift of threshold has a width term, so a 0.42 um unit shifts about 1.46 times as far as the 12.8 um ib1 device, some 4.5 mV at ss, or 13% of its current, far beyond the step margin. Each Q ratio sits instead in an nfet level of identical 3/12 cells on both its sides, so the width, length and area terms of the corner cancel.
+
+Stacked IB1 tap
+   A 2 by 2 series-parallel square of the 12.8/12 ib1 device, meant to quadruple its area, gave 7% more IB1 and changed the f0 DAC's steps (largest 1.090 to 1.022%). The tap is two parallel copies of the unchanged device.
+
+Q trim's pfet level in strong inversion
+   pfet cells at w/l 0.075 to 0.2, meant to make their current mismatch small, needed 1.28 to 1.34 V of gate drive at tt, which would leave the gate near 0.27 V at ss_cold. The cells run at 0.5 to 1.2 uA a square, each two l = 20 devices in series.
+
+Start-up with the Q trim levels
+   About 20 pF of cells on the IB1 level's diode node, charged at 0.13 uA, pushed the startup row from 104 to 148 us at ss_cold. Both diode nodes got a kick like the DAC banks', and the IB1 level runs at twice IB1 (105 us).
+
+Q law through the loop's excess phase
+   With the same fixed part for IB1 and IB2 (56 cells), the filter's Q steps were 1.86 to 2.18% and f0 moved 0.92% over the Q codes, because Q and f0 do not follow IB1 and IB2 as the ideal square roots. IB1's level has 77 fixed cells and IB2's 92, which holds f0 within 0.25% and the steps near 1.45% of Q at code 8 on the extracted core.
+
+Supply current of the Q trim
+   Each added level copies its current, and the first cut, with four IB1 taps, drew 24.1 uA at tt against the specification's 25. Two taps give 23.5 uA, at a slightly larger IB2/IB1 spread (1.15% against 0.97% on the bias block bench at ss_cold).
+
+Floating Q pins in the model and population decks
+   The model and population decks instantiate the bias block on its own and left qtrim0 to qtrim3 undriven once the Q trim was connected. They now drive the pins at the Q code they simulate (8 unless a Q trim runs).
 
 Corners and mismatch
 --------------------
@@ -176,6 +203,24 @@ All-pass Q read from the phase points
 
 Planted schematic fault on a drawn cell
    A first patch for the ap_halves_o1 fault changed spice/ota.spice alone. The ota is inside the drawn dvcccta, whose rows run on the extracted layout, so the patch would have left every simulated row unchanged (and only made LVS fail). The patch changes the ota table of layout/dvcccta.tcl with the same slip, and the fault entry rebuilds the GDS with make layout.
+
+Q mismatch moved by the netlist alone
+   Adding instances to the bias block changes the random draw of every later device, so the 30 samples of one netlist are not the same parts as those of another. 441 tied-off dummy transistors added to the landed bias block moved the q_mismatch reading at ss_cold by 0.006 with no circuit change. A block's own share of Q sigma is judged on its block bench (the IB2/IB1 spread of the bias block bench), not from the difference of two whole-filter runs.
+
+Bias block bench's noise figure lost
+   The vref2 noise figure read the wrong plot once the bench's Q code sweep added another dc sweep, because it named the plot as noise2. It reads the current plot after the noise analysis.
+
+Ringing tone transients
+   The Q tones' readings scattered by up to 0.3 degrees (0.6% of Q) with ngspice's trapezoidal rule, which rings on vin3, and each run took four times as long. The Q tone deck integrates with gear. The f0 tone deck followed: its reading at tt moved 0.14 degrees and its run time fell from 18 to 7 s.
+
+Q tones too large
+   At 15 mVpp a tone the transient's phase stood up to 0.22 degrees from the small-signal phase, 0.6% of Q. At 7.5 mVpp a tone it is within 0.07 degrees.
+
+Q trim read against vin3
+   The Q tones' design phase offsets were first taken with the pole fitted to vout against vin3. The trim then read Q about 0.4% above the -3 dB Q of the AC sweep (1.0061 against 1.0018), because the 1 kOhm source into C1 moves the Q seen from vin3 by about 0.35%. The pole is fitted to vout against the fixture's source, whose -3 dB Q is what q_trimmed judges.
+
+Tests that could not fail
+   Two first cases of the Q trim's tests could not fail: a trial code beyond 15 went unnoticed by the search test, and the sweep-range refusal was never reached by its case. Each was rewritten until a planted slip in the code made it fail.
 
 Model
 -----
