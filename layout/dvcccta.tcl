@@ -66,7 +66,7 @@ set tables(ota) {
     xsink2a   nfet_01v8  0.44   20    1  o2        turn    vss       vss
     xsink2b   nfet_01v8  0.44   20    1  o2        turn    vss       vss
     xsource1  pfet_01v8  10.52  3.5   1  o1        drainn  vdd       vdd
-    xsink1    nfet_01v8  0.44   13.6 1  o1        turn    vss       vss
+    xsink1    nfet_01v8  0.44   13.6  1  o1        turn    vss       vss
     xsource1h pfet_01v8  7      3.5   1  source1h  drainn  vdd       vdd
     xsink1h   nfet_01v8  0.44   20    1  sink1h    turn    vss       vss
     xswitchp  pfet_01v8  0.42   0.5   1  o1        ap      source1h  vdd
