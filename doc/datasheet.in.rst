@@ -54,7 +54,7 @@ Pins
 Modes
 -----
 
-An input that carries no signal is held at the common mode. In the all-pass mode (condition (v) of the reference paper, Section III) ap switches off a half unit of the OTA's o1 output equal to half of o2, so o1 falls from 1.156 to 0.656 of o2 and the numerator becomes the mirror image of the denominator, with the loop's excess phase still cancelled. The pole Q is then 2.
+An input that carries no signal is held at the common mode. In the all-pass mode (condition (v) of the reference paper, Section III) ap switches off a half unit of the OTA's o1 output equal to half of o2, so o1 falls from 1.223 to 0.723 of o2 and the numerator becomes about the mirror image of the denominator. o1 sits above the ideal half of o2 because the loop's excess phase weighs more in the denominator's s-term than in the numerator's. The pole Q is then about 2.
 
 .. list-table::
    :header-rows: 1

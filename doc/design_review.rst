@@ -137,3 +137,43 @@ Population trim
      - high
      - The trim aims 0.9% above 61.24 kHz, a shift of 1.035 degrees in the design phase offset at the measured Q, which splits the drift. The drift itself is the X loop's: nx = 2 IB1/(gX VT) moves from 1.72 at -20 C to 1.49 at 85 C, while the OTA's n2 moves only from 1.40 to 1.36 (model fits at tt in the nominal block runs of ``make population`` on commit e8ad520). A bias term of about -660 ppm/K against PTAT would centre it within the 3% stretch; it is not designed.
      - f0_trimmed and f0_held at every corner (whole run); ``make population`` (doc/population.rst), which on commit 336afcb, with the target shift, put no part beyond 5% held or 2% trimmed at any corner (worst held -4.93% at ss_cold and +4.71% at ff_hot); pytest of the target shift.
+
+Q trim and all-pass mode
+------------------------
+
+The plan for the Q trim and the all-pass mode was reviewed against the landed design, with a small biquad model fitted to the extracted core. Its findings T1 to T5 are below. Where a cell says "whole run", the figure is in the README results table, which names that run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - o1 is made stronger than o2 to cancel the loop's excess phase, so an ap switch that halves o1 leaves the all-pass's s-terms unequal: a peak of about 2.7 dB at f0, pole Q 2.37 against zero Q 1.73.
+     - high
+     - ap switches off a half unit of o1 built from o2's own unit, exactly half of o2. On the extracted core the all-pass also needs o1 above the notch's ratio, so o1 is 1.223 of o2 (0.723 with ap high) and Q is centred again through IB1 and IB2 (doc/failures.rst).
+     - ap_ripple and ap_q at every corner (whole run); ap_ripple_mismatch with 30 samples at tt, pending at 1.10 dB against the project's 1 dB after three attempts; the planted fault ap_halves_o1, which halves o1 in the schematic and the drawn core and reads 3.6 to 4.4 dB of ripple (signoff sim of the allpass bench on the patched copy, commit eb07a85).
+   * - T2
+     - A Q trim on IB1 alone moves f0 by half its step, so a slow part near f0 code 58 runs out of code at a low Q code.
+     - medium
+     - The Q code scales IB1 by (77 + q)/85 and IB2 by 100/(92 + q) from identical nfet cells, the IB2 cells switched on the diode side. Since Q and f0 do not follow the currents as ideal square roots, IB2's fixed part is larger than IB1's, which holds f0 within 0.25% over the codes. The f0 trim runs first at Q code 8.
+     - q_step, q_monotonic and q_f0_shift on the qsweep bench at every corner; f0_trimmed, f0_held and q_trimmed on the trim bench at every corner (whole run).
+   * - T3
+     - Q tone offsets taken like the f0 trim's, with the peak moved onto each tone and the target shift carried in, leave about 2 degrees between the tones and read Q 3.6% high.
+     - medium
+     - Each tone's design phase offset is the measured phase less the ideal phase of the f0 and Q fitted to the AC sweep, on the extracted core at tt, f0 code 31 and Q code 8, without the target shift (``make phase-offset``). The Q tones are centred on the pole that the f0 trim aims at.
+     - pytest in tests/test_qtrim.py: Q of 0.9 and 1.1 with the pole at the tone centre and 17% off, a lag that differs between the tones, each read within 0.5%; swapped offsets and a common offset must move Q by over 1%. q_trimmed against the AC sweep's Q at every corner (whole run).
+   * - T4
+     - The stretch aims for offset and held drift did not add up to their limits.
+     - medium
+     - Not part of this step: the stretch rows and margins are the next step of the plan. Both stretch rows are printed and gate nothing.
+     - offset_stretch and f0_held_stretch at every corner (whole run), printed as missed.
+   * - T5
+     - Two separate Q tone transients for each trial would add about 12 transients a trim run, several minutes of CI.
+     - low
+     - Both Q tones run in one transient (r = sqrt(5/2), 7.5 mVpp each, gear integration), six or seven f0 readings and four or five Q readings a run, and the f0 tone transients also run with gear, which cut each from 18 to 7 s.
+     - .ci/run's printed wall time (README).

@@ -81,9 +81,11 @@ doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, s
 
 The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset has two parts, both written to tolquad/design_phase.json by `make phase-offset`. The first is the phase at vout at the band-pass peak (buffer and loop lag), measured once at tt on the extracted core. The second is the band-pass phase that puts the trimmed pole 0.9% above the tone. With the code held, f0 falls about 4.8% at -20 C and 1.62 V and rises about 2.9% at 85 C and 1.98 V, so a pole trimmed onto 61.24 kHz would leave the cold end a few tenths of a percent from the specification's 5%, and `make population` on commit e8ad520 put 465 of 1,000 parts at tt beyond it (doc/failures.rst). Aiming 0.9% high splits the drift and leaves the trimmed error well within 2%. The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
 
-The Q trim follows the f0 trim, at the chosen f0 code (Q code 8 while the f0 code is searched). Two tones of 7.5 mVpp each, at f_t/r and f_t r, are applied to vin3 together in one transient, where f_t = 61.24 kHz x (1 + 0.9/100) is the pole that the f0 trim aims at, so the Q trim follows it. Both tones are fitted together (least squares at both frequencies, plus offset and drift) over four periods of the low tone after two periods of settling, and each tone's phase error is the angle of -Vout conj(Vin3) at that tone less that tone's own design phase offset, wrapped to (-180, 180]. With tan(error) = -Q (f/f0 - f0/f) at each tone and t1, t2 the tangents at f1 and f2, the pair gives f0^2 = (t2 f1 - t1 f2)/(t2/f1 - t1/f2) and Q = -t1/(f1/f0 - f0/f1). r is sqrt(5/2) = 1.581: the phase moves with Q most at r = 1.618 (x - 1/x = 1/Q), and 1.581 keeps 99.86% of that, each tone reads about 43.5 degrees at Q = 1, f2/f1 = 2.5 is not an integer, so no harmonic of the low tone lands on the high one, and two periods of the low tone are exactly five of the high one, so the fit holds whole periods of both. The four bits are searched from the MSB on the sign of Q - 1. Q rises with the code by about 1.5% a step, so a reading over 1 clears the trial bit, and of the two codes that bracket Q = 1 the one with the smaller |Q - 1| is kept. Every rule of the f0 reading holds at each tone (error over 90 degrees, fit residual, band-pass gain), and a reading is also a failed measurement when a tone is missing at vin3 (under a quarter of the other), when the low tone does not read positive and the high tone negative (the pole lies outside the tones, as with the tones swapped), or when the pair solves to an f0 outside 0.7 to 1.43 times the tone centre or a Q outside 0.5 to 2. A flipped output reads near 180 degrees and fails the 90 degree rule. Each tone's design phase offset is the phase of -vout against vin3 at that tone less the ideal band-pass phase of the f0 and Q fitted to the AC sweep's magnitude between its -3 dB points, at tt, f0 code 31 and Q code 8, without the f0 trim's target shift; `make phase-offset` writes both to tolquad/design_phase.json beside the f0 offset. Q after trim is the -3 dB Q of an AC sweep at vout with both codes (q_trimmed, 0.98 to 1.02), never the trim's own reading, and the held f0 is read with both codes.
+The Q trim follows at the chosen f0 code, with the f0 code searched at Q code 8. Two tones of 7.5 mVpp each, at f_t/r and f_t r about the pole that the f0 trim aims at (f_t = 61.24 kHz x 1.009, r = sqrt(5/2)), are applied to vin3 in one transient and fitted together. Each tone's phase error is taken as in the f0 trim, less that tone's own design phase offset, and with t1 and t2 the tangents of the two errors a band-pass gives f0^2 = (t2 f1 - t1 f2)/(t2/f1 - t1/f2) and Q = -t1/(f1/f0 - f0/f1). r keeps 99.86% of the largest phase slope against Q, puts each tone near 43.5 degrees at Q = 1, and makes two periods of the low tone exactly five of the high one. The four Q bits are searched from the MSB on the sign of Q - 1, and of the two codes that bracket Q = 1 the nearer is kept. Every failure rule of the f0 reading holds at both tones, and a reading also fails when a tone is missing, when the pole lies outside the tones (as with the tones swapped), or when the pair solves to an f0 or Q that no live part gives. The tones' design phase offsets are the measured phase less the ideal phase of the f0 and Q fitted to the AC sweep on the extracted core at tt, f0 code 31 and Q code 8, without the target shift; `make phase-offset` writes them beside the f0 offset. The datasheet gives the procedure step by step.
 
-The procedure reports the untrimmed pole at code 31, the trimmed error, and the error with the code held. A run at the trim condition (27 C, 1.8 V) also holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V and prints the signed error of largest magnitude as held_worst_pct, with its temperature and supply. f0 is always read as the band-pass centre of an AC sweep at vout, never from the trim's own phase criterion.
+The Q code scales IB1 by (77 + q)/85 and IB2 by 100/(92 + q) through levels of identical nfet cells in the bias block, IB2's cells switched on the diode side, so Q moves by about 1.45% of its code-8 value a step while f0 stays within 0.25%. Q code 8 gives the untrimmed filter, on which every other row is run.
+
+The procedure reports the untrimmed pole at code 31, the trimmed error, the chosen Q code with the Q before and after the Q trim, and the error with both codes held. A run at the trim condition (27 C, 1.8 V) also holds the code at the four combinations of -20 and 85 C with 1.62 and 1.98 V and prints the signed error of largest magnitude as held_worst_pct, with its temperature and supply. f0 is always read as the band-pass centre of an AC sweep at vout, never from the trim's own phase criterion.
 
 ## Model
 
@@ -99,6 +101,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 |---|---|---|
 | buffer_miller_plates | the buffer's Miller plates drawn at 6 um instead of 16 um | buffer_pm (loop bench) |
 | ib2_unit_dropped | the bias block copies IB2 through three mirror units instead of four, so the model's gm1 and gm2 fall by a quarter | q (ac bench) |
+| ap_halves_o1 | the all-pass switch halves o1 instead of removing half of o2, in the schematic and the drawn core | ap_ripple (allpass bench) |
 | dda_drain_swapped | one DDA input device drawn with its drain on the wrong side of the load | LVS of the drawn core (signoff/tolquad_core.toml) |
 
 ## Population trim
@@ -113,7 +116,7 @@ The project needs `signoff`, the sign-off command of this design flow, installed
 
 Two commands serve most uses:
 
-- `make trim` runs the production trim at tt on the extracted core and prints, for each supply and temperature at which the code is held, the chosen code, the untrimmed f0, the trimmed error and the held error, and the worst held drift.
+- `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
 Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which is empty at present. The whole of .ci/run takes about 22 to 27 minutes on 8 cores (22 min 05 s in the run named in the results table; 27 min 02 s on commit 985c4ad with two other jobs on the machine), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
@@ -123,8 +126,8 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | `make model` | compiles model/dvcccta.va with OpenVAF into build/model/dvcccta.osdi |
 | `make layout` | draws the DVCCCTA core with Magic into build/layout/dvcccta.gds (CI runs it before the sign-off) |
 | `make layout-plot` | redraws doc/dvcccta_layout.png from that layout |
-| `make phase-offset` | measures the design phase offset on the extracted core at tt and writes tolquad/design_phase.json |
-| `make blocks` | runs the block benches used while sizing (add `CORNER=ss_cold` for another corner) |
+| `make phase-offset` | measures the design phase offsets of the f0 tone and both Q tones on the extracted core at tt and writes tolquad/design_phase.json |
+| `make blocks` | runs the block benches used while sizing (add `CORNER=ss_cold` for another corner); the bias block bench also steps the Q code |
 | `make crossings` | runs every block bench at the four supply and temperature crossings of every corner and writes doc/crossings.rst |
 | `make mismatch` | writes the per-device mismatch budget, doc/mismatch.rst, on the schematic |
 | `make population` | trims 1,000 model parts at each corner and writes doc/population.rst and doc/population.png |
@@ -138,7 +141,9 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | spice/ | one subcircuit a file: dvcc, ota, bias (typed out by spice/bias.py), buffer, dvcccta, tolquad |
 | bench/ | the filter benches, their fixture, and bench/blocks/ for the block benches |
 | model/ | the Verilog-A model of the DVCCCTA |
-| tolquad/ | model fit and model bench, trim procedure, waveform and sweep measurement, plots, and the generators of the README results, mismatch and crossings tables |
+| tolquad/tester/ | what runs on the tester: the f0 and Q trim readings and searches, record readers, the trim bench and the design phase offsets |
+| tolquad/model/ | the model fit and model bench, and the population's model parts and their trim |
+| tolquad/docs/ | the generators of the README results, the datasheet, its plots, the mismatch, crossings and population tables |
 | layout/ | the Magic script that draws the DVCCCTA core, and the script that plots it |
 | tests/ | pytest cases; cases/ holds the project's own inputs, faults/ the planted-bug patches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
