@@ -83,50 +83,44 @@ def _bias_block(pins):
     )
 
 
-def bias_sweep_deck(temp, vdd, pins):
-    """IB1, IBD and IB2 at every code, in one dc sweep of the code.
+def _bias_sweep(temp, vdd, pins, swept, fixed, outputs):
+    """The bias block alone over every value of one code, the other code held.
 
-    The trim pins follow a swept source through behavioural sources; the half count
-    keeps floor() off its edges.
+    swept and fixed are (pin name, bits, code) for the swept code and the held one; the swept
+    pins follow a dc source through behavioural sources, and the half count keeps floor() off
+    its edges.
     """
+    name, bits, top = swept
+    held, held_bits, code = fixed
     trims = "".join(
-        f"btrim{bit} trim{bit} 0 v = {vdd}*(floor((v(code)+0.5)/{1 << bit})-2*floor((v(code)+0.5)/{2 << bit}))\n"
-        for bit in range(6)
+        f"b{name}{bit} {name}{bit} 0 v = {vdd}*(floor((v({name}code)+0.5)/{1 << bit})-2*floor((v({name}code)+0.5)/{2 << bit}))\n"
+        for bit in range(bits)
     )
-    trims += "".join(f"vqtrim{bit} qtrim{bit} 0 {vdd * ((Q_CODE_DEFAULT >> bit) & 1):g}\n" for bit in range(4))
+    trims += "".join(f"v{held}{bit} {held}{bit} 0 {vdd * ((code >> bit) & 1):g}\n" for bit in range(held_bits))
     return (
         f".temp {temp}\n"
         f".param vdd={vdd}\n"
         "vsupply vdd 0 {vdd}\n"
         "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
         "rref iref 0 100meg\n"
-        "vcode code 0 0\n" + trims + _bias_block(pins) + ".control\n"
+        f"v{name}code {name}code 0 0\n" + trims + _bias_block(pins) + ".control\n"
         "option klu\n"
-        f"dc vcode 0 {CODE_MAX} 1\n"
-        "wrdata bias_sweep.txt i(vmb1) i(vmbd) i(vmb2) v(vref) v(vref2)\n"
+        f"dc v{name}code 0 {top} 1\n"
+        f"wrdata {outputs}\n"
         ".endc\n"
     )
+
+
+def bias_sweep_deck(temp, vdd, pins):
+    """IB1, IBD and IB2 at every code, in one dc sweep of the code, at Q code 8."""
+    return _bias_sweep(temp, vdd, pins, ("trim", 6, CODE_MAX), ("qtrim", 4, Q_CODE_DEFAULT),
+                       "bias_sweep.txt i(vmb1) i(vmbd) i(vmb2) v(vref) v(vref2)")
 
 
 def bias_q_sweep_deck(temp, vdd, pins):
     """IB1 and IB2 at every Q code, at the default f0 code, in one dc sweep of the Q code."""
-    trims = "".join(f"vtrim{bit} trim{bit} 0 {vdd * ((CODE_DEFAULT >> bit) & 1):g}\n" for bit in range(6))
-    trims += "".join(
-        f"bqtrim{bit} qtrim{bit} 0 v = {vdd}*(floor((v(qcode)+0.5)/{1 << bit})-2*floor((v(qcode)+0.5)/{2 << bit}))\n"
-        for bit in range(4)
-    )
-    return (
-        f".temp {temp}\n"
-        f".param vdd={vdd}\n"
-        "vsupply vdd 0 {vdd}\n"
-        "bref 0 iref i = 1u*(temper+273.15)/300.15\n"
-        "rref iref 0 100meg\n"
-        "vqcode qcode 0 0\n" + trims + _bias_block(pins) + ".control\n"
-        "option klu\n"
-        f"dc vqcode 0 {Q_CODE_MAX} 1\n"
-        "wrdata bias_q_sweep.txt i(vmb1) i(vmb2)\n"
-        ".endc\n"
-    )
+    return _bias_sweep(temp, vdd, pins, ("qtrim", 4, Q_CODE_MAX), ("trim", 6, CODE_DEFAULT),
+                       "bias_q_sweep.txt i(vmb1) i(vmb2)")
 
 
 def buffer_deck(temp, vdd, pins):
