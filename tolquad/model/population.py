@@ -311,11 +311,8 @@ def _saves(vectors):
     return "".join(lines)
 
 
-def tone_batch(temp, vdd, parts):
-    """The trim's tone on vin3 of every part at once, with the timing of the production trim."""
-    period = 1.0 / F0_TARGET_HZ
-    stop = (SETTLE_PERIODS + FIT_PERIODS) * period
-    step = period / STEPS_PER_PERIOD
+def _transient_batch(temp, vdd, parts, sources, step, stop):
+    """Every part at once under a transient from its operating point, vin3 and vout saved."""
     vectors = [f"v(p{index}{pin})" for index in parts for pin in ("vin3", "vout")]
     return (
         f".temp {temp}\n"
@@ -323,8 +320,8 @@ def tone_batch(temp, vdd, parts):
         ".param vcm={vdd/2}\n"
         "vs1 s1 0 {vcm}\n"
         "vs2 s2 0 {vcm}\n"
-        f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {F0_TARGET_HZ} 0 0 0)\n"
-        ".options method=gear\n"
+        + sources
+        + ".options method=gear\n"
         + "".join(part_netlist(index, values) for index, values in parts.items())
         + _saves(vectors)
         + ".control\n"
@@ -336,33 +333,22 @@ def tone_batch(temp, vdd, parts):
     )
 
 
+def tone_batch(temp, vdd, parts):
+    """The trim's tone on vin3 of every part at once, with the timing of the production trim."""
+    period = 1.0 / F0_TARGET_HZ
+    source = f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {F0_TARGET_HZ} 0 0 0)\n"
+    return _transient_batch(temp, vdd, parts, source, period / STEPS_PER_PERIOD, (SETTLE_PERIODS + FIT_PERIODS) * period)
+
+
 def q_tone_batch(tones):
     """Both Q tones on vin3 of every part at once, with the timing and amplitude of the production Q trim."""
     low, high = tones
-    step = 1.0 / (high * Q_STEPS_PER_HIGH_PERIOD)
-    stop = (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low
     amplitude = Q_TONE_VPP / 2
+    sources = f"vs3 s3 s3h sin({{vcm}} {amplitude} {low:.9g})\nvs3h s3h 0 sin(0 {amplitude} {high:.9g})\n"
 
     def deck(temp, vdd, parts):
-        vectors = [f"v(p{index}{pin})" for index in parts for pin in ("vin3", "vout")]
-        return (
-            f".temp {temp}\n"
-            f".param vdd={vdd}\n"
-            ".param vcm={vdd/2}\n"
-            "vs1 s1 0 {vcm}\n"
-            "vs2 s2 0 {vcm}\n"
-            f"vs3 s3 s3h sin({{vcm}} {amplitude} {low:.9g})\n"
-            f"vs3h s3h 0 sin(0 {amplitude} {high:.9g})\n"
-            ".options method=gear\n"
-            + "".join(part_netlist(index, values) for index, values in parts.items())
-            + _saves(vectors)
-            + ".control\n"
-            "set filetype=binary\n"
-            f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
-            "linearize\n"
-            "write parts.raw\n"
-            ".endc\n"
-        )
+        step = 1.0 / (high * Q_STEPS_PER_HIGH_PERIOD)
+        return _transient_batch(temp, vdd, parts, sources, step, (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low)
 
     return deck
 
