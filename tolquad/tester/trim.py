@@ -75,16 +75,13 @@ def _conditions(temp, vdd, code, top, qcode=Q_CODE_DEFAULT):
     )
 
 
-def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolquad"):
-    """Inverted band-pass: the tone on vin3, vin1 and vin2 at the common mode."""
-    period = 1.0 / frequency
-    stop = (SETTLE_PERIODS + FIT_PERIODS) * period
-    step = period / STEPS_PER_PERIOD
+def _transient_deck(conditions, sources, step, stop):
+    """Inverted band-pass: vin1 and vin2 at the common mode, vin3 and vout saved."""
     return (
-        _conditions(temp, vdd, code, top)
+        conditions
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
-        + f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {frequency} 0 0 {phase_deg})\n"
+        + sources
         # the trapezoidal rule rings on vin3 and took 2.6 times as long; gear moved the reading 0.14 deg
         + ".options method=gear\n"
         + ".control\n"
@@ -96,26 +93,22 @@ def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolqu
     )
 
 
-def two_tone_deck(temp, vdd, code, qcode, tones, top="tolquad"):
-    """Inverted band-pass with both Q tones on vin3 in one transient, settled from the operating point."""
-    low, high = tones
-    step = 1.0 / (high * Q_STEPS_PER_HIGH_PERIOD)
-    stop = (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low
-    amplitude = Q_TONE_VPP / 2
-    return (
-        _conditions(temp, vdd, code, top, qcode)
-        + "vs1 s1 0 {vcm}\n"
-        + "vs2 s2 0 {vcm}\n"
-        + f"vs3 s3 s3h sin({{vcm}} {amplitude} {low:.9g})\n"
-        + f"vs3h s3h 0 sin(0 {amplitude} {high:.9g})\n"
-        + ".options method=gear\n"
-        + ".control\n"
-        + "save v(vin3) v(vout)\n"
-        + f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
-        + "linearize v(vin3) v(vout)\n"
-        + "wrdata tone.txt v(vin3) v(vout)\n"
-        + ".endc\n"
+def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolquad"):
+    """The f0 trim's tone on vin3."""
+    period = 1.0 / frequency
+    source = f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {frequency} 0 0 {phase_deg})\n"
+    return _transient_deck(
+        _conditions(temp, vdd, code, top), source, period / STEPS_PER_PERIOD, (SETTLE_PERIODS + FIT_PERIODS) * period
     )
+
+
+def two_tone_deck(temp, vdd, code, qcode, tones, top="tolquad"):
+    """Both Q tones on vin3 in one transient, settled from the operating point."""
+    low, high = tones
+    amplitude = Q_TONE_VPP / 2
+    sources = f"vs3 s3 s3h sin({{vcm}} {amplitude} {low:.9g})\nvs3h s3h 0 sin(0 {amplitude} {high:.9g})\n"
+    step = 1.0 / (high * Q_STEPS_PER_HIGH_PERIOD)
+    return _transient_deck(_conditions(temp, vdd, code, top, qcode), sources, step, (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low)
 
 
 def sweep_deck(temp, vdd, code, top="tolquad", solver="klu", qcode=Q_CODE_DEFAULT):
