@@ -15,8 +15,9 @@ vs3 s3 0 dc {vcm} ac 0
 
 .control
 * with the sparse solver, gmin and source stepping both fail for some mismatch samples of
-* the extracted core, and the transient fallback leaves the bias unsettled; klu converges
-option klu
+* the extracted core, and the transient fallback leaves the bias unsettled; klu converges, with
+* a 10 tohm shunt on the na-level bias nodes as in the sweep bench
+option klu rshunt=1e13
 save v(vout) v(vin3)
 setplot new
 set results = $curplot

@@ -15,8 +15,8 @@ vs2 s2 0 dc {vcm} ac 1
 vs3 s3 0 dc {vcm} ac 1
 
 .control
-* klu, as in the ac bench, for the extracted core's mismatch samples
-option klu
+* solver as in the ac bench, for the extracted core's mismatch samples
+option klu rshunt=1e13
 save v(vout)
 ac dec 400 100 2meg
 

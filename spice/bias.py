@@ -12,8 +12,8 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # tuning, set at tt on the whole filter with the drawn core extracted
 FIXED_UNITS = 178
-SUM_WIDTH = 22.76
-IB1_WIDTH = 7.456
+SUM_WIDTH = 22.57
+IB1_WIDTH = 7.32
 IB2_UNITS = 4
 
 # f0 follows the product (n1 + code)(n2 + code): n1 is fixed_units, n2 is 16 per second_fixed unit
@@ -137,12 +137,18 @@ def bits(name):
 
 
 def qcells(prefix, drain, gate, count, size, reason):
-    """Identical nfet cells of a q trim level, each its own instance."""
+    """A group of identical nfet cells of a q trim level that always switch together.
+
+    The group is one kit instance with m and mult set to the count: m repeats the cell, and the
+    kit scales the threshold mismatch by 1/sqrt(mult), which is the sum of independent cells'.
+    Hundreds of single cells doubled the run time of every filter bench.
+    """
     width, length = size
-    return [
-        device(f"{prefix}_{index}", drain, gate, "vss", "vss", NFET, width, length, reason if index == 1 else f"same as {prefix}_1")
-        for index in range(1, count + 1)
-    ]
+    line = device(f"{prefix}", drain, gate, "vss", "vss", NFET, width, length, reason)
+    if count == 1:
+        return [line]
+    body, comment = line.split(" $ ", 1)
+    return [f"{body} mult={count} m={count} $ {comment}, {count} cells"]
 
 
 def qswitched(name, common, gate, size, diode):
