@@ -99,6 +99,12 @@ Q law through the loop's excess phase
 Supply current of the Q trim
    Each added level copies its current, and the first cut, with four IB1 taps, drew 24.1 uA at tt against the specification's 25. Two taps give 23.5 uA, at a slightly larger IB2/IB1 spread (1.15% against 0.97% on the bias block bench at ss_cold).
 
+Run time of the Q trim's cells
+   The Q trim's 384 cells, each its own instance, doubled the run time of every filter bench (216 s against 111 s for the sweep bench at tt), and the first whole run after them had reached only the sweep bench's 49th of 93 runs after 30 minutes. Each group of cells that switches together is now one kit instance with m and mult set to its count: the currents are the same, the kit scales the group's threshold mismatch by 1/sqrt(mult), and the sweep bench takes 89 s. The fewer instances draw the mismatch afresh, so Q was centred again for the new draw (q_mismatch 0.921 to 1.081).
+
+Operating point of a new mismatch sample
+   With the new draw, sample 2 at tt failed the ac bench's operating point: klu's gmin and source stepping failed and the transient fallback hit a singular matrix. The ac and allpass benches now add the sweep bench's 10 Tohm shunt (rshunt) to every node, which solves it (Q 1.006).
+
 Floating Q pins in the model and population decks
    The model and population decks instantiate the bias block on its own and left qtrim0 to qtrim3 undriven once the Q trim was connected. They now drive the pins at the Q code they simulate (8 unless a Q trim runs).
 

@@ -111,7 +111,7 @@ The 4-bit Q code q (qtrim0 the LSB, 8 the middle) scales IB1 by (A + q)/(A + 8) 
      - twice IB1, for start-up speed and the tap's matching
    * - ib1 ratio level
      - nfet diode of A + 8 = 85 cells; output of A = 77 fixed cells and 1, 2, 4, 8 switched cells, each steered to the output or to vdd
-     - IB1 as (A + q); the cells are identical 3/12 instances, so the kit's width, length and area terms cancel in the ratio
+     - IB1 as (A + q); the cells are identical 3/12 devices, so the kit's width, length and area terms cancel in the ratio
    * - ib1 source
      - pfet 2:1 of identical cells (two 12/20 in series each), lvt cascodes
      - back to a source of IB1 into the dvcc
@@ -128,6 +128,8 @@ The 4-bit Q code q (qtrim0 the LSB, 8 the middle) scales IB1 by (A + q)/(A + 8) 
      - a kick on qain and on qbin, as on the banks' buses (sense w/l 10)
      - each node carries about 20 pF of cells
 
-At q = 8 the currents are those of the single mirrors they replace within 0.15% at every corner (bias block bench at f0 code 31). The filter does not follow Q = sqrt(IB1/IB2): with the loop's excess phase, Q goes as IB1^0.65 IB2^-0.64 and f0 as IB1^0.41 IB2^0.48 (schematic, tt; 0.64/0.61/0.41/0.48 at ss_cold, 0.66/0.66/0.42/0.49 at ff_hot, from a Q sweep with IB2 held). f0 therefore holds only when IB2 moves less than IB1, (B + 8)/(A + 8) = 0.48/0.41 = 1.17; with B = A, f0 moved 0.07% a code. The Q step is about 1.21/(A + 8) and grows with the code, since each code adds a near-constant share of Q; A = 77 keeps the largest step near 1.53% at ff_hot. The range is then about 0.89 to 1.10 of Q at code 8.
+At q = 8 the currents are those of the single mirrors they replace within 0.15% at every corner (bias block bench at f0 code 31). The filter does not follow Q = sqrt(IB1/IB2): with the loop's excess phase, Q goes as IB1^0.65 IB2^-0.64 and f0 as IB1^0.41 IB2^0.48 (schematic, tt; 0.64/0.61/0.41/0.48 at ss_cold, 0.66/0.66/0.42/0.49 at ff_hot, from a Q sweep with IB2 held). f0 therefore holds only when IB2 moves less than IB1, (B + 8)/(A + 8) = 0.48/0.41 = 1.17; with B = A, f0 moved 0.07% a code. The Q step is about 1.21/(A + 8) and grows with the code, since each code adds a near-constant share of Q; A = 77 keeps the largest step near 1.53% at ff_hot. The range is then about 0.89 to 1.10 of Q at code 8. On the extracted core the qsweep bench reads a largest step of 1.44 to 1.46% of Q at code 8 and an f0 movement of at most 0.25% over the three corners, and 0.89 to 1.10 of Q at code 8 (signoff sim of the qsweep bench at each corner, commit 02cc898).
+
+Each group of cells that switches together (the diode, the fixed part, each bit's 1, 2, 4 or 8 cells, the output) is one kit instance with m and mult set to its count. m repeats the cell in ngspice, and the kit's mult scales its threshold mismatch by 1/sqrt(mult), which is what the sum of that many independent cells gives. The first netlist, with each of the 384 cells an instance of its own, doubled the run time of every filter bench (216 s against 111 s for the sweep bench at tt).
 
 Tuning: A sets the step and range, B then follows as 1.17 (A + 8) - 8 to hold f0 (the qsweep bench's q_f0_shift_pct), and neither moves the currents at q = 8.
