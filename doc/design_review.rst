@@ -156,7 +156,7 @@ The plan for the Q trim and the all-pass mode was reviewed against the landed de
      - o1 is made stronger than o2 to cancel the loop's excess phase, so an ap switch that halves o1 leaves the all-pass's s-terms unequal: a peak of about 2.7 dB at f0, pole Q 2.37 against zero Q 1.73.
      - high
      - ap switches off a half unit of o1 built from o2's own unit, exactly half of o2. On the extracted core the all-pass also needs o1 above the notch's ratio, so o1 is 1.223 of o2 (0.723 with ap high) and Q is centred again through IB1 and IB2 (doc/failures.rst).
-     - ap_ripple and ap_q at every corner (whole run); ap_ripple_mismatch with 30 samples at tt, pending at 1.10 dB against the project's 1 dB after three attempts; the planted fault ap_halves_o1, which halves o1 in the schematic and the drawn core and reads 3.6 to 4.4 dB of ripple (signoff sim of the allpass bench on the patched copy, commit eb07a85).
+     - ap_ripple and ap_q at every corner (whole run); ap_ripple_mismatch with 30 samples at tt, pending at 1.004 dB against the project's 1 dB after three attempts; the planted fault ap_halves_o1, which halves o1 in the schematic and the drawn core and reads 3.6 to 4.4 dB of ripple (signoff sim of the allpass bench on the patched copy, commit eb07a85).
    * - T2
      - A Q trim on IB1 alone moves f0 by half its step, so a slow part near f0 code 58 runs out of code at a low Q code.
      - medium

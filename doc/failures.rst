@@ -79,7 +79,7 @@ Q taken back after the all-pass trade
    With o1 at 1.203 of o2 the extracted Q read 0.947, 0.920 and 0.972, about 6% under the landed filter, so q_mismatch missed at every corner. IB1 was raised and both outputs lowered through the sum diode so that f0 holds (Q goes as IB1^0.65 IB2^-0.64 and f0 as IB1^0.41 IB2^0.48 on the extracted core). With Q back at 1.010, 0.980 and 1.038 the all-pass ripple rose to 0.84, 0.60 and 1.21 dB, since the loop's excess phase weighs more against a smaller gm. o1's fixed part was then made 3% stronger (o1 1.223 of o2 and 0.723 with ap high, on the ota block bench) and Q centred again the same way. The ac bench reads Q 1.015, 0.984 and 1.042, ap_ripple 0.52, 0.55 and 0.77 dB, and q_mismatch 0.909 to 1.091 (signoff sim of the ac and allpass benches on the extracted core, commit 21ea2ee). A later trim of the sum diode put code 0 at 45.86 kHz, since the first retune left it at 46.03.
 
 All-pass ripple under mismatch
-   The project's row ap_ripple_mismatch (mean plus 3 sigma of 30 samples at tt, at most 1 dB) was tried three times on the extracted core. With o1 at 1.156 of o2 the nominal ripple already missed at ff_hot (1.58 dB). With o1 at 1.203 it read 1.17 dB (nominal 0.52, sigma 0.15 dB). With o1 at 1.223 and Q centred again it read 1.10 dB (nominal 0.52, sigma 0.14 dB). The o1 and o2 mirror mismatch moves the all-pass gain near f0 about twice as much as it moves the notch, and the o2 mirror's lag leaves a floor near 0.4 dB, so the row needs better o1 to o2 matching without larger mirror capacitance. Larger source units lower the drainn pole, which raises the nominal ripple and Q, so no size was found that meets both. The row stays pending with 1.10 dB.
+   The project's row ap_ripple_mismatch (mean plus 3 sigma of 30 samples at tt, at most 1 dB) was tried three times on the extracted core. With o1 at 1.156 of o2 the nominal ripple already missed at ff_hot (1.58 dB). With o1 at 1.203 it read 1.17 dB (nominal 0.52, sigma 0.15 dB). With o1 at 1.223 and Q centred again it read 1.10 dB (nominal 0.52, sigma 0.14 dB), and 1.004 dB once the Q trim's cells were grouped and Q centred for the new draw (.ci/run on commit 02cc898). The o1 and o2 mirror mismatch moves the all-pass gain near f0 about twice as much as it moves the notch, and the o2 mirror's lag leaves a floor near 0.4 dB, so the row needs better o1 to o2 matching without larger mirror capacitance. Larger source units lower the drainn pole, which raises the nominal ripple and Q, so no size was found that meets both. The row stays pending with 1.004 dB.
 
 Narrow pfet units for IB1's Q trim
    The first plan for the Q trim hung small pfet units directly on the sum diode. The kit's corner shift of threshold has a width term, so a 0.42 um unit shifts about 1.46 times as far as the 12.8 um ib1 device, some 4.5 mV at ss, or 13% of its current, far beyond the step margin. Each Q ratio sits instead in an nfet level of identical 3/12 cells on both its sides, so the width, length and area terms of the corner cancel.

@@ -106,9 +106,9 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 
 ## Population trim
 
-`make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model.fit are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its code, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same search and phase reading as the transistor filter, many parts to one ngspice deck, and f0 is read from AC sweeps at code 31, at the chosen code and with the code held. The run takes about 12 minutes on 2 cores.
+`make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model.fit are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its f0 and Q codes, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same searches and readings as the transistor filter, the f0 trim first and then the Q trim, many parts to one ngspice deck, and f0 and Q are read from AC sweeps at code 31, after the f0 trim, after both trims and with both codes held. The Q code's effect on IB1 and IB2 comes from a dc sweep of the nominal bias block over the Q codes.
 
-The results, with the untrimmed spread, the trimmed error, the held drift and every failed part, are in doc/population.rst and doc/population.png. On commit 336afcb, with the trim aimed 0.9% high, no part of the 3,000 lay beyond the specification's 2% trimmed or 5% held limits (worst held -4.93% at ss_cold and +4.71% at ff_hot), and every part missed the 3% held stretch. The run's own files are in build/population.
+`make population` has not been run since the Q trim and the all-pass switch were added. doc/population.rst and doc/population.png are still those of commit 336afcb, before the Q trim and the all-pass switch, where no part of the 3,000 lay beyond the specification's 2% trimmed or 5% held limits (worst held -4.93% at ss_cold and +4.71% at ff_hot) and every part missed the 3% held stretch. The Q trim of the population's parts is covered by pytest on ideal parts only (tests/test_population.py). The run's own files are in build/population.
 
 ## Use
 
@@ -119,7 +119,7 @@ Two commands serve most uses:
 - `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which is empty at present. The whole of .ci/run takes about 22 to 27 minutes on 8 cores (22 min 05 s in the run named in the results table; 27 min 02 s on commit 985c4ad with two other jobs on the machine), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which holds one row at present, the project's own ap_ripple_mismatch (1.004 dB against 1 dB). The whole of .ci/run takes about 26 minutes on 8 cores (25 min 37 s on commit 02cc898, CI_WALL_PLACEHOLDER), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner, and the trim bench runs both trims at each of its 15 conditions.
 
 | Target | What it does |
 |---|---|
