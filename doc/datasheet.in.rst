@@ -153,6 +153,8 @@ Plots
 
 {{population}}
 
+The population run above was made on commit 336afcb, before the Q trim and the all-pass switch were added, and has not been repeated on this design. Its parts carry no Q trim, and its f0 figures come from a bias block and OTA that have since changed.
+
 Verification scope
 ------------------
 

@@ -144,6 +144,9 @@ Systematic offset on the extracted core
 Layout
 ------
 
+Magic with no HOME
+   Drawing the core with HOME unset made Magic crash (segmentation fault) after loading its technology. .ci/run gives an empty or missing HOME a fresh folder, and a user's shell has one.
+
 Planted layout fault no longer applying
    The patch of the planted layout fault carried table lines of an earlier netlist, so it failed to apply once the device table followed the regular pfet X loop, and later applied only with fuzz. It is regenerated against the current table with the same first lines, applies cleanly, and LVS still catches it.
 
