@@ -23,33 +23,42 @@ The table below is written by `python3 -m tolquad.docs.results` from one whole r
 
 <!-- results: written by python3 -m tolquad.docs.results from the run named below -->
 
-Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 336afcb (.ci/run wall time 22 min 05 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 02cc898 (.ci/run wall time 25 min 37 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at least -2, at most 2 | % | 0.727 | 0.738 | 1.006 | met |
-| f0_held | at least -5, at most 5 | % | -4.1 to 3.457 | -4.162 to 3.071 | -3.803 to 3.894 | met |
-| f0_held_stretch | at least -3, at most 3 | % | -4.1 to 3.457 | -4.162 to 3.071 | -3.803 to 3.894 | missed (stretch) |
-| trim_low | at most 46 | kHz | 45.78 |  |  | met |
-| trim_high | at least 77 | kHz | 77.31 |  |  | met |
-| trim_step | at most 1.1 | % | 0.9764 to 1.049 | 0.9698 to 1.056 | 0.9852 to 1.05 | met |
-| trim_monotonic | at least 0 | % | 0.6578 to 0.7139 | 0.631 to 0.7029 | 0.6701 to 0.7199 | met |
-| q | at least 0.9, at most 1.1 |  | 1.008 | 0.9789 | 1.035 | met |
-| q_mismatch | at least 0.9, at most 1.1 |  | 0.9513 to 1.064 | 0.9069 to 1.05 | 0.9891 to 1.081 | met |
-| offset | at least -8, at most 8 | mV | -4.588 to 6.375 | -4.958 to 6.287 | -4.467 to 6.519 | met |
-| offset_stretch | at least -4, at most 4 | mV | -4.588 to 6.375 | -4.958 to 6.287 | -4.467 to 6.519 | missed (stretch) |
-| noise | at most 200 | uV | 76.17 | 65.89 | 88.97 | met |
-| thd | at most -40 | dB | -57.8 | -47.63 | -72.18 | met |
-| idd | at most 25 | uA | 21.56 |  |  | met |
-| model_agreement | at least -3, at most 3 | % | 0.3677 | 0.6186 | 0.033 | met |
-| function_typ | at most -20 | dB | -22.3 |  |  | met |
-| function | at most -30 | dB | -39.13 | -60.28 | -35.09 | met |
-| buffer_pm | at least 45 | deg | 70.47 | 72.02 | 69.3 | met |
-| dvcc_pm | at least 45 | deg | 50.67 | 48.69 | 54.51 | met |
-| startup | at most 200 | us | 90.8 | 114.3 | 70.18 | met |
-| x_loop_saturation | at least 0 | mV | 22.89 | 20.17 | 22.82 | met |
+| f0_trimmed | at least -2, at most 2 | % | 0.827 | 0.77 | 1.176 | met |
+| f0_held | at least -5, at most 5 | % | -4.216 to 3.68 | -4.346 to 3.197 | -3.818 to 4.185 | met |
+| f0_held_stretch | at least -3, at most 3 | % | -4.216 to 3.68 | -4.346 to 3.197 | -3.818 to 4.185 | missed (stretch) |
+| trim_low | at most 46 | kHz | 45.85 |  |  | met |
+| trim_high | at least 77 | kHz | 77.34 |  |  | met |
+| trim_step | at most 1.1 | % |  |  |  | not measured |
+| trim_monotonic | at least 0 | % |  |  |  | not measured |
+| q | at least 0.9, at most 1.1 |  | 1.004 | 0.9737 | 1.031 | met |
+| q_mismatch | at least 0.9, at most 1.1 |  | 0.9613 to 1.063 | 0.9207 to 1.047 | 0.9951 to 1.081 | met |
+| offset | at least -8, at most 8 | mV | -6.624 to 7.331 | -7.342 to 6.787 | -6.342 to 7.747 | met |
+| offset_stretch | at least -4, at most 4 | mV | -6.624 to 7.331 | -7.342 to 6.787 | -6.342 to 7.747 | missed (stretch) |
+| noise | at most 200 | uV | 75.31 | 64.94 | 88.14 | met |
+| thd | at most -40 | dB | -58.15 | -47.99 | -72.39 | met |
+| idd | at most 25 | uA | 23.42 |  |  | met |
+| model_agreement | at least -3, at most 3 | % | 0.4781 | 0.9887 | 0.0376 | met |
+| function_typ | at most -20 | dB | -26.51 |  |  | met |
+| function | at most -30 | dB | -39.4 | -64.41 | -35.23 | met |
+| buffer_pm | at least 45 | deg | 70.47 | 72.03 | 69.3 | met |
+| dvcc_pm | at least 45 | deg | 50.22 | 48.56 | 53.72 | met |
+| startup | at most 200 | us | 106.6 | 118.2 | 88.34 | met |
+| q_trimmed | at least 0.98, at most 1.02 |  | 1.005 | 0.9994 | 0.9992 | met |
+| x_loop_saturation | at least 0 | mV | 23.09 | 20.44 | 23.03 | met |
+| q_step | at most 1.6 | % | 1.447 | 1.438 | 1.462 | met |
+| q_monotonic | at least 0 | % | 1.304 | 1.296 | 1.314 | met |
+| q_f0_shift | at most 0.3 | % | 0.2159 | 0.2022 | 0.2504 | met |
+| ap_ripple | at most 1 | dB | 0.5363 | 0.6121 | 0.6988 | met |
+| ap_ripple_mismatch | at most 1 | dB | 0.3331 to 1.004 |  |  | missed, listed in signoff/pending |
+| ap_q | at least 1.8, at most 2.2 |  | 2.087 | 2.027 | 2.131 | met |
 
 <!-- end of results -->
+
+In this run trim_step and trim_monotonic were not measured, because one mismatch sample (tt, sample 8) left the sweep bench's code 0 on a dead operating point. Commit 6dbf054 gives the sweep bench the default first Newton pass, which solves that sample, and no whole run of it is recorded here. The sweep's other runs of this whole run read largest steps of 0.968 to 1.052% and smallest steps of 0.638 to 0.713% (each run's log).
 
 The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core (the dc bench with `--samples 0` on commit 450e747), over the 0.5 mV systematic budget of the plan (doc/design_review.rst, L2).
 
@@ -119,7 +128,7 @@ Two commands serve most uses:
 - `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which holds one row at present, the project's own ap_ripple_mismatch (1.004 dB against 1 dB). The whole of .ci/run takes about 26 minutes on 8 cores (25 min 37 s on commit 02cc898, CI_WALL_PLACEHOLDER), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner, and the trim bench runs both trims at each of its 15 conditions.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which holds one row at present, the project's own ap_ripple_mismatch (1.004 dB against 1 dB). The whole of .ci/run takes about 26 minutes on 8 cores (25 min 37 s on commit 02cc898), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner, and the trim bench runs both trims at each of its 15 conditions.
 
 | Target | What it does |
 |---|---|
