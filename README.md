@@ -23,7 +23,7 @@ The table below is written by `python3 -m tolquad.docs.results` from one whole r
 
 <!-- results: written by python3 -m tolquad.docs.results from the run named below -->
 
-Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 02cc898 (.ci/run wall time 25 min 37 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 6dbf054 (.ci/run wall time 29 min 10 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -32,8 +32,8 @@ Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 
 | f0_held_stretch | at least -3, at most 3 | % | -4.216 to 3.68 | -4.346 to 3.197 | -3.818 to 4.185 | missed (stretch) |
 | trim_low | at most 46 | kHz | 45.85 |  |  | met |
 | trim_high | at least 77 | kHz | 77.34 |  |  | met |
-| trim_step | at most 1.1 | % |  |  |  | not measured |
-| trim_monotonic | at least 0 | % |  |  |  | not measured |
+| trim_step | at most 1.1 | % |  |  |  | not measured, listed in signoff/pending |
+| trim_monotonic | at least 0 | % |  |  |  | not measured, listed in signoff/pending |
 | q | at least 0.9, at most 1.1 |  | 1.004 | 0.9737 | 1.031 | met |
 | q_mismatch | at least 0.9, at most 1.1 |  | 0.9613 to 1.063 | 0.9207 to 1.047 | 0.9951 to 1.081 | met |
 | offset | at least -8, at most 8 | mV | -6.624 to 7.331 | -7.342 to 6.787 | -6.342 to 7.747 | met |
@@ -58,7 +58,7 @@ Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 
 
 <!-- end of results -->
 
-In this run trim_step and trim_monotonic were not measured, because one mismatch sample (tt, sample 8) left the sweep bench's code 0 on a dead operating point. Commit 6dbf054 gives the sweep bench the default first Newton pass, which solves that sample, and no whole run of it is recorded here. The sweep's other runs of this whole run read largest steps of 0.968 to 1.052% and smallest steps of 0.638 to 0.713% (each run's log).
+In this run trim_step and trim_monotonic were not measured, because one mismatch sample (tt, sample 8) left the sweep bench's code 0 on a dead operating point with both solvers; both rows stand in signoff/pending. The sweep's other runs of this whole run read largest steps of 0.968 to 1.052% and smallest steps of 0.638 to 0.713% (each run's log).
 
 The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core (the dc bench with `--samples 0` on commit 450e747), over the 0.5 mV systematic budget of the plan (doc/design_review.rst, L2).
 
@@ -128,7 +128,7 @@ Two commands serve most uses:
 - `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which holds one row at present, the project's own ap_ripple_mismatch (1.004 dB against 1 dB). The whole of .ci/run takes about 26 minutes on 8 cores (25 min 37 s on commit 02cc898), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner, and the trim bench runs both trims at each of its 15 conditions.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which holds three rows at present: the project's own ap_ripple_mismatch (1.004 dB against 1 dB), and trim_step and trim_monotonic, which one mismatch sample of the sweep bench leaves unmeasured. The whole of .ci/run takes about 26 minutes on 8 cores (25 min 37 s on commit 02cc898, and 29 min 10 s on commit 6dbf054 with a trim bench of a fresh clone at low priority beside it), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner, and the trim bench runs both trims at each of its 15 conditions.
 
 | Target | What it does |
 |---|---|
