@@ -14,12 +14,11 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm} ac 1
 
 .control
-* the operating point is most of each code's time: klu cuts it, and the trim pins are altered
-* in place, since a reset re-reads the deck. a short first newton pass (itl1=20) left one
-* mismatch sample's code 0 on a dead transient solution with both solvers
+* the operating point is most of each code's time: klu and a short first newton
+* pass cut it, and the trim pins are altered in place, since a reset re-reads the deck.
 * without a shunt on the na-level bias nodes, some codes of some mismatch samples fail
 * every stepping method or land on a second solution; 10 tohm leaves 0.1 pa a volt
-option klu rshunt=1e13
+option klu itl1=20 rshunt=1e13
 save v(vout)
 setplot new
 set results = $curplot

@@ -103,7 +103,7 @@ Run time of the Q trim's cells
    The Q trim's 384 cells, each its own instance, doubled the run time of every filter bench (216 s against 111 s for the sweep bench at tt), and the first whole run after them had reached only the sweep bench's 49th of 93 runs after 30 minutes. Each group of cells that switches together is now one kit instance with m and mult set to its count: the currents are the same, the kit scales the group's threshold mismatch by 1/sqrt(mult), and the sweep bench takes 89 s. The fewer instances draw the mismatch afresh, so Q was centred again for the new draw (q_mismatch 0.921 to 1.081).
 
 Code 0 of one sweep sample
-   In the whole runs of commits 02cc898 and 6dbf054 the sweep bench's tt sample 8 left code 0 on a dead transient operating point with klu and again with sparse (band-pass peak -2.5 dB at 15 kHz, no -3 dB point below it), so trim_step and trim_monotonic had no value for that sample. Dropping the short first Newton pass (itl1 20) solved that code in a two-code deck of the sample, but not in the whole run. Not mended: both rows stand in signoff/pending with the other samples' figures.
+   In the whole runs of commits 02cc898 and 6dbf054 the sweep bench's tt sample 8 left code 0 on a dead transient operating point with klu and again with sparse (band-pass peak -2.5 dB at 15 kHz, no -3 dB point below it), so trim_step and trim_monotonic had no value for that sample. Dropping the short first Newton pass (itl1 20) solved that code in a two-code deck of the sample, but not in the whole run of 6dbf054, so the short pass is kept for its speed. Not mended: both rows stand in signoff/pending with the other samples' figures.
 
 Operating point of a new mismatch sample
    With the new draw, sample 2 at tt failed the ac bench's operating point: klu's gmin and source stepping failed and the transient fallback hit a singular matrix. The ac and allpass benches now add the sweep bench's 10 Tohm shunt (rshunt) to every node, which solves it (Q 1.006).
