@@ -14,10 +14,11 @@ vs2 s2 0 dc {vcm} ac 0
 vs3 s3 0 dc {vcm} ac 0
 
 .control
-* with the sparse solver, gmin and source stepping both fail for some mismatch samples of
-* the extracted core, and the transient fallback leaves the bias unsettled; klu converges, with
-* a 10 tohm shunt on the na-level bias nodes as in the sweep bench
-option klu rshunt=1e13
+* each of the four operating points starts from the nominal one (seeded driver), with tight
+* tolerances and no transient fallback; klu with a 10 tohm shunt on the na-level bias nodes,
+* as in the sweep bench
+option klu rshunt=1e13 reltol=1e-6 vntol=1e-9 abstol=1e-15
+optran 1 1 1 0 10u 0
 save v(vout) v(vin3)
 setplot new
 set results = $curplot

@@ -39,6 +39,9 @@ vprobe_b inn vout dc 0 ac 0
 iprobe_b 0 inn dc 0 ac 0
 
 .control
+* seeded from the nominal operating point, with tight tolerances and no transient fallback
+option reltol=1e-6 vntol=1e-9 abstol=1e-15
+optran 1 1 1 0 10u 0
 save v(wf) v(inn) vprobe_w#branch vprobe_b#branch
 * dvcc input loop
 alter vprobe_w acmag=1

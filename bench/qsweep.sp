@@ -14,9 +14,11 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm} ac 1
 
 .control
-* solver options as the f0 sweep's: klu and a short first newton pass, the q pins altered
-* in place, and a 10 tohm shunt on the na-level bias nodes
-option klu itl1=20 rshunt=1e13
+* solved as the f0 sweep: seeded from the nominal operating point with tight tolerances,
+* no transient fallback, the q pins altered in place, and a 10 tohm shunt on the na-level
+* bias nodes
+option klu rshunt=1e13 reltol=1e-6 vntol=1e-9 abstol=1e-15
+optran 1 1 1 0 10u 0
 save v(vout)
 setplot new
 set results = $curplot
@@ -44,20 +46,6 @@ while code < 16
   ac dec 400 $&start $&stop
   set sweep = $curplot
   let mag = db(v(vout))
-
-  * a dead output means the operating point fell back to a transient one; solve this
-  * code again with the sparse solver before measuring
-  let top = vecmax(mag)
-  if top < -3
-    set failed = $sweep
-    setplot $results
-    option sparse
-    ac dec 400 $&start $&stop
-    set sweep = $curplot
-    let mag = db(v(vout))
-    option klu
-    destroy $failed
-  end
   meas ac peak_db max mag
   let rel = mag - peak_db
   meas ac f_low when rel=-3.0103 rise=1

@@ -14,11 +14,13 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm} ac 1
 
 .control
-* the operating point is most of each code's time: klu and a short first newton
-* pass cut it, and the trim pins are altered in place, since a reset re-reads the deck.
-* without a shunt on the na-level bias nodes, some codes of some mismatch samples fail
-* every stepping method or land on a second solution; 10 tohm leaves 0.1 pa a volt
-option klu itl1=20 rshunt=1e13
+* every operating point starts from the nominal code's, which the seeded driver gives as
+* .nodeset lines, and fails rather than fall back on a transient one. newton from a seed
+* stops within reltol of where it started, which left f0 up to 0.35% short at the far codes,
+* so the tolerances are tight. the trim pins are altered in place, since a reset re-reads
+* the deck, and a 10 tohm shunt on the na-level bias nodes leaves 0.1 pa a volt
+option klu rshunt=1e13 reltol=1e-6 vntol=1e-9 abstol=1e-15
+optran 1 1 1 0 10u 0
 save v(vout)
 setplot new
 set results = $curplot
@@ -44,20 +46,6 @@ while code < 64
   ac dec 300 $&start $&stop
   set sweep = $curplot
   let mag = db(v(vout))
-
-  * a dead output means the operating point fell back to a transient one; solve this
-  * code again with the sparse solver before measuring
-  let top = vecmax(mag)
-  if top < -3
-    set failed = $sweep
-    setplot $results
-    option sparse
-    ac dec 300 $&start $&stop
-    set sweep = $curplot
-    let mag = db(v(vout))
-    option klu
-    destroy $failed
-  end
   meas ac peak_db max mag
   let rel = mag - peak_db
   meas ac f_low when rel=-3.0103 rise=1

@@ -1,0 +1,131 @@
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import CODE_DEFAULT, Q_CODE_DEFAULT
+from .spice import ROOT, Session, SimulationError
+
+# rails within this of vdd or ground count as logic levels
+RAIL_MARGIN_V = 0.02
+
+# the nominal setting, whose operating point seeds every other one
+NOMINAL = f".param code={CODE_DEFAULT}\n.param qcode={Q_CODE_DEFAULT}\n.param ap=0\n"
+
+# the transient fallback's short ramp leaves the na-level nodes unsettled, so a step of 0
+# deselects it and a failed operating point stops the run
+NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0\n"
+
+SOLVE_NOMINAL = (
+    ".control\n"
+    "option klu rshunt=1e13\n"
+    + NO_TRANSIENT_OP
+    + "op\n"
+    "wrnodev nominal.ic\n"
+    "listing expand > expanded.txt\n"
+    ".endc\n"
+)
+
+# cells that the sign-off netlist and the session already give
+GIVEN = {"spice/dvcccta.spice", "spice/tolquad.spice"}
+
+NODE_LINE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")
+DEVICE_LINE = re.compile(r"^\s*\d+ : (m\S*) (\S+) (\S+) (\S+) (\S+) ")
+
+
+def read_nodes(path):
+    """Node voltages written by wrnodev."""
+    nodes = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith(".ic"):
+            continue
+        match = NODE_LINE.match(line.strip())
+        if not match:
+            raise SimulationError(f"{path}: unreadable line {line!r}")
+        nodes[match.group(1)] = float(match.group(2))
+    if "vdd" not in nodes:
+        raise SimulationError(f"{path}: no vdd among {len(nodes)} nodes")
+    return nodes
+
+
+def read_devices(path):
+    """(drain, gate, source) of every MOSFET in an expanded listing."""
+    devices = [match.group(2, 3, 4) for match in map(DEVICE_LINE.match, Path(path).read_text().splitlines()) if match]
+    if not devices:
+        raise SimulationError(f"{path}: no MOSFET in the listing")
+    return devices
+
+
+def seeds(nodes, devices):
+    """Nodes worth seeding: every node but the logic levels and the channels of the devices that
+    they gate, which the trim and mode pins move by up to the whole supply."""
+    supply = nodes["vdd"]
+    logic = {name for name, volts in nodes.items() if abs(volts) < RAIL_MARGIN_V or abs(volts - supply) < RAIL_MARGIN_V}
+    logic.add("0")
+    switched = set()
+    for drain, gate, source in devices:
+        if gate in logic:
+            switched.update((drain, source))
+    return {name: volts for name, volts in nodes.items() if name not in logic | switched}
+
+
+def split_deck(path):
+    """A plain bench deck as its circuit and its control section, with the includes that the
+    session gives dropped and the rest made absolute."""
+    lines = Path(path).read_text().splitlines()[1:]
+    circuit, control = [], []
+    target = circuit
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".control":
+            target = control
+        if words and words[0].lower() == ".end":
+            break
+        if words and words[0].lower() == ".include" and target is circuit:
+            if words[1] in GIVEN:
+                continue
+            line = f".include {ROOT / words[1]}"
+        target.append(line)
+    if not control:
+        raise SimulationError(f"{path}: no control section")
+    return "\n".join(circuit) + "\n", "\n".join(control) + "\n"
+
+
+def nodeset_lines(seeded):
+    return "".join(f".nodeset v({name})={volts:.9g}\n" for name, volts in seeded.items())
+
+
+def run(deck, session):
+    """Solve the nominal setting, then run the deck with every operating point seeded from it."""
+    circuit, control = split_deck(deck)
+    nominal, listing = session.run("nominal", circuit + NOMINAL + SOLVE_NOMINAL, ["nominal.ic", "expanded.txt"])
+    seeded = seeds(read_nodes(nominal), read_devices(listing))
+    name = Path(deck).stem
+    session.run(name, circuit + nodeset_lines(seeded) + control, [])
+    log = (session.folder / f"{name}.log").read_text()
+    if "Transient op started" in log:
+        raise SimulationError(f"{name}: an operating point fell back on a transient one")
+    return log, len(seeded)
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: python3 -m tolquad.seeded DECK", file=sys.stderr)
+        return 2
+    try:
+        session = Session(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
+    except KeyError as error:
+        print(f"seeded: {error.args[0]} is not set; run through signoff", file=sys.stderr)
+        return 2
+    try:
+        log, count = run(ROOT / sys.argv[1], session)
+    except (SimulationError, OSError) as error:
+        print(f"seeded: {error}", file=sys.stderr)
+        return 1
+    print(f"seeded: {count} nodes seeded from the nominal operating point", file=sys.stderr)
+    print(log, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
