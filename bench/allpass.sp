@@ -15,6 +15,8 @@ vs2 s2 0 dc {vcm} ac 1
 vs3 s3 0 dc {vcm} ac 1
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 * solver as in the ac bench, for the extracted core's mismatch samples
 option klu rshunt=1e13
 save v(vout)

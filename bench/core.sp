@@ -19,6 +19,8 @@ vs2 s2 0 dc {vcm} ac 0
 vs3 s3 0 dc {vcm} ac 1
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 save v(xdut.lp)
 
 * inverted band-pass at lp from vin3; f0 is the geometric mean of the -3 db points

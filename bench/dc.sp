@@ -14,6 +14,8 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm}
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 save v(vout) v(vin2)
 tran 1u 400u
 let error = v(vout) - v(vin2)

@@ -15,6 +15,8 @@ vs2 s2 0 dc {vcm} sin({vcm} 15m {tone})
 vs3 s3 0 dc {vcm}
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 save v(vout)
 let period = 1/15k
 let step = period/400

@@ -17,6 +17,8 @@ vs2b s2b 0 dc 0 sin(0 10m 500k)
 rin2b s2b vin2 1k
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 save v(vout) v(vin2)
 let step = 20n
 tran $&step 600u 200u $&step

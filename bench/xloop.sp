@@ -17,6 +17,8 @@ vs3 s3 0 dc {vcm}
 bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 op
 let ut4 = 4*v(thermal)
 

@@ -16,15 +16,22 @@ NOMINAL = f".param code={CODE_DEFAULT}\n.param qcode={Q_CODE_DEFAULT}\n.param ap
 # deselects it and a failed operating point stops the run
 NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0\n"
 
-SOLVE_NOMINAL = (
-    ".control\n"
-    "option klu rshunt=1e13\n"
-    + NO_TRANSIENT_OP
-    + "op\n"
-    "wrnodev nominal.ic\n"
-    "listing expand > expanded.txt\n"
-    ".endc\n"
-)
+# a seeded Newton run stops within reltol of its start, which biased f0 by up to 0.35% at the
+# far codes, so every small-signal sweep solves its operating point this tightly
+TIGHT = "option klu rshunt=1e13 reltol=1e-6 vntol=1e-9 abstol=1e-15\n"
+
+
+def solve_nominal(name):
+    return (
+        ".control\n"
+        "option klu rshunt=1e13\n"
+        + NO_TRANSIENT_OP
+        + "op\n"
+        f"wrnodev {name}.ic\n"
+        f"listing expand > {name}_expanded.txt\n"
+        ".endc\n"
+    )
+
 
 # cells that the sign-off netlist and the session already give
 GIVEN = {"spice/dvcccta.spice", "spice/tolquad.spice"}
@@ -95,17 +102,31 @@ def nodeset_lines(seeded):
     return "".join(f".nodeset v({name})={volts:.9g}\n" for name, volts in seeded.items())
 
 
-def run(deck, session):
-    """Solve the nominal setting, then run the deck with every operating point seeded from it."""
-    circuit, control = split_deck(deck)
-    nominal, listing = session.run("nominal", circuit + NOMINAL + SOLVE_NOMINAL, ["nominal.ic", "expanded.txt"])
-    seeded = seeds(read_nodes(nominal), read_devices(listing))
-    name = Path(deck).stem
-    session.run(name, circuit + nodeset_lines(seeded) + control, [])
+def nominal_nodesets(session, name, circuit):
+    """.nodeset lines from the operating point of `circuit`, which must set the nominal codes."""
+    # ngspice lowercases the file names that wrnodev and listing write
+    if name != name.lower():
+        raise SimulationError(f"{name}: a seed run's name must be lower case")
+    nodes, listing = session.run(name, circuit + solve_nominal(name), [f"{name}.ic", f"{name}_expanded.txt"])
+    seeded = seeds(read_nodes(nodes), read_devices(listing))
+    return nodeset_lines(seeded), len(seeded)
+
+
+def refuse_transient_op(session, name):
+    """A run whose operating point fell back on a transient one gives no figure."""
     log = (session.folder / f"{name}.log").read_text()
     if "Transient op started" in log:
         raise SimulationError(f"{name}: an operating point fell back on a transient one")
-    return log, len(seeded)
+    return log
+
+
+def run(deck, session):
+    """Solve the nominal setting, then run the deck with every operating point seeded from it."""
+    circuit, control = split_deck(deck)
+    nodesets, count = nominal_nodesets(session, "nominal", circuit + NOMINAL)
+    name = Path(deck).stem
+    session.run(name, circuit + nodesets + control, [])
+    return refuse_transient_op(session, name), count
 
 
 def main():

@@ -30,6 +30,8 @@ ivref 0 vref dc 0 ac 0
 xdut iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 qtrim2 qtrim3 ib1 ibd ib2 ibuf vref vref2 vdd 0 bias
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 
 * code sweep
 dc vcode 0 63 1

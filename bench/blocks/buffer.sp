@@ -18,6 +18,8 @@ xload3 out 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xload4 out 0 sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 save out fb inp vsupply#branch vprobe#branch
 
 op

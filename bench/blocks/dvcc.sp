@@ -24,6 +24,8 @@ xdvcc y1 y2 w w x z vref ib1 ibd vdd vss dvcc
 .save i(vdd) i(vz) v(w) v(kelvin) @m.xdvcc.xmn2.msky130_fd_pr__nfet_01v8[id]
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 set noaskquit
 let codes = vector(3)
 let codes[1] = 31

@@ -25,6 +25,8 @@ xdvcc y1 y2 w wf x z vref ib1 ibd vdd vss dvcc
 .save v(w) v(wf)
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 set noaskquit
 ac dec 50 1k 100meg
 let loop = -v(w) / v(wf)

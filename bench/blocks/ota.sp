@@ -13,6 +13,8 @@ xdut inp inn o1 o2 ib2 ap vdd 0 ota
 bthermal thermal 0 v=8.617333e-5*(temper+273.15)
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 save i(vo1) i(vo2) i(vdd) v(thermal)
 
 foreach code 0 31 63

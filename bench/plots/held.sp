@@ -14,6 +14,8 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm} ac 1
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 * klu, as in the ac bench
 option klu
 

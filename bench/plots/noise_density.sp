@@ -14,6 +14,8 @@ vs2 s2 0 dc {vcm} ac 1
 vs3 s3 0 dc {vcm}
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 * the default sparse solver: klu breaks .noise here. no save list either, since
 * .noise keeps nothing while one is active
 noise v(vout) vs2 dec 50 100 1meg

@@ -14,6 +14,8 @@ vs2 s2 0 dc {vcm}
 vs3 s3 0 dc {vcm}
 
 .control
+* no transient operating point: a failed one stops the run
+optran 1 1 1 0 10u 0
 * the bias block runs as schematic, so each output's cascode keeps its name
 option klu
 op

@@ -8,6 +8,7 @@ import numpy as np
 
 from .. import CODE_DEFAULT, F0_TARGET_HZ, Q_CODE_DEFAULT
 from ..tester.record import RecordError, read_wrdata
+from ..seeded import NO_TRANSIENT_OP, refuse_transient_op
 from ..spice import ROOT, Session, SimulationError
 from ..tester.trim import sweep_deck, sweep_f0_hz
 
@@ -149,7 +150,8 @@ def block_deck(temp, vdd, code, fixture=None, ap=0):
         "vhc2 c2 0 dc 0 ac 1\n"
         ".control\n"
         "option klu\n"
-        "op\n"
+        + NO_TRANSIENT_OP
+        + "op\n"
         "wrdata block_op.txt i(vmb1) i(vmbd) i(vmb2) v(ib1) v(ibd) v(ib2) v(vref) v(vref2) v(hlp) i(vaz) i(valp)\n"
         + "".join(runs)
         + "wrdata caps.txt imag(i(vhc1)) imag(i(vhc2))\n"
@@ -293,11 +295,14 @@ def model_session(header, netlist, folder):
 
 def block_parameters(session, temp, vdd, code, all_pass=False):
     """The core's block measurements and fit; with all_pass, share1 from a second run with ap high."""
-    paths = session.run(f"block_{code}_{temp:g}C_{vdd:g}V", block_deck(temp, vdd, code), BLOCK_OUTPUTS)
+    name = f"block_{code}_{temp:g}C_{vdd:g}V"
+    paths = session.run(name, block_deck(temp, vdd, code), BLOCK_OUTPUTS)
+    refuse_transient_op(session, name)
     block = read_block(paths[0].parent, temp)
     parameters = fit(block)
     if all_pass:
-        paths = session.run(f"block_{code}_{temp:g}C_{vdd:g}V_ap", block_deck(temp, vdd, code, ap=1), BLOCK_OUTPUTS)
+        paths = session.run(name + "_ap", block_deck(temp, vdd, code, ap=1), BLOCK_OUTPUTS)
+        refuse_transient_op(session, name + "_ap")
         parameters.share1 = o1_share(parameters, fit(read_block(paths[0].parent, temp)))
     return block, parameters
 
@@ -329,10 +334,8 @@ def main():
         block, parameters = block_parameters(session, temp, vdd, code, all_pass=not blocks_only)
         if not blocks_only:
             model = model_filter(parameters)
-            model_f0 = sweep_f0_hz(
-                session, "model_filter", lambda solver: model + sweep_deck(temp, vdd, code, "tolquad_model", solver)
-            )
-            transistor_f0 = sweep_f0_hz(session, "transistor_filter", lambda solver: sweep_deck(temp, vdd, code, solver=solver))
+            model_f0 = sweep_f0_hz(session, "model_filter", model + sweep_deck(temp, vdd, code, "tolquad_model"))
+            transistor_f0 = sweep_f0_hz(session, "transistor_filter", sweep_deck(temp, vdd, code))
     except (SimulationError, RecordError, FitError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

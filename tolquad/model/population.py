@@ -195,13 +195,9 @@ def nominal(session, netlist_name):
     parameters = Parameters(**typical["blocks"][str(CODE_DEFAULT)]["parameters"])
     model = model_filter(parameters)
     data["checks"] = {
-        "transistor_f0_hz": sweep_f0_hz(
-            session, "transistor_filter", lambda solver: sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, solver=solver)
-        ),
+        "transistor_f0_hz": sweep_f0_hz(session, "transistor_filter", sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT)),
         "model_filter_f0_hz": sweep_f0_hz(
-            session,
-            "model_filter",
-            lambda solver: model + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, "tolquad_model", solver),
+            session, "model_filter", model + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, "tolquad_model")
         ),
     }
     return data

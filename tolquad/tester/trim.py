@@ -11,6 +11,7 @@ from .qphase import Q_TONE_RATIO, q_tones, record_q
 from .record import RecordError, read_ac, read_tran
 from .response import band_pass_centre
 from .search import binary_search, largest, q_search
+from ..seeded import NO_TRANSIENT_OP, TIGHT, nominal_nodesets, refuse_transient_op
 from ..spice import ROOT, Session, SimulationError
 
 TRIM_TEMP = 27.0
@@ -75,16 +76,18 @@ def _conditions(temp, vdd, code, top, qcode=Q_CODE_DEFAULT):
     )
 
 
-def _transient_deck(conditions, sources, step, stop):
+def _transient_deck(conditions, sources, step, stop, nodesets=""):
     """Inverted band-pass: vin1 and vin2 at the common mode, vin3 and vout saved."""
     return (
         conditions
+        + nodesets
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
         + sources
         # the trapezoidal rule rings on vin3 and took 2.6 times as long; gear moved the reading 0.14 deg
         + ".options method=gear\n"
         + ".control\n"
+        + NO_TRANSIENT_OP
         + "save v(vin3) v(vout)\n"
         + f"tran {step:.6g} {stop:.6g} 0 {step:.6g}\n"
         + "linearize v(vin3) v(vout)\n"
@@ -93,38 +96,40 @@ def _transient_deck(conditions, sources, step, stop):
     )
 
 
-def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolquad"):
+def tone_deck(temp, vdd, code, frequency=F0_TARGET_HZ, phase_deg=0.0, top="tolquad", nodesets=""):
     """The f0 trim's tone on vin3."""
     period = 1.0 / frequency
     source = f"vs3 s3 0 sin({{vcm}} {TONE_VPP / 2} {frequency} 0 0 {phase_deg})\n"
     return _transient_deck(
-        _conditions(temp, vdd, code, top), source, period / STEPS_PER_PERIOD, (SETTLE_PERIODS + FIT_PERIODS) * period
+        _conditions(temp, vdd, code, top),
+        source,
+        period / STEPS_PER_PERIOD,
+        (SETTLE_PERIODS + FIT_PERIODS) * period,
+        nodesets,
     )
 
 
-def two_tone_deck(temp, vdd, code, qcode, tones, top="tolquad"):
+def two_tone_deck(temp, vdd, code, qcode, tones, top="tolquad", nodesets=""):
     """Both Q tones on vin3 in one transient, settled from the operating point."""
     low, high = tones
     amplitude = Q_TONE_VPP / 2
     sources = f"vs3 s3 s3h sin({{vcm}} {amplitude} {low:.9g})\nvs3h s3h 0 sin(0 {amplitude} {high:.9g})\n"
     step = 1.0 / (high * Q_STEPS_PER_HIGH_PERIOD)
-    return _transient_deck(_conditions(temp, vdd, code, top, qcode), sources, step, (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low)
+    stop = (Q_SETTLE_PERIODS + Q_FIT_PERIODS) / low
+    return _transient_deck(_conditions(temp, vdd, code, top, qcode), sources, step, stop, nodesets)
 
 
-def sweep_deck(temp, vdd, code, top="tolquad", solver="klu", qcode=Q_CODE_DEFAULT):
-    """Inverted band-pass AC sweep around the pole.
-
-    The operating point is solved with klu and a 10 Tohm shunt, as in the sweep bench; the
-    sparse solver is the fallback for an operating point that klu misses.
-    """
-    options = "option klu rshunt=1e13\n" if solver == "klu" else ""
+def sweep_deck(temp, vdd, code, top="tolquad", qcode=Q_CODE_DEFAULT, nodesets=""):
+    """Inverted band-pass AC sweep around the pole, its operating point solved as in the sweep bench."""
     return (
         _conditions(temp, vdd, code, top, qcode)
+        + nodesets
         + "vs1 s1 0 {vcm}\n"
         + "vs2 s2 0 {vcm}\n"
         + "vs3 s3 0 dc {vcm} ac 1\n"
         + ".control\n"
-        + options
+        + TIGHT
+        + NO_TRANSIENT_OP
         + "save v(vout)\n"
         + "ac dec 400 10k 400k\n"
         + "wrdata sweep.txt vr(vout) vi(vout)\n"
@@ -132,28 +137,39 @@ def sweep_deck(temp, vdd, code, top="tolquad", solver="klu", qcode=Q_CODE_DEFAUL
     )
 
 
-# a live band-pass peaks near -0.3 dB at vout; a dead output means the operating point
-# fell back to a transient one
+def nominal_deck(temp, vdd, top="tolquad"):
+    """The filter at the nominal codes with its inputs at the common mode, to seed the others."""
+    return _conditions(temp, vdd, CODE_DEFAULT, top) + "vs1 s1 0 {vcm}\nvs2 s2 0 {vcm}\nvs3 s3 0 {vcm}\n"
+
+
+# a live band-pass peaks near -0.3 dB at vout
 DEAD_PEAK_DB = -3.0
 
 
+def run_checked(session, name, deck, outputs):
+    paths = session.run(name, deck, outputs)
+    refuse_transient_op(session, name)
+    return paths
+
+
 def sweep_pole(session, name, deck):
-    """Band-pass centre and Q (-3 dB points) of the sweep deck(solver), solved again with the sparse
-    solver if dead."""
-    for solver, suffix in (("klu", ""), ("sparse", "_sparse")):
-        (path,) = session.run(name + suffix, deck(solver), ["sweep.txt"])
-        frequency, response = read_ac(path)
-        if 20.0 * np.log10(np.max(np.abs(response))) >= DEAD_PEAK_DB:
-            return band_pass_centre(frequency, response)
-    raise RecordError(f"{name}: the output is dead with both solvers")
+    """Band-pass centre and Q (-3 dB points) of the sweep deck."""
+    (path,) = run_checked(session, name, deck, ["sweep.txt"])
+    frequency, response = read_ac(path)
+    peak_db = 20.0 * np.log10(np.max(np.abs(response)))
+    if peak_db < DEAD_PEAK_DB:
+        raise RecordError(f"{name}: the output is dead (peak {peak_db:.1f} dB)")
+    return band_pass_centre(frequency, response)
 
 
 def sweep_f0_hz(session, name, deck):
-    """Band-pass centre of the sweep deck(solver)."""
     return sweep_pole(session, name, deck)[0]
 
 
 class Trim:
+    """The production procedure on one part; every operating point at a temperature and supply
+    is seeded from the nominal codes' solution there."""
+
     def __init__(self, session, offset_deg, q_tones_hz=None, q_offsets_deg=None):
         self.session = session
         self.offset_deg = offset_deg
@@ -161,17 +177,25 @@ class Trim:
         self.q_offsets_deg = q_offsets_deg
         self.transients = 0
         self.q_readings = {}
+        self._nodesets = {}
+
+    def nodesets(self, temp=TRIM_TEMP, vdd=TRIM_VDD):
+        if (temp, vdd) not in self._nodesets:
+            name = f"nominal_{temp:g}c_{vdd:g}v"
+            self._nodesets[(temp, vdd)], _ = nominal_nodesets(self.session, name, nominal_deck(temp, vdd))
+        return self._nodesets[(temp, vdd)]
 
     def phase_error_deg(self, code):
         self.transients += 1
-        (path,) = self.session.run(f"tone_{code}", tone_deck(TRIM_TEMP, TRIM_VDD, code), ["tone.txt"])
+        deck = tone_deck(TRIM_TEMP, TRIM_VDD, code, nodesets=self.nodesets())
+        (path,) = run_checked(self.session, f"tone_{code}", deck, ["tone.txt"])
         return record_error_deg(read_tran(path), F0_TARGET_HZ, self.offset_deg, FIT_PERIODS)
 
     def q_reading(self, code, qcode):
         """Q and f0 read from one two-tone transient at the f0 code and a trial Q code."""
         self.transients += 1
-        deck = two_tone_deck(TRIM_TEMP, TRIM_VDD, code, qcode, self.q_tones_hz)
-        (path,) = self.session.run(f"qtone_{code}_{qcode}", deck, ["tone.txt"])
+        deck = two_tone_deck(TRIM_TEMP, TRIM_VDD, code, qcode, self.q_tones_hz, nodesets=self.nodesets())
+        (path,) = run_checked(self.session, f"qtone_{code}_{qcode}", deck, ["tone.txt"])
         reading = record_q(read_tran(path), self.q_tones_hz, self.q_offsets_deg, Q_FIT_PERIODS)
         self.q_readings[qcode] = reading
         return reading
@@ -179,7 +203,8 @@ class Trim:
     def pole(self, code, qcode=Q_CODE_DEFAULT, temp=TRIM_TEMP, vdd=TRIM_VDD):
         """Band-pass centre and Q of an AC sweep at vout."""
         name = f"sweep_{code}_q{qcode}_{temp:g}C_{vdd:g}V"
-        return sweep_pole(self.session, name, lambda solver: sweep_deck(temp, vdd, code, solver=solver, qcode=qcode))
+        deck = sweep_deck(temp, vdd, code, qcode=qcode, nodesets=self.nodesets(temp, vdd))
+        return sweep_pole(self.session, name, deck)
 
     def f0_hz(self, code, temp=TRIM_TEMP, vdd=TRIM_VDD, qcode=Q_CODE_DEFAULT):
         return self.pole(code, qcode, temp, vdd)[0]
