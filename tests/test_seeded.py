@@ -1,0 +1,85 @@
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from tolquad.seeded import (
+    nodeset_lines,
+    nominal_nodesets,
+    read_devices,
+    read_nodes,
+    refuse_transient_op,
+    seeds,
+    split_deck,
+)
+from tolquad.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases" / "seeded"
+
+
+def test_nodes_read():
+    nodes = read_nodes(CASES / "nodes.ic")
+    assert nodes["vdd"] == 1.8
+    assert nodes["xdut.out"] == pytest.approx(0.90183)
+    assert len(nodes) == 6
+
+
+@pytest.mark.parametrize("name", ["garbled.ic", "no_vdd.ic"])
+def test_bad_nodes_refused(name):
+    with pytest.raises(SimulationError):
+        read_nodes(CASES / name)
+
+
+def test_devices_read():
+    devices = read_devices(CASES / "listing.txt")
+    assert devices == [
+        ("xdut.xbias.switched", "trim0", "0"),
+        ("xdut.out", "xdut.xbias.bus", "vdd"),
+    ]
+
+
+def test_listing_without_mosfets_refused():
+    with pytest.raises(SimulationError):
+        read_devices(CASES / "no_mosfet.txt")
+
+
+def test_seeds_leave_out_logic_and_switched_nodes():
+    seeded = seeds(read_nodes(CASES / "nodes.ic"), read_devices(CASES / "listing.txt"))
+    assert seeded == {"xdut.xbias.bus": pytest.approx(0.5462271), "xdut.out": pytest.approx(0.90183)}
+    assert nodeset_lines(seeded) == ".nodeset v(xdut.xbias.bus)=0.5462271\n.nodeset v(xdut.out)=0.90183\n"
+
+
+def test_transient_operating_point_refused(tmp_path):
+    (tmp_path / "sweep.log").write_text("Warning: Newton failed\nTransient op started\n")
+    with pytest.raises(SimulationError):
+        refuse_transient_op(SimpleNamespace(folder=tmp_path), "sweep")
+
+
+def test_plain_log_passes(tmp_path):
+    (tmp_path / "sweep.log").write_text("Doing analysis at TEMP = 27\n")
+    assert "TEMP" in refuse_transient_op(SimpleNamespace(folder=tmp_path), "sweep")
+
+
+def test_upper_case_seed_name_refused():
+    # ngspice would write the files under a lower-case name that the reader never finds
+    with pytest.raises(SimulationError):
+        nominal_nodesets(None, "nominal_27C_1.8V", "")
+
+
+def test_deck_split(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(
+        "title\n.include spice/tolquad.spice\n.include bench/fixture.sp\nr1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    )
+    circuit, control = split_deck(deck)
+    assert "spice/tolquad.spice" not in circuit
+    assert circuit.splitlines()[0].endswith("bench/fixture.sp")
+    assert "r1 a 0 1k" in circuit
+    assert control == ".control\nop\n.endc\n"
+
+
+def test_deck_without_control_refused(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nr1 a 0 1k\n.end\n")
+    with pytest.raises(SimulationError):
+        split_deck(deck)
