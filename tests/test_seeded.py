@@ -6,7 +6,7 @@ import pytest
 from tolquad.seeded import (
     nodeset_lines,
     nominal_nodesets,
-    read_devices,
+    solve_nominal,
     read_nodes,
     refuse_transient_op,
     seeds,
@@ -30,23 +30,23 @@ def test_bad_nodes_refused(name):
         read_nodes(CASES / name)
 
 
-def test_devices_read():
-    devices = read_devices(CASES / "listing.txt")
-    assert devices == [
-        ("xdut.xbias.switched", "trim0", "0"),
-        ("xdut.out", "xdut.xbias.bus", "vdd"),
-    ]
+def test_seeds_leave_out_what_moves_with_the_pins():
+    seeded = seeds(read_nodes(CASES / "nodes.ic"), read_nodes(CASES / "flipped.ic"))
+    assert seeded == {"vdd": 1.8, "xdut.xbias.bus": pytest.approx(0.5462271), "xdut.out": pytest.approx(0.90183)}
+    assert nodeset_lines(seeded).splitlines()[1:] == [".nodeset v(xdut.xbias.bus)=0.5462271", ".nodeset v(xdut.out)=0.90183"]
 
 
-def test_listing_without_mosfets_refused():
+def test_solutions_of_different_nodes_refused():
     with pytest.raises(SimulationError):
-        read_devices(CASES / "no_mosfet.txt")
+        seeds(read_nodes(CASES / "nodes.ic"), read_nodes(CASES / "flipped_short.ic"))
 
 
-def test_seeds_leave_out_logic_and_switched_nodes():
-    seeded = seeds(read_nodes(CASES / "nodes.ic"), read_devices(CASES / "listing.txt"))
-    assert seeded == {"xdut.xbias.bus": pytest.approx(0.5462271), "xdut.out": pytest.approx(0.90183)}
-    assert nodeset_lines(seeded) == ".nodeset v(xdut.xbias.bus)=0.5462271\n.nodeset v(xdut.out)=0.90183\n"
+def test_every_pin_flipped():
+    control = solve_nominal("nominal")
+    for pin in [f"trim{bit}" for bit in range(6)] + [f"qtrim{bit}" for bit in range(4)] + ["ap"]:
+        assert f"alter v{pin} dc = $&level" in control
+    first, second = control.index("wrnodev nominal.ic"), control.index("wrnodev nominal_flipped.ic")
+    assert first < control.index("alter vtrim0") < second
 
 
 def test_transient_operating_point_refused(tmp_path):

@@ -6,9 +6,6 @@ from pathlib import Path
 from . import CODE_DEFAULT, Q_CODE_DEFAULT
 from .spice import ROOT, Session, SimulationError
 
-# rails within this of vdd or ground count as logic levels
-RAIL_MARGIN_V = 0.02
-
 # the nominal setting, whose operating point seeds every other one
 NOMINAL = f".param code={CODE_DEFAULT}\n.param qcode={Q_CODE_DEFAULT}\n.param ap=0\n"
 
@@ -21,14 +18,25 @@ NO_TRANSIENT_OP = "optran 1 1 1 0 10u 0\n"
 TIGHT = "option klu rshunt=1e13 reltol=1e-6 vntol=1e-9 abstol=1e-15\n"
 
 
+# the pins, each flipped to its other level for the second solution
+PINS = [f"trim{bit}" for bit in range(6)] + [f"qtrim{bit}" for bit in range(4)] + ["ap"]
+
+# nodes that move further than this when every pin flips follow the code (logic levels and the
+# switched cells, which move by most of the supply); the rest move by a few mV at most
+SEED_MOVE_V = 0.1
+
+
 def solve_nominal(name):
+    flips = "".join(f"let level = v(vdd) - v({pin})\nalter v{pin} dc = $&level\n" for pin in PINS)
     return (
         ".control\n"
         "option klu rshunt=1e13\n"
         + NO_TRANSIENT_OP
         + "op\n"
         f"wrnodev {name}.ic\n"
-        f"listing expand > {name}_expanded.txt\n"
+        + flips
+        + "op\n"
+        f"wrnodev {name}_flipped.ic\n"
         ".endc\n"
     )
 
@@ -37,7 +45,6 @@ def solve_nominal(name):
 GIVEN = {"spice/dvcccta.spice", "spice/tolquad.spice"}
 
 NODE_LINE = re.compile(r"^\.ic v\((\S+)\) = (\S+)$")
-DEVICE_LINE = re.compile(r"^\s*\d+ : (m\S*) (\S+) (\S+) (\S+) (\S+) ")
 
 
 def read_nodes(path):
@@ -55,25 +62,11 @@ def read_nodes(path):
     return nodes
 
 
-def read_devices(path):
-    """(drain, gate, source) of every MOSFET in an expanded listing."""
-    devices = [match.group(2, 3, 4) for match in map(DEVICE_LINE.match, Path(path).read_text().splitlines()) if match]
-    if not devices:
-        raise SimulationError(f"{path}: no MOSFET in the listing")
-    return devices
-
-
-def seeds(nodes, devices):
-    """Nodes worth seeding: every node but the logic levels and the channels of the devices that
-    they gate, which the trim and mode pins move by up to the whole supply."""
-    supply = nodes["vdd"]
-    logic = {name for name, volts in nodes.items() if abs(volts) < RAIL_MARGIN_V or abs(volts - supply) < RAIL_MARGIN_V}
-    logic.add("0")
-    switched = set()
-    for drain, gate, source in devices:
-        if gate in logic:
-            switched.update((drain, source))
-    return {name: volts for name, volts in nodes.items() if name not in logic | switched}
+def seeds(nominal, flipped):
+    """Nodes worth seeding: those that hold their voltage when every pin flips."""
+    if nominal.keys() != flipped.keys():
+        raise SimulationError("the nominal and flipped solutions name different nodes")
+    return {name: volts for name, volts in nominal.items() if abs(flipped[name] - volts) < SEED_MOVE_V}
 
 
 def split_deck(path):
@@ -104,11 +97,12 @@ def nodeset_lines(seeded):
 
 def nominal_nodesets(session, name, circuit):
     """.nodeset lines from the operating point of `circuit`, which must set the nominal codes."""
-    # ngspice lowercases the file names that wrnodev and listing write
+    # ngspice lowercases the file names that wrnodev writes
     if name != name.lower():
         raise SimulationError(f"{name}: a seed run's name must be lower case")
-    nodes, listing = session.run(name, circuit + solve_nominal(name), [f"{name}.ic", f"{name}_expanded.txt"])
-    seeded = seeds(read_nodes(nodes), read_devices(listing))
+    nominal, flipped = session.run(name, circuit + solve_nominal(name), [f"{name}.ic", f"{name}_flipped.ic"])
+    refuse_transient_op(session, name)
+    seeded = seeds(read_nodes(nominal), read_nodes(flipped))
     return nodeset_lines(seeded), len(seeded)
 
 
