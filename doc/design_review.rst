@@ -177,3 +177,78 @@ The plan for the Q trim and the all-pass mode was reviewed against the landed de
      - low
      - Both Q tones run in one transient (r = sqrt(5/2), 7.5 mVpp each, gear integration), six or seven f0 readings and four or five Q readings a run, and the f0 tone transients also run with gear, which cut each from 18 to 7 s.
      - .ci/run's printed wall time (README).
+
+Operating points, start-up and CI time
+--------------------------------------
+
+The landing of the Q trim was reviewed on a clean clone of commit e9d925f, with the whole CI run, the failing sweep sample run again by hand, and supply-ramp transients at the ends of the trim codes. Its findings V1 to V5 are below, with W4 of the whole-macro review, which is the same case as V2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - trim_step and trim_monotonic, met in earlier runs, stood in signoff/pending because the sweep bench's tt sample 8 read no figure at code 0: its cold operating point failed every stepping method and ngspice's transient fallback ended unsettled.
+     - high
+     - Every bench that solves more than one operating point (sweep, qsweep, ac, loop and the trim bench) seeds each one from the nominal solution at its own corner, sample, temperature and supply, leaving out the nodes that follow the pins. Every deck deselects the transient fallback, and tolquad.seeded and the trim bench refuse a run whose log shows one (doc/failures.rst).
+     - trim_step and trim_monotonic with 30 samples at every corner, every sample measured (whole run); tests/test_seeded.py.
+   * - V2
+     - The startup bench ran at f0 code 31, Q code 8 and ap low only, with the inputs rising with the supply. The slowest setting is f0 code 0, Q code 15 and ap high, and with the inputs held at their common mode from the start the nominal ss_cold part took 277 us.
+     - medium
+     - The startup bench runs code 31 and the slowest setting and holds the worse. The datasheet gives start-up at both input conditions for the eight combinations of the trim ends and ap.
+     - startup at every corner (whole run); the start-up table of the datasheet, outside CI.
+   * - V3
+     - The population's yield figures came from before the Q trim.
+     - medium
+     - ``make population`` runs both trims on every part at every corner, and its report gives Q before and after the Q trim.
+     - doc/population.rst, which names its run.
+   * - V4
+     - ap_ripple_mismatch reads 1.004 dB against the project's 1 dB after three recorded attempts.
+     - low
+     - None in this step. The row stays in signoff/pending with its best figure, and the mirror matching of the margins work is judged against it.
+     - ap_ripple_mismatch with 30 samples at tt (whole run).
+   * - V5
+     - .ci/run took 206 CPU-minutes, 69% of them in the sweep bench, whose 64 operating points a run were each solved afresh with gmin stepping.
+     - medium
+     - Seeded operating points solve each code by Newton's method directly, with no code, sample or corner dropped. .ci/run prints its CPU time beside its wall time.
+     - .ci/run's printed wall and CPU time (README).
+   * - W4
+     - Start-up was to be judged at f0 code 0 with the least IB1, but the settling tail goes as 2Q/w0, so the all-pass mode at f0 code 0 and Q code 15 settles last.
+     - medium
+     - As V2.
+     - As V2.
+
+Whole macro
+-----------
+
+The plan for drawing the rest of the macro was reviewed against the landed design. Its findings W1 to W5 belong to the drawing of the buffer, the capacitor array and the bias block, which is not built yet, so each row names the work that will cover it. W4 is in the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 45
+
+   * - Case
+     - Failing case
+     - Severity
+     - Covered by
+   * - W1
+     - An extracted bias block, about 981 drawn devices, in every whole-filter bench would take CI past 40 minutes.
+     - high
+     - The macro's drawing work: the bias block stays schematic in the whole-filter benches unless a drawn block with fewer devices fits the CI budget, and the README gives the measured reason. Not built yet; listed in signoff/pending.
+   * - W2
+     - buffer_miller_plates patches the buffer's schematic only, which moves nothing once the buffer is simulated drawn.
+     - high
+     - The macro's drawing work: a fault on a drawn cell patches its layout table too and rebuilds the layout. Not built yet; listed in signoff/pending.
+   * - W3
+     - The bias block drawn in the core's style needs at least 0.129 mm2.
+     - medium
+     - The macro's drawing work: dense arrays, with each cell's area a goal of its configuration. Not built yet; listed in signoff/pending.
+   * - W5
+     - LVS accepts one unit missing from the 100-cell IB2 output group.
+     - low
+     - The macro's drawing work: the bias block's own row holds IB2/IB1 within 0.3%, and a planted layout slip that drops the unit must be caught by it. Not built yet; listed in signoff/pending.

@@ -103,7 +103,16 @@ Run time of the Q trim's cells
    The Q trim's 384 cells, each its own instance, doubled the run time of every filter bench (216 s against 111 s for the sweep bench at tt), and the first whole run after them had reached only the sweep bench's 49th of 93 runs after 30 minutes. Each group of cells that switches together is now one kit instance with m and mult set to its count: the currents are the same, the kit scales the group's threshold mismatch by 1/sqrt(mult), and the sweep bench takes 89 s. The fewer instances draw the mismatch afresh, so Q was centred again for the new draw (q_mismatch 0.921 to 1.081).
 
 Code 0 of one sweep sample
-   In the whole runs of commits 02cc898 and 6dbf054 the sweep bench's tt sample 8 left code 0 on a dead transient operating point with klu and again with sparse (band-pass peak -2.5 dB at 15 kHz, no -3 dB point below it), so trim_step and trim_monotonic had no value for that sample. Dropping the short first Newton pass (itl1 20) solved that code in a two-code deck of the sample, but not in the whole run of 6dbf054, so the short pass is kept for its speed. Not mended: both rows stand in signoff/pending with the other samples' figures.
+   In the whole runs of commits 02cc898 and 6dbf054 the sweep bench's tt sample 8 left code 0 on a dead transient operating point with klu and again with sparse (band-pass peak -2.5 dB at 15 kHz, no -3 dB point below it), so trim_step and trim_monotonic had no value for that sample. Each code's operating point started cold from the devices' initial junction voltages, every stepping method failed at code 0, and ngspice fell back on a transient operating point whose 10 us ramp left the nA-level nodes unsettled. Dropping the short first Newton pass (itl1 20) did not solve it in the whole run. Every bench that solves more than one operating point now runs through tolquad.seeded, which solves the nominal codes first and gives their solution to every later operating point as .nodeset lines, and every deck deselects the transient fallback (optran with a step of 0), so a failed operating point stops the run. Sample 8 then reads a largest step of 1.04% and a smallest of 0.68% (signoff sim of the sweep bench at tt with 8 samples, on the commit that adds this note).
+
+Seeds that pinned the switched nodes
+   A first seed set that held every node of the nominal solution did not solve that code either, since at another code the trim pins' logic levels and the DAC cells that they switch sit elsewhere by up to the whole supply. The next set left out every node at a rail and every channel node of a device gated by one, which also dropped z, the DAC buses and the DDA's inner nodes, since tie-off gates at a rail counted as logic. At ss_cold each of the 64 codes then failed Newton and solved only by gmin stepping, 203 s a run against 22 s at tt. The seed run now solves the nominal codes and then every pin flipped (f0 code 32, Q code 7, ap high), and seeds the nodes that move less than 0.1 V between the two: at ss_cold 117 of 171 nodes, with the 54 that follow the pins moving 0.5 V or more and every other node 3 mV or less. Every code then solves directly, in 29 s a run, with the same f0 at each code to ten digits.
+
+Seeded Newton within its tolerance of the seed
+   With the default tolerances a seeded operating point stops within reltol of where it starts, so the far codes kept some of the nominal code's bias: q_f0_shift read 0.333% against 0.2153% from cold starts. Every seeded sweep solves with reltol 1e-6, vntol 1 nV and abstol 1 fA, which gives the cold-start figures again.
+
+One seed for every corner
+   A seed file taken from the tt solution did not solve at ss_cold, since its bias voltages lie tens of mV away. The seed run is part of each bench run, at that run's corner, sample, temperature and supply.
 
 Operating point of a new mismatch sample
    With the new draw, sample 2 at tt failed the ac bench's operating point: klu's gmin and source stepping failed and the transient fallback hit a singular matrix. The ac and allpass benches now add the sweep bench's 10 Tohm shunt (rshunt) to every node, which solves it (Q 1.006).
@@ -250,4 +259,4 @@ Held drift left to the trim's quantisation
    The trim aimed the pole at 61.24 kHz, and the held drift at -20 C and 1.62 V is -4.82%, so the sign-off's one part a corner met the 5% held limit only by the 0.1% that its quantisation happened to leave (-4.877% at tt). ``make population`` on commit e8ad520 showed 465 of 1,000 parts at tt and 968 at ss_cold beyond 5%. The design phase offset now carries a target shift that puts the trimmed pole 0.9% above the tone, and the trim bench reads a trimmed error of +0.73%, +0.74% and +1.01% and a held range of -4.16% to +3.89% over the three corners (signoff sim of the trim bench at each corner, on the commit that adds this note).
 
 Trim sweep on a failed operating point
-   With the new target the trim held code 18 at ff_hot, and its sweep at -20 C and 1.62 V failed every stepping method. ngspice's transient fallback left the output dead, and the trim stopped with no -3 dB points. The trim's sweep now solves with klu and a 10 Tohm shunt, as the sweep bench does, and solves a dead sweep again with the sparse solver.
+   With the new target the trim held code 18 at ff_hot, and its sweep at -20 C and 1.62 V failed every stepping method. ngspice's transient fallback left the output dead, and the trim stopped with no -3 dB points. The trim's sweep now solves with klu and a 10 Tohm shunt, as the sweep bench does, and solves a dead sweep again with the sparse solver. That retry has since gone: every operating point of the trim bench is seeded from the nominal solution at its own temperature and supply, a dead sweep is an error, and the trim bench reads the same codes and figures at tt as before (signoff sim of the trim bench at tt on commits 028ba9c and 8475a7c).
