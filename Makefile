@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch population clean
+.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch population startup-table clean
 
 # the model and population tests simulate the model, so it is built first
 check: model test layout signoff
@@ -83,6 +83,18 @@ offset-300: $(GDS)
 	mkdir -p build
 	rm -rf build/offset-300
 	signoff sim signoff/tolquad.toml dc --corner tt --samples 300 --out build/offset-300 | tee build/offset-300.log
+
+# start-up at both ends of each trim and both input conditions, outside CI
+STARTUP_CORNERS := tt,ss_cold,ff_hot
+
+startup-table: $(GDS)
+	mkdir -p build
+	rm -rf build/startup-table
+	signoff sim bench/startup.toml startup_table --corner $(STARTUP_CORNERS) -j 2 --out build/startup-table \
+		> build/startup-table.log || { cat build/startup-table.log; exit 1; }
+	cat build/startup-table.log
+	$(PYTHON) -m tolquad.docs.startup build/startup-table.log doc/startup.rst \
+		--command "make startup-table" --folder build/startup-table --commit "$$(git describe --always --dirty)"
 
 # each device's share of q, f0 and offset sigma, on the schematic, outside CI
 mismatch:
