@@ -93,6 +93,17 @@ Q trim's pfet level in strong inversion
 Start-up with the Q trim levels
    About 20 pF of cells on the IB1 level's diode node, charged at 0.13 uA, pushed the startup row from 104 to 148 us at ss_cold. Both diode nodes got a kick like the DAC banks', and the IB1 level runs at twice IB1 (105 us).
 
+Start-up with the inputs held at their common mode
+   With the inputs at their final common mode from the start, as from a preamp that is powered first, the filter at f0 code 0, Q code 15 and ap high settles in 276.6 us at ss_cold on the extracted core, against the specification's 200 us. The bias currents reach the core only about 80 us after the ramp begins. divide, suma, sum, qap and qbp, the gates of the pfet diodes in the chain, start at vdd and fall on their own currents alone (divide in about 35 us on 62.5 nA), and the banks' kicks wait for divide. C1 and C2 then hold 0.81 V, which the core slews off on its bias currents before the pole, at a Q near 2, rings down. That takes another 190 us.
+
+   Three kicks were tried. Each was judged by a hand run of the start-up table's deck at that setting and corner, on the netlist that ``signoff sim bench/startup.toml startup_table --corner ss_cold`` wrote on commit 595105f, with the changed bias block in its place.
+
+   1. A pull-down kick on divide, suma and sum. A 0.42/16 nfet pulls the node to vss, driven through an inverter from a sense node that a w/l 80 pfet on the node pulls up against a 0.42/16 copy of the reference. This gave 228.3 us.
+   2. The same kick on qap and qbp as well. The bias currents were up about 30 us after the ramp began, and the start-up took 222.0 us.
+   3. Each sense pfet sized to trip about 100 mV short of its node's level (from w/l 80 on divide down to 0.42/6 on qbp). This gave 218.9 us, but the supply bench at tt read an idd of 23.46 uA against 23.42 uA, because each sense node's pull-down draws about 8 nA once its kick is off. f0 (60.744 against 60.743 kHz) and Q (1.0036) held on the ac bench at tt.
+
+   None was kept. The third moves the supply current, the first two carry the same pull-downs, and none meets 200 us. About 190 us of the held start-up comes after the bias currents are up, so a bias block that was up at the end of the ramp would still leave about 200 us at ss_cold. The held condition needs lp and z to slew faster, which a faster bias block does not give, and the datasheet states the held figure as it stands.
+
 Q law through the loop's excess phase
    With the same fixed part for IB1 and IB2 (56 cells), the filter's Q steps were 1.86 to 2.18% and f0 moved 0.92% over the Q codes, because Q and f0 do not follow IB1 and IB2 as the ideal square roots. IB1's level has 77 fixed cells and IB2's 92, which holds f0 within 0.25% and the steps near 1.45% of Q at code 8 on the extracted core.
 

@@ -157,7 +157,7 @@ def main(argv=None):
         "==============================",
         "",
         "The supply ramps from 0 to its corner's level in 10 us with 1 uA PTAT into iref, and the start-up time is "
-        "the last moment at which the low-pass output stands 2 mV or more from its level at the end of a 600 us "
+        "the last moment at which vout, the buffered low-pass output, stands 2 mV or more from its level at the end of a 600 us "
         "transient. The inputs either rise with the supply at vdd/2 (rising, the condition of the startup bench and "
         "of the specification's row) or stand at their final common mode of vdd/2 from the start, as from a preamp "
         "that is powered first (held). Each setting is a static level on the trim and ap pins from the start. The "

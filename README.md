@@ -64,7 +64,7 @@ The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 30
 
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
-doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, source and run, generated from the run named in the results table and from `make population`. The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt on the extracted core, redrawn on commit 25022b6).
+doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, source and run, generated from the run named in the results table and from `make population`. The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/startup.rst the start-up time at both ends of each trim under both input conditions, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt on the extracted core, redrawn on commit 25022b6).
 
 ## Ports
 
@@ -141,6 +141,7 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | `make mismatch` | writes the per-device mismatch budget, doc/mismatch.rst, on the schematic |
 | `make population` | trims 1,000 model parts at each corner and writes doc/population.rst and doc/population.png |
 | `make offset-300` | runs the offset bench with 300 seeds at tt into build/offset-300.log |
+| `make startup-table` | runs the start-up bench at both ends of the f0 code, the Q code and ap, with the inputs rising with the supply and held at their common mode, at every corner, and writes doc/startup.rst |
 | `make plots` | redraws doc/responses.png |
 | `make datasheet-plots` | reruns the sweep, trim, held f0, noise density and operating point benches at tt on the extracted core, redraws doc/trim_f0.png, doc/held_f0.png and doc/noise_density.png and records the runs in doc/datasheet_runs.json |
 | `make datasheet RUN="..."` | writes doc/datasheet.rst from doc/datasheet.in.rst and the last whole run in build/signoff, which RUN describes (`DATASHEET_OPTIONS` passes --core-run, --signoff-dir or --no-population) |
