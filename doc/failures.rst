@@ -100,7 +100,7 @@ Start-up with the inputs held at their common mode
 
    1. A pull-down kick on divide, suma and sum. A 0.42/16 nfet pulls the node to vss, driven through an inverter from a sense node that a w/l 80 pfet on the node pulls up against a 0.42/16 copy of the reference. This gave 228.3 us.
    2. The same kick on qap and qbp as well. The bias currents were up about 30 us after the ramp began, and the start-up took 222.0 us.
-   3. Each sense pfet sized to trip about 100 mV short of its node's level (from w/l 80 on divide down to 0.42/6 on qbp). This gave 218.9 us, but the supply bench at tt read an idd of 23.46 uA against 23.42 uA, because each sense node's pull-down draws about 8 nA once its kick is off. f0 (60.744 against 60.743 kHz) and Q (1.0036) held on the ac bench at tt.
+   3. Each sense pfet sized to trip about 100 mV short of its node's level (from w/l 80 on divide down to 0.42/6 on qbp). This gave 218.9 us, but the supply bench at tt read an idd of 23.46 uA against 23.42 uA, because the five sense nodes' pull-downs still draw about 39 nA together once the kicks are off. f0 (60.744 against 60.743 kHz) and Q (1.0036) held on the ac bench at tt.
 
    None was kept. The third moves the supply current, the first two carry the same pull-downs, and none meets 200 us. About 190 us of the held start-up comes after the bias currents are up, so a bias block that was up at the end of the ramp would still leave about 200 us at ss_cold. The held condition needs lp and z to slew faster, which a faster bias block does not give, and the datasheet states the held figure as it stands.
 
