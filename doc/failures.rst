@@ -102,7 +102,7 @@ Start-up with the inputs held at their common mode
    2. The same kick on qap and qbp as well. The bias currents were up about 30 us after the ramp began, and the start-up took 222.0 us.
    3. Each sense pfet sized to trip about 100 mV short of its node's level (from w/l 80 on divide down to 0.42/6 on qbp). This gave 218.9 us, but the supply bench at tt read an idd of 23.46 uA against 23.42 uA, because the five sense nodes' pull-downs still draw about 39 nA together once the kicks are off. f0 (60.744 against 60.743 kHz) and Q (1.0036) held on the ac bench at tt.
 
-   None was kept. The third moves the supply current, the first two carry the same pull-downs, and none meets 200 us. About 190 us of the held start-up comes after the bias currents are up, so a bias block that was up at the end of the ramp would still leave about 200 us at ss_cold. The held condition needs lp and z to slew faster, which a faster bias block does not give, and the datasheet states the held figure as it stands.
+   None was kept. The third moves the supply current, the first two carry the same kind of pull-down, and none meets 200 us. About 190 us of the held start-up comes after the bias currents are up, so a bias block that was up at the end of the ramp would still leave about 200 us at ss_cold. The held condition needs lp and z to slew faster, which a faster bias block does not give, and the datasheet states the held figure as it stands.
 
 Q law through the loop's excess phase
    With the same fixed part for IB1 and IB2 (56 cells), the filter's Q steps were 1.86 to 2.18% and f0 moved 0.92% over the Q codes, because Q and f0 do not follow IB1 and IB2 as the ideal square roots. IB1's level has 77 fixed cells and IB2's 92, which holds f0 within 0.25% and the steps near 1.45% of Q at code 8 on the extracted core.
