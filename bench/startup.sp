@@ -1,4 +1,4 @@
-tolquad start-up from a 10 us supply ramp, at code 31 and at the slowest setting
+tolquad start-up from a 10 us supply ramp, at code 31 and at the slowest settings
 .param code=31
 .param qcode=8
 .param ap=0
@@ -24,14 +24,15 @@ set results = $curplot
 let level = @vsupply[pwl]
 let supply = level[3]
 
-* settings: code 31, q code 8, ap low, then the slowest, code 0, q code 15, ap high
-* (the tail goes as 2q/w0). the pins are altered in place, since a reset re-reads the deck
-compose codes values 31 0
-compose qcodes values 8 15
-compose modes values 0 1
-let settle = vector(2)
+* settings: code 31, q code 8, ap low, then the two slowest of the start-up table, code 0 and
+* ap high at q code 15 (the tail goes as 2q/w0) and at q code 0 (the least ib1, slowest at
+* ss_cold). the pins are altered in place, since a reset re-reads the deck
+compose codes values 31 0 0
+compose qcodes values 8 15 0
+compose modes values 0 1 1
+let settle = vector(3)
 let setting = 0
-while setting < 2
+while setting < 3
   let code = codes[setting]
   let weight = 1
   let bit = 0
@@ -65,10 +66,12 @@ while setting < 2
 end
 
 let settle_code31_us = settle[0]
-let settle_slowest_us = settle[1]
+let settle_q15_ap_us = settle[1]
+let settle_q0_ap_us = settle[2]
 let settle_us = vecmax(settle)
 echo "settle_code31_us = $&settle_code31_us"
-echo "settle_slowest_us = $&settle_slowest_us"
+echo "settle_q15_ap_us = $&settle_q15_ap_us"
+echo "settle_q0_ap_us = $&settle_q0_ap_us"
 echo "settle_us = $&settle_us"
 .endc
 .end

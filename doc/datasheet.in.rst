@@ -124,7 +124,7 @@ The Q trim follows the f0 trim at the chosen f0 code; the f0 code is searched wi
 
    f0^2 = (t2 f1 - t1 f2) / (t2/f1 - t1/f2),   Q = -t1 / (f1/f0 - f0/f1)
 
-r is sqrt(5/2) = 1.581. The phase moves with Q most where x - 1/x = 1/Q, r = 1.618 at Q = 1, and r = 1.581 keeps 99.86% of that slope. Each tone then reads about 43.5 degrees at Q = 1, well inside 90. f2/f1 = 2.5 is not an integer, so no harmonic of the low tone falls on the high one, and two periods of the low tone are exactly five of the high one, so the fitted window holds whole periods of both. The four bits are searched from the MSB. Q rises with the code by about 1.5% a step, so a trial bit is cleared when Q reads over 1 and kept when under, and of the two codes that bracket Q = 1 the one with the smaller |Q - 1| is kept. A search takes four or five readings.
+r is sqrt(5/2) = 1.581. The phase moves with Q most where x - 1/x = 1/Q, r = 1.618 at Q = 1, and r = 1.581 keeps 99.86% of that slope. Each tone then reads about 43.5 degrees at Q = 1, well inside 90. f2/f1 = 2.5 is not an integer, so no harmonic of the low tone falls on the high one, and two periods of the low tone are exactly five of the high one, so the fitted window holds whole periods of both. The four bits are searched from the MSB. Q rises with the code by about 1.5% a step, so a trial bit is cleared when Q reads over 1 and kept when under, and of the two codes that bracket Q = 1 the one with Q nearer to 1 is kept. A search takes four or five readings.
 
 Every rule of the f0 reading holds at each tone: an error over 90 degrees, a fit residual over 10% of the tone's rms, or a gain that no live band-pass gives is a failed measurement. A Q reading also fails when either tone at vin3 is under a quarter of the other (a tone is missing), when the low tone does not read positive and the high tone negative (the pole lies outside the tones, as when the tones are swapped), and when the pair solves to an f0 outside 0.7 to 1.43 times the tone centre or a Q outside 0.5 to 2. An output of the wrong sign reads near 180 degrees and fails at once.
 
