@@ -50,6 +50,9 @@ def main():
         raise SystemExit("usage: python3 -m tolquad.docs.results 'RUN DESCRIPTION'")
     run = sys.argv[1]
     names = spec_names()
+    for path in (RUN / "spec" / "table.md", RUN / "spec" / "values.csv", RUN / "netlists" / "dvcccta.spice"):
+        if not path.is_file():
+            raise SystemExit(f"results: {path} is missing; run signoff run signoff/tolquad.toml first")
     rows = table_rows(RUN / "spec" / "table.md")
     if len(rows) != len(names):
         raise SystemExit(f"results: {len(rows)} rows in table.md against {len(names)} spec rows")
