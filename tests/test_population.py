@@ -132,6 +132,9 @@ def test_ideal_parts_trim_to_their_known_code(tmp_path):
     # the 1 kOhm source into C1 leaves the ideal part's Q 1.14% under 1, so the Q trim takes it one
     # step up; the damped part sits 1.8% over 1 and goes one step down
     assert plain.q_untrimmed == pytest.approx(0.9886, abs=0.001)
+    # the sources' share of the damping falls with f0, so Q at code 31 sits a little higher
+    assert plain.untrimmed_q == pytest.approx(0.9896, abs=0.001)
+    assert damped.untrimmed_q == pytest.approx(1.0303 * plain.untrimmed_q, rel=2e-3)
     assert plain.q_code == raised.q_code == Q_CODE_DEFAULT + 1
     assert damped.failures == []
     assert damped.q_untrimmed == pytest.approx(1.0303 * plain.q_untrimmed, rel=2e-3)
@@ -147,6 +150,7 @@ def test_ideal_parts_trim_to_their_known_code(tmp_path):
     figures = summary({"corner": "ideal", "outcomes": [asdict(outcome) for outcome in outcomes.values()]})
     assert (figures["parts"], figures["failed"], figures["complete"]) == (4, 1, 3)
     assert sorted(figures["q_codes"]) == [7, 9, 9]
+    assert figures["untrimmed_q"].size == 3 and figures["q_shift"].size == 3
 
 
 def test_missing_model_fails(tmp_path, monkeypatch):

@@ -27,6 +27,14 @@ def _span(values, digits=3):
     return f"{values.min():+.{digits}f} to {values.max():+.{digits}f}"
 
 
+def _q_span(values):
+    return f"{values.min():.4f} to {values.max():.4f}"
+
+
+def _q_sigma(values):
+    return f"{100 * values.std(ddof=1) / values.mean():.3f}"
+
+
 def _table(header, rows):
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -68,13 +76,17 @@ def write_report(results):
         ["trimmed error (%), sigma"] + [f"{f['trimmed'].std(ddof=1):.3f}" for f in figures],
         ["trimmed error (%), range"] + [_span(f["trimmed"]) for f in figures],
         ["parts beyond 2 % trimmed"] + [count(f["trimmed"], 2.0) for f in figures],
-        ["Q before the Q trim, mean"] + [f"{f['q_untrimmed'].mean():.4f}" for f in figures],
-        ["Q before the Q trim, range"] + [f"{f['q_untrimmed'].min():.4f} to {f['q_untrimmed'].max():.4f}" for f in figures],
+        ["Q at code 31, mean"] + [f"{f['untrimmed_q'].mean():.4f}" for f in figures],
+        ["Q at code 31, range"] + [_q_span(f["untrimmed_q"]) for f in figures],
+        ["Q after the f0 trim, mean"] + [f"{f['q_untrimmed'].mean():.4f}" for f in figures],
+        ["Q after the f0 trim, sigma (%)"] + [_q_sigma(f["q_untrimmed"]) for f in figures],
+        ["Q after the f0 trim, range"] + [_q_span(f["q_untrimmed"]) for f in figures],
         ["Q code, range"] + [f"{f['q_codes'].min()} to {f['q_codes'].max()}" for f in figures],
-        ["Q after the Q trim, mean"] + [f"{f['q_trimmed'].mean():.4f}" for f in figures],
-        ["Q after the Q trim, sigma (%)"] + [f"{100 * f['q_trimmed'].std(ddof=1) / f['q_trimmed'].mean():.3f}" for f in figures],
-        ["Q after the Q trim, range"] + [f"{f['q_trimmed'].min():.4f} to {f['q_trimmed'].max():.4f}" for f in figures],
-        ["parts beyond 0.98 to 1.02 after the Q trim"] + [count(f["q_trimmed"] - 1.0, 0.02) for f in figures],
+        ["Q after both trims, mean"] + [f"{f['q_trimmed'].mean():.4f}" for f in figures],
+        ["Q after both trims, sigma (%)"] + [_q_sigma(f["q_trimmed"]) for f in figures],
+        ["Q after both trims, range"] + [_q_span(f["q_trimmed"]) for f in figures],
+        ["parts beyond 0.98 to 1.02 after both trims"] + [count(f["q_trimmed"] - 1.0, 0.02) for f in figures],
+        ["f0 shift by the Q trim (%), range"] + [_span(f["q_shift"]) for f in figures],
     ]
     for temp, vdd in EXTREMES:
         name = condition_name(temp, vdd)
@@ -128,12 +140,14 @@ def write_report(results):
         "~~~~~~~",
         "",
         "Errors are in percent from 61.24 kHz. The untrimmed error is f0 at code 31 and the trimmed error f0 at "
-        "both chosen codes, both at 27 C and 1.8 V. Q before the Q trim is read at the chosen f0 code and Q "
-        "code 8, and Q after it at both chosen codes. A held error is f0 at both chosen codes at one of the four "
-        "crossings of -20 and 85 C with 1.62 and 1.98 V, and the worst held error is the largest of the four in "
-        "magnitude, sign kept. The specification holds the trimmed error within 2 % and the held error within "
-        "5 % (3 % as a stretch). The untrimmed rows count every part whose code-31 sweep has a band-pass centre, "
-        "and the other rows every part that was measured throughout.",
+        "both chosen codes, both at 27 C and 1.8 V. Q is read from the same sweeps at code 31 and Q code 8, "
+        "after the f0 trim at the chosen f0 code and Q code 8, and after both trims at both chosen codes. The "
+        "f0 shift by the Q trim compares f0 after both trims with f0 after the f0 trim. A held error is f0 at "
+        "both chosen codes at one of the four crossings of -20 and 85 C with 1.62 and 1.98 V, and the worst held "
+        "error is the largest of the four in magnitude, sign kept. The specification holds the trimmed error "
+        "within 2 % and the held error within 5 % (3 % as a stretch), and the project holds Q after both trims "
+        "within 0.98 to 1.02. The untrimmed error and Q at code 31 count every part whose code-31 sweep has a "
+        "band-pass centre, and the other rows every part that was measured throughout.",
         "",
     ]
     lines += _table(["figure"] + names, rows)
@@ -236,12 +250,12 @@ def plot(results, corners, figures):
         ("untrimmed", "untrimmed error at code 31 (%)", None),
         ("trimmed", "trimmed error (%)", 2.0),
         ("worst", "worst held error (%)", 5.0),
-        ("q_untrimmed", "Q before the Q trim", None),
-        ("q_trimmed", "Q after the Q trim", None),
+        ("untrimmed_q", "Q at code 31", None),
+        ("q_untrimmed", "Q after the f0 trim", None),
+        ("q_trimmed", "Q after both trims", None),
     ]
     figure, grid = plt.subplots(2, 3, figsize=(9.0, 5.6), dpi=90)
     axes = list(grid.flat)
-    axes[-1].set_visible(False)
     for axis, (key, label, limit) in zip(axes, panels):
         values = np.concatenate([f[key] for f in figures])
         bins = np.linspace(values.min(), values.max(), 41)

@@ -520,7 +520,9 @@ class Outcome:
     readings: list = field(default_factory=list)
     q_code: int | None = None
     q_readings: list = field(default_factory=list)
+    # code 31 at Q code 8
     untrimmed_hz: float | None = None
+    untrimmed_q: float | None = None
     # after the f0 trim, at Q code 8
     f0_trimmed_hz: float | None = None
     q_untrimmed: float | None = None
@@ -593,7 +595,7 @@ def run_parts(simulator, data, deviations, offset_deg, q_design_values):
     outcomes = {index: Outcome(index) for index in deviations}
 
     def untrimmed(outcome, value):
-        outcome.untrimmed_hz = value
+        outcome.untrimmed_hz, outcome.untrimmed_q = value
 
     def f0_trimmed(outcome, value):
         outcome.f0_trimmed_hz, outcome.q_untrimmed = value
@@ -602,7 +604,7 @@ def run_parts(simulator, data, deviations, offset_deg, q_design_values):
         outcome.trimmed_hz, outcome.q_trimmed = value
 
     sweep_parts(simulator, data, deviations, {index: CODE_DEFAULT for index in deviations}, TRIM_TEMP, TRIM_VDD,
-                "untrimmed sweep", outcomes, untrimmed)
+                "untrimmed sweep", outcomes, untrimmed, pole_reader)
     reader = tone_reader(offset_deg)
 
     def measure(asked):
@@ -837,6 +839,7 @@ def summary(result):
     outcomes = result["outcomes"]
     failed = [outcome for outcome in outcomes if outcome["failures"]]
     untrimmed = np.array([error_pct(o["untrimmed_hz"]) for o in outcomes if o["untrimmed_hz"] is not None])
+    untrimmed_q = np.array([o["untrimmed_q"] for o in outcomes if o["untrimmed_hz"] is not None])
     complete = [o for o in outcomes if not o["failures"]]
     if untrimmed.size == 0 or not complete:
         raise PopulationError(f"{result['corner']}: no part was measured")
@@ -852,6 +855,7 @@ def summary(result):
     drift = np.array([error_pct(o["held_hz"][commonest]) - error_pct(o["trimmed_hz"]) for o in complete])
     codes = np.array([o["code"] for o in complete])
     q_untrimmed = np.array([o["q_untrimmed"] for o in complete])
+    q_shift = np.array([100.0 * (o["trimmed_hz"] / o["f0_trimmed_hz"] - 1.0) for o in complete])
     q_trimmed = np.array([o["q_trimmed"] for o in complete])
     q_codes = np.array([o["q_code"] for o in complete])
     return {
@@ -859,6 +863,7 @@ def summary(result):
         "failed": len(failed),
         "complete": len(complete),
         "untrimmed": untrimmed,
+        "untrimmed_q": untrimmed_q,
         "trimmed": trimmed,
         "held": held,
         "worst": worst,
@@ -868,6 +873,7 @@ def summary(result):
         "q_untrimmed": q_untrimmed,
         "q_trimmed": q_trimmed,
         "q_codes": q_codes,
+        "q_shift": q_shift,
     }
 
 
