@@ -22,6 +22,8 @@ from tolquad.model.population import (
     read_samples,
     run_parts,
     summary,
+    tone_q,
+    tone_sweep_deck,
     trim_parts,
 )
 from tolquad.model.raw import read_raw
@@ -210,6 +212,29 @@ def test_a_failed_simulation_stops_the_run():
     with pytest.raises(SimulationError, match="exited"):
         trim_parts(measure, outcomes)
     assert all(outcome.code is None and not outcome.failures for outcome in outcomes.values())
+
+
+# the Q read from a sweep's phases at the Q tones
+
+def test_tone_q_reads_an_ideal_band_pass():
+    frequency = np.logspace(4.0, math.log10(4e5), 1601)
+    tones = q_tones(F0_TARGET_HZ)
+    vin3 = np.full(frequency.size, 0.9 + 0.1j)
+    vout = vin3 * inverted_band_pass(frequency, 0.98 * F0_TARGET_HZ, 1.04)
+    assert tone_q(frequency, vin3, vout, tones, (0.0, 0.0)) == pytest.approx(1.04, rel=1e-4)
+    # a phase error shared by both tones costs little with the pole near the centre
+    assert tone_q(frequency, vin3, vout, tones, (-1.0, -1.0)) == pytest.approx(1.04, rel=0.01)
+    with pytest.raises(PopulationError, match="misses"):
+        tone_q(frequency[frequency < 9e4], vin3[frequency < 9e4], vout[frequency < 9e4], tones, (0.0, 0.0))
+    with pytest.raises(MeasurementError):
+        tone_q(frequency, vin3, -vout, tones, (0.0, 0.0))
+
+
+def test_tone_sweep_deck_refuses_an_unknown_deck():
+    deck = "save v(vout)\nac dec 400 10k 400k\nwrdata sweep.txt vr(vout) vi(vout)\n"
+    assert tone_sweep_deck(deck).count("vin3") == 3
+    with pytest.raises(PopulationError):
+        tone_sweep_deck(deck.replace("save v(vout)", "save all"))
 
 
 # the draw from the mismatch samples

@@ -35,6 +35,10 @@ def _q_sigma(values):
     return f"{100 * values.std(ddof=1) / values.mean():.3f}"
 
 
+def _reading_pct(nominal, key):
+    return 100.0 * (nominal[f"{key}_q_read"] / nominal[f"{key}_q"] - 1.0)
+
+
 def _table(header, rows):
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -105,10 +109,15 @@ def write_report(results):
         for name in ("c1_pf", "c2_pf")
     )
     checks = [
-        ["transistor filter (kHz)"] + [f"{c['nominal']['transistor_f0_hz'] / 1e3:.3f}" for c in corners],
-        ["model filter (kHz)"] + [f"{c['nominal']['model_filter_f0_hz'] / 1e3:.3f}" for c in corners],
-        ["population part (kHz)"] + [f"{c['nominal']['part_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["transistor filter, f0 (kHz)"] + [f"{c['nominal']['transistor_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["model filter, f0 (kHz)"] + [f"{c['nominal']['model_filter_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["population part, f0 (kHz)"] + [f"{c['nominal']['part_f0_hz'] / 1e3:.3f}" for c in corners],
     ]
+    filters = (("transistor", "transistor filter"), ("model_filter", "model filter"), ("part", "population part"))
+    for key, label in filters:
+        checks.append([f"{label}, Q"] + [f"{c['nominal'][f'{key}_q']:.4f}" for c in corners])
+    for key, label in filters:
+        checks.append([f"{label}, Q reading error (%)"] + [f"{_reading_pct(c['nominal'], key):+.3f}" for c in corners])
     checks.append(["tone angle with f0 on the tone (deg)"] + [f"{c['nominal']['part_angle_deg']:+.3f}" for c in corners])
     checks.append(
         ["trim shift from it (%)"]
@@ -119,6 +128,11 @@ def write_report(results):
             [f"interpolation error at code {code} (%)"]
             + [f"{c['nominal']['interpolation_pct'][code]:+.3f}" for c in corners]
         )
+
+    model_to_part = max(abs(_reading_pct(c["nominal"], "model_filter") - _reading_pct(c["nominal"], "part")) for c in corners)
+    model_to_transistor = max(
+        abs(_reading_pct(c["nominal"], "model_filter") - _reading_pct(c["nominal"], "transistor")) for c in corners
+    )
 
     netlists = sorted({corner["netlist"] for corner in corners})
     lines = [
@@ -227,8 +241,16 @@ def write_report(results):
         "61.24 kHz. Where it differs from the stored offset, the trim moves f0 by the difference over the "
         "angle's slope (the trim shift row), and the trimmed error's mean in the results follows that shift.",
         "",
+        "The Q trim leaves a part where its two-tone reading gives Q = 1. The Q reading error is the Q that the "
+        "two Q tones give from the phases of the code-31 sweep, with the stored offsets, less the -3 dB Q of "
+        "the same sweep. The stored offsets were measured on the transistor filter at tt, so its error there is "
+        "near zero. Where a part reads Q low, the Q trim sets its Q high by about as much, and Q after both "
+        "trims in the results follows that error. The model filter, which has the same core model inside the "
+        "transistor bias block and buffer, differs from the population part in its reading error by at most "
+        f"{model_to_part:.2f} % at any corner, and from the transistor filter by up to {model_to_transistor:.2f} %.",
+        "",
     ]
-    lines += _table(["f0 at code 31, or check"] + names, checks)
+    lines += _table(["code 31, or check"] + names, checks)
     minutes = results["minutes"]
     lines += [
         "",

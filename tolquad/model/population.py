@@ -14,11 +14,11 @@ import numpy as np
 
 from .. import CODE_DEFAULT, CODE_MAX, F0_TARGET_HZ, Q_CODE_DEFAULT, Q_CODE_MAX
 from .fit import OSDI, Parameters, block_parameters, model_filter, model_session, supply_and_trim
-from ..tester.phase import MeasurementError, record_error_deg
+from ..tester.phase import MeasurementError, inverted_bp_error_deg, record_error_deg
 from .raw import read_raw
 from ..tester.record import Record, RecordError, read_wrdata
 from ..tester.response import band_pass_centre
-from ..tester.qphase import record_q
+from ..tester.qphase import record_q, solve_pole
 from ..tester.search import binary_search, largest, q_search
 from ..spice import ROOT, SPICEINIT, SimulationError, run_ngspice
 from ..tester.trim import (
@@ -29,6 +29,7 @@ from ..tester.trim import (
     TONE_VPP,
     TRIM_TEMP,
     TRIM_VDD,
+    DEAD_PEAK_DB,
     Q_FIT_PERIODS,
     Q_SETTLE_PERIODS,
     Q_STEPS_PER_HIGH_PERIOD,
@@ -36,8 +37,8 @@ from ..tester.trim import (
     Q_TONE_VPP,
     design_phase_offset_deg,
     q_design,
+    run_checked,
     sweep_deck,
-    sweep_f0_hz,
 )
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -158,6 +159,38 @@ def read_buffer(path):
     }
 
 
+def tone_q(frequency, vin3, vout, tones, offsets_deg):
+    """Q that the two-tone reading gives from an AC sweep's phases at the Q tones, with their stored offsets."""
+    if not frequency[0] < tones[0] < tones[1] < frequency[-1]:
+        raise PopulationError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses a Q tone")
+    errors = []
+    for tone, offset in zip(tones, offsets_deg):
+        at = lambda values: np.interp(tone, frequency, values.real) + 1j * np.interp(tone, frequency, values.imag)
+        errors.append(inverted_bp_error_deg(at(vin3), at(vout), offset))
+    return solve_pole(tones, errors)[1]
+
+
+def tone_sweep_deck(deck):
+    """The trim's sweep deck, writing vin3 beside vout."""
+    save, write = "save v(vout)\n", "wrdata sweep.txt vr(vout) vi(vout)\n"
+    if deck.count(save) != 1 or deck.count(write) != 1:
+        raise PopulationError("the trim's sweep deck does not save and write v(vout) as expected")
+    return deck.replace(save, "save v(vout) v(vin3)\n").replace(write, write[:-1] + " vr(vin3) vi(vin3)\n")
+
+
+def filter_pole(session, name, deck, tones, offsets_deg):
+    """Band-pass centre, Q, and the Q read at the Q tones, of a whole-filter sweep."""
+    (path,) = run_checked(session, name, tone_sweep_deck(deck), ["sweep.txt"])
+    frequency, (vout_real, vout_imaginary, vin3_real, vin3_imaginary) = read_wrdata(path, 4)
+    vout = vout_real + 1j * vout_imaginary
+    vin3 = vin3_real + 1j * vin3_imaginary
+    peak_db = 20.0 * np.log10(np.max(np.abs(vout)))
+    if peak_db < DEAD_PEAK_DB:
+        raise RecordError(f"{name}: the output is dead (peak {peak_db:.1f} dB)")
+    centre, q = band_pass_centre(frequency, vout)
+    return centre, q, tone_q(frequency, vin3, vout, tones, offsets_deg)
+
+
 def nominal(session, netlist_name):
     conditions = []
     for temp, vdd in CONDITIONS:
@@ -194,12 +227,15 @@ def nominal(session, netlist_name):
     typical = condition(data, TRIM_TEMP, TRIM_VDD)
     parameters = Parameters(**typical["blocks"][str(CODE_DEFAULT)]["parameters"])
     model = model_filter(parameters)
-    data["checks"] = {
-        "transistor_f0_hz": sweep_f0_hz(session, "transistor_filter", sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT)),
-        "model_filter_f0_hz": sweep_f0_hz(
-            session, "model_filter", model + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, "tolquad_model")
-        ),
-    }
+    tones, offsets = q_design()
+    checks = {}
+    for key, name, deck in (
+        ("transistor", "transistor_filter", sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT)),
+        ("model_filter", "model_filter", model + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, "tolquad_model")),
+    ):
+        f0, q, q_read = filter_pole(session, name, deck, tones, offsets)
+        checks.update({f"{key}_f0_hz": f0, f"{key}_q": q, f"{key}_q_read": q_read})
+    data["checks"] = checks
     return data
 
 
@@ -349,9 +385,9 @@ def q_tone_batch(tones):
     return deck
 
 
-def sweep_batch(temp, vdd, parts):
+def sweep_batch(temp, vdd, parts, pins=("vout",)):
     """The inverted band-pass AC sweep of the trim, every part at once."""
-    vectors = [f"v(p{index}vout)" for index in parts]
+    vectors = [f"v(p{index}{pin})" for index in parts for pin in pins]
     return (
         f".temp {temp}\n"
         f".param vdd={vdd}\n"
@@ -461,6 +497,21 @@ def centre_reader(index, scale, vectors):
 def pole_reader(index, scale, vectors):
     """Centre and Q of a part's band-pass sweep."""
     return band_pass_centre(scale, _vector(vectors, f"v(p{index}vout)"))
+
+
+def tone_sweep_batch(temp, vdd, parts):
+    return sweep_batch(temp, vdd, parts, ("vin3", "vout"))
+
+
+def tone_pole_reader(tones, offsets_deg):
+    """Centre and Q of a part's sweep, and the Q read at the Q tones."""
+
+    def read(index, scale, vectors):
+        vout = _vector(vectors, f"v(p{index}vout)")
+        centre, q = band_pass_centre(scale, vout)
+        return centre, q, tone_q(scale, _vector(vectors, f"v(p{index}vin3)"), vout, tones, offsets_deg)
+
+    return read
 
 
 # the trim: each part's binary_search in its own thread, all parts read together
@@ -661,7 +712,11 @@ def nominal_checks(session, data, folder):
             capacitors = {"c1": block.c1, "c2": block.c2}
             parts[code] = nominal_values(typical, code, asdict(parameters), capacitors)
             parts[100 + code] = nominal_values(typical, code)
-        results = _succeeded(simulator.batches("check", sweep_batch, TRIM_TEMP, TRIM_VDD, parts, centre_reader), "sweep")
+        tones, offsets = q_design()
+        results = _succeeded(
+            simulator.batches("check", tone_sweep_batch, TRIM_TEMP, TRIM_VDD, parts, tone_pole_reader(tones, offsets)),
+            "sweep",
+        )
 
         every = {code: nominal_values(typical, code) for code in range(CODE_MAX + 1)}
         centres = _succeeded(simulator.batches("codes", sweep_batch, TRIM_TEMP, TRIM_VDD, every, centre_reader), "sweep")
@@ -673,9 +728,9 @@ def nominal_checks(session, data, folder):
     finally:
         simulator.close()
     checks = data["checks"]
-    checks["part_f0_hz"] = results[CODE_DEFAULT]
+    checks["part_f0_hz"], checks["part_q"], checks["part_q_read"] = results[CODE_DEFAULT]
     checks["interpolation_pct"] = {
-        str(code): 100.0 * (results[100 + code] / results[code] - 1.0) for code in CHECK_CODES
+        str(code): 100.0 * (results[100 + code][0] / results[code][0] - 1.0) for code in CHECK_CODES
     }
     low, high = pair
     share = (F0_TARGET_HZ - centres[low]) / (centres[high] - centres[low])
@@ -728,6 +783,9 @@ def main_nominal():
     print(f"model_filter_f0_khz = {checks['model_filter_f0_hz'] / 1e3:.5g}")
     print(f"part_f0_khz = {checks['part_f0_hz'] / 1e3:.5g}")
     print(f"part_against_model_pct = {100.0 * (checks['part_f0_hz'] / checks['model_filter_f0_hz'] - 1.0):.4f}")
+    for name in ("transistor", "model_filter", "part"):
+        print(f"{name}_q = {checks[f'{name}_q']:.4f}")
+        print(f"{name}_q_read_pct = {100.0 * (checks[f'{name}_q_read'] / checks[f'{name}_q'] - 1.0):.3f}")
     for code, value in checks["interpolation_pct"].items():
         print(f"interpolation_code{code}_pct = {value:.4f}")
     print(f"part_angle_deg = {checks['part_angle_deg']:.3f}")
