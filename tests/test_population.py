@@ -21,6 +21,7 @@ from tolquad.model.population import (
     error_pct,
     read_samples,
     run_parts,
+    centre_angle_deg,
     summary,
     tone_q,
     tone_sweep_deck,
@@ -224,6 +225,10 @@ def test_tone_q_reads_an_ideal_band_pass():
     assert tone_q(frequency, vin3, vout, tones, (0.0, 0.0)) == pytest.approx(1.04, rel=1e-4)
     # a phase error shared by both tones costs little with the pole near the centre
     assert tone_q(frequency, vin3, vout, tones, (-1.0, -1.0)) == pytest.approx(1.04, rel=0.01)
+    # the angle at the centre is the lag alone
+    lagged = vout * np.exp(-1j * np.radians(2.5 * frequency / F0_TARGET_HZ))
+    centre = band_pass_centre(frequency, lagged)[0]
+    assert centre_angle_deg(frequency, vin3, lagged, centre) == pytest.approx(-2.5 * centre / F0_TARGET_HZ, abs=0.01)
     with pytest.raises(PopulationError, match="misses"):
         tone_q(frequency[frequency < 9e4], vin3[frequency < 9e4], vout[frequency < 9e4], tones, (0.0, 0.0))
     with pytest.raises(MeasurementError):

@@ -117,6 +117,8 @@ def write_report(results):
     for key, label in filters:
         checks.append([f"{label}, Q"] + [f"{c['nominal'][f'{key}_q']:.4f}" for c in corners])
     for key, label in filters:
+        checks.append([f"{label}, angle at f0 (deg)"] + [f"{c['nominal'][f'{key}_centre_angle_deg']:+.3f}" for c in corners])
+    for key, label in filters:
         checks.append([f"{label}, Q reading error (%)"] + [f"{_reading_pct(c['nominal'], key):+.3f}" for c in corners])
     checks.append(["tone angle with f0 on the tone (deg)"] + [f"{c['nominal']['part_angle_deg']:+.3f}" for c in corners])
     checks.append(
@@ -239,7 +241,9 @@ def write_report(results):
         f"phase offset of {offset:+.3f} deg, which was measured on the transistor filter at tt. The nominal part's "
         "angle with its band-pass centre on the tone is read from tone transients at the two codes that bracket "
         "61.24 kHz. Where it differs from the stored offset, the trim moves f0 by the difference over the "
-        "angle's slope (the trim shift row), and the trimmed error's mean in the results follows that shift.",
+        "angle's slope (the trim shift row), and the trimmed error's mean in the results follows that shift. "
+        "The angle at f0 rows give the same angle from each filter's code-31 sweep at its own band-pass centre, "
+        "so the lag of the model can be set against the transistor filter's at every corner.",
         "",
         "The Q trim leaves a part where its two-tone reading gives Q = 1. The Q reading error is the Q that the "
         "two Q tones give from the phases of the code-31 sweep, with the stored offsets, less the -3 dB Q of "

@@ -159,14 +159,23 @@ def read_buffer(path):
     }
 
 
+def _at(frequency, values, point):
+    return np.interp(point, frequency, values.real) + 1j * np.interp(point, frequency, values.imag)
+
+
+def centre_angle_deg(frequency, vin3, vout, centre):
+    """The angle of -vout conj(vin3) at the band-pass centre, the lag that the f0 trim's offset stands for."""
+    return float(np.degrees(np.angle(-_at(frequency, vout, centre) * np.conj(_at(frequency, vin3, centre)))))
+
+
 def tone_q(frequency, vin3, vout, tones, offsets_deg):
     """Q that the two-tone reading gives from an AC sweep's phases at the Q tones, with their stored offsets."""
     if not frequency[0] < tones[0] < tones[1] < frequency[-1]:
         raise PopulationError(f"the sweep from {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses a Q tone")
-    errors = []
-    for tone, offset in zip(tones, offsets_deg):
-        at = lambda values: np.interp(tone, frequency, values.real) + 1j * np.interp(tone, frequency, values.imag)
-        errors.append(inverted_bp_error_deg(at(vin3), at(vout), offset))
+    errors = [
+        inverted_bp_error_deg(_at(frequency, vin3, tone), _at(frequency, vout, tone), offset)
+        for tone, offset in zip(tones, offsets_deg)
+    ]
     return solve_pole(tones, errors)[1]
 
 
@@ -179,7 +188,7 @@ def tone_sweep_deck(deck):
 
 
 def filter_pole(session, name, deck, tones, offsets_deg):
-    """Band-pass centre, Q, and the Q read at the Q tones, of a whole-filter sweep."""
+    """Band-pass centre, Q, the Q read at the Q tones and the angle at the centre, of a whole-filter sweep."""
     (path,) = run_checked(session, name, tone_sweep_deck(deck), ["sweep.txt"])
     frequency, (vout_real, vout_imaginary, vin3_real, vin3_imaginary) = read_wrdata(path, 4)
     vout = vout_real + 1j * vout_imaginary
@@ -188,7 +197,7 @@ def filter_pole(session, name, deck, tones, offsets_deg):
     if peak_db < DEAD_PEAK_DB:
         raise RecordError(f"{name}: the output is dead (peak {peak_db:.1f} dB)")
     centre, q = band_pass_centre(frequency, vout)
-    return centre, q, tone_q(frequency, vin3, vout, tones, offsets_deg)
+    return centre, q, tone_q(frequency, vin3, vout, tones, offsets_deg), centre_angle_deg(frequency, vin3, vout, centre)
 
 
 def nominal(session, netlist_name):
@@ -233,8 +242,8 @@ def nominal(session, netlist_name):
         ("transistor", "transistor_filter", sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT)),
         ("model_filter", "model_filter", model + sweep_deck(TRIM_TEMP, TRIM_VDD, CODE_DEFAULT, "tolquad_model")),
     ):
-        f0, q, q_read = filter_pole(session, name, deck, tones, offsets)
-        checks.update({f"{key}_f0_hz": f0, f"{key}_q": q, f"{key}_q_read": q_read})
+        f0, q, q_read, angle = filter_pole(session, name, deck, tones, offsets)
+        checks.update({f"{key}_f0_hz": f0, f"{key}_q": q, f"{key}_q_read": q_read, f"{key}_centre_angle_deg": angle})
     data["checks"] = checks
     return data
 
@@ -504,12 +513,13 @@ def tone_sweep_batch(temp, vdd, parts):
 
 
 def tone_pole_reader(tones, offsets_deg):
-    """Centre and Q of a part's sweep, and the Q read at the Q tones."""
+    """Centre and Q of a part's sweep, the Q read at the Q tones and the angle at the centre."""
 
     def read(index, scale, vectors):
+        vin3 = _vector(vectors, f"v(p{index}vin3)")
         vout = _vector(vectors, f"v(p{index}vout)")
         centre, q = band_pass_centre(scale, vout)
-        return centre, q, tone_q(scale, _vector(vectors, f"v(p{index}vin3)"), vout, tones, offsets_deg)
+        return centre, q, tone_q(scale, vin3, vout, tones, offsets_deg), centre_angle_deg(scale, vin3, vout, centre)
 
     return read
 
@@ -728,7 +738,7 @@ def nominal_checks(session, data, folder):
     finally:
         simulator.close()
     checks = data["checks"]
-    checks["part_f0_hz"], checks["part_q"], checks["part_q_read"] = results[CODE_DEFAULT]
+    checks["part_f0_hz"], checks["part_q"], checks["part_q_read"], checks["part_centre_angle_deg"] = results[CODE_DEFAULT]
     checks["interpolation_pct"] = {
         str(code): 100.0 * (results[100 + code][0] / results[code][0] - 1.0) for code in CHECK_CODES
     }
@@ -786,6 +796,7 @@ def main_nominal():
     for name in ("transistor", "model_filter", "part"):
         print(f"{name}_q = {checks[f'{name}_q']:.4f}")
         print(f"{name}_q_read_pct = {100.0 * (checks[f'{name}_q_read'] / checks[f'{name}_q'] - 1.0):.3f}")
+        print(f"{name}_centre_angle_deg = {checks[f'{name}_centre_angle_deg']:.3f}")
     for code, value in checks["interpolation_pct"].items():
         print(f"interpolation_code{code}_pct = {value:.4f}")
     print(f"part_angle_deg = {checks['part_angle_deg']:.3f}")
