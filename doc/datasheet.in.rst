@@ -153,7 +153,7 @@ Plots
 
 {{population}}
 
-The population run above was made on commit 336afcb, before the Q trim and the all-pass switch were added, and has not been repeated on this design. Its parts carry no Q trim, and its f0 figures come from a bias block and OTA that have since changed.
+The population run above is ``make population`` on commit f6c2da3, with the f0 trim and then the Q trim on every part. Eight of its 1,000 parts at ss_cold exceed the 5% held limit at -20 C and 1.62 V. Its Q after both trims stands 0.6% to 1.9% above 1 on average because the model reads Q low at the Q tones (the population's checks), so the q_trimmed row of the specification table gives Q after the trim on the transistor filter.
 
 Verification scope
 ------------------

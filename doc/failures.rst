@@ -251,3 +251,9 @@ Held drift left to the trim's quantisation
 
 Trim sweep on a failed operating point
    With the new target the trim held code 18 at ff_hot, and its sweep at -20 C and 1.62 V failed every stepping method. ngspice's transient fallback left the output dead, and the trim stopped with no -3 dB points. The trim's sweep now solves with klu and a 10 Tohm shunt, as the sweep bench does, and solves a dead sweep again with the sparse solver.
+
+Held error at ss_cold in the population
+   ``make population`` on commit f6c2da3 put 8 of 1,000 parts at ss_cold beyond the specification's 5% held limit, all at -20 C and 1.62 V (worst -5.108%), and none at tt or ff_hot. At ss_cold f0 falls 4.92% there from its trimmed value, and the trim lands only 0.36% above the tone on average instead of about 0.9%, because the filter's lag at its band-pass centre is 3.85 degrees at ss_cold against the 4.25 degrees at tt from which the design phase offset was taken. The 8 parts are those whose quantisation left them 0.09% to 0.25% below the tone. The model's lag at ss_cold agrees with the transistor filter's within 0.04 degrees (the population's checks), so the miss belongs to the design and not to the model. Not mended: a larger target shift would move the ff_hot parts, which reach +4.77% at 85 C and 1.98 V, toward +5%, and the drift itself needs the bias term against PTAT that Design review, P1, describes, which is not designed.
+
+Q after both trims on the population's parts
+   The same run leaves Q after both trims at 1.004 to 1.023 at tt, 1.009 to 1.028 at ss_cold and 0.997 to 1.014 at ff_hot, so 47 parts at tt and 405 at ss_cold lie above the project's 1.02 (q_trimmed). The Q trim stops where its two-tone reading gives 1, and on the core model that reading runs low. On the sweep at code 31 the model reads 1.25%, 0.34% and 1.53% below its -3 dB Q at tt, ss_cold and ff_hot, where the transistor filter reads -0.01%, +0.29% and +0.37%. The part's buffer and bias sources add almost nothing, since the model filter, with the transistor buffer and bias block, reads within 0.07% of the part. Where in the core model the error sits was not traced. Its poles and zeros are fitted at 1 kHz and 61.24 kHz only, while the tones lie at 39 and 98 kHz, and Q moves by about 1% for each 0.5 degree of phase error between the tones. The transistor filter's own Q trim ends at 1.005, 0.9994 and 0.9992 (q_trimmed, whole run of commit 6dbf054). Not mended: the model fit is unchanged, so the population's Q after both trims stands about 1.4% high at tt and 1.9% at ss_cold. Its f0 figures are not affected beyond the Q trim's own f0 shift of at most 0.22%.
