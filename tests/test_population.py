@@ -21,7 +21,10 @@ from tolquad.model.population import (
     error_pct,
     read_samples,
     run_parts,
+    centre_angle_deg,
     summary,
+    tone_q,
+    tone_sweep_deck,
     trim_parts,
 )
 from tolquad.model.raw import read_raw
@@ -132,6 +135,9 @@ def test_ideal_parts_trim_to_their_known_code(tmp_path):
     # the 1 kOhm source into C1 leaves the ideal part's Q 1.14% under 1, so the Q trim takes it one
     # step up; the damped part sits 1.8% over 1 and goes one step down
     assert plain.q_untrimmed == pytest.approx(0.9886, abs=0.001)
+    # the sources' share of the damping falls with f0, so Q at code 31 sits a little higher
+    assert plain.untrimmed_q == pytest.approx(0.9896, abs=0.001)
+    assert damped.untrimmed_q == pytest.approx(1.0303 * plain.untrimmed_q, rel=2e-3)
     assert plain.q_code == raised.q_code == Q_CODE_DEFAULT + 1
     assert damped.failures == []
     assert damped.q_untrimmed == pytest.approx(1.0303 * plain.q_untrimmed, rel=2e-3)
@@ -147,6 +153,7 @@ def test_ideal_parts_trim_to_their_known_code(tmp_path):
     figures = summary({"corner": "ideal", "outcomes": [asdict(outcome) for outcome in outcomes.values()]})
     assert (figures["parts"], figures["failed"], figures["complete"]) == (4, 1, 3)
     assert sorted(figures["q_codes"]) == [7, 9, 9]
+    assert figures["untrimmed_q"].size == 3 and figures["q_shift"].size == 3
 
 
 def test_missing_model_fails(tmp_path, monkeypatch):
@@ -206,6 +213,33 @@ def test_a_failed_simulation_stops_the_run():
     with pytest.raises(SimulationError, match="exited"):
         trim_parts(measure, outcomes)
     assert all(outcome.code is None and not outcome.failures for outcome in outcomes.values())
+
+
+# the Q read from a sweep's phases at the Q tones
+
+def test_tone_q_reads_an_ideal_band_pass():
+    frequency = np.logspace(4.0, math.log10(4e5), 1601)
+    tones = q_tones(F0_TARGET_HZ)
+    vin3 = np.full(frequency.size, 0.9 + 0.1j)
+    vout = vin3 * inverted_band_pass(frequency, 0.98 * F0_TARGET_HZ, 1.04)
+    assert tone_q(frequency, vin3, vout, tones, (0.0, 0.0)) == pytest.approx(1.04, rel=1e-4)
+    # a phase error shared by both tones costs little with the pole near the centre
+    assert tone_q(frequency, vin3, vout, tones, (-1.0, -1.0)) == pytest.approx(1.04, rel=0.01)
+    # the angle at the centre is the lag alone
+    lagged = vout * np.exp(-1j * np.radians(2.5 * frequency / F0_TARGET_HZ))
+    centre = band_pass_centre(frequency, lagged)[0]
+    assert centre_angle_deg(frequency, vin3, lagged, centre) == pytest.approx(-2.5 * centre / F0_TARGET_HZ, abs=0.01)
+    with pytest.raises(PopulationError, match="misses"):
+        tone_q(frequency[frequency < 9e4], vin3[frequency < 9e4], vout[frequency < 9e4], tones, (0.0, 0.0))
+    with pytest.raises(MeasurementError):
+        tone_q(frequency, vin3, -vout, tones, (0.0, 0.0))
+
+
+def test_tone_sweep_deck_refuses_an_unknown_deck():
+    deck = "save v(vout)\nac dec 400 10k 400k\nwrdata sweep.txt vr(vout) vi(vout)\n"
+    assert tone_sweep_deck(deck).count("vin3") == 3
+    with pytest.raises(PopulationError):
+        tone_sweep_deck(deck.replace("save v(vout)", "save all"))
 
 
 # the draw from the mismatch samples

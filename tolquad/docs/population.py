@@ -27,6 +27,18 @@ def _span(values, digits=3):
     return f"{values.min():+.{digits}f} to {values.max():+.{digits}f}"
 
 
+def _q_span(values):
+    return f"{values.min():.4f} to {values.max():.4f}"
+
+
+def _q_sigma(values):
+    return f"{100 * values.std(ddof=1) / values.mean():.3f}"
+
+
+def _reading_pct(nominal, key):
+    return 100.0 * (nominal[f"{key}_q_read"] / nominal[f"{key}_q"] - 1.0)
+
+
 def _table(header, rows):
     widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
     rule = "  ".join("=" * width for width in widths)
@@ -68,13 +80,17 @@ def write_report(results):
         ["trimmed error (%), sigma"] + [f"{f['trimmed'].std(ddof=1):.3f}" for f in figures],
         ["trimmed error (%), range"] + [_span(f["trimmed"]) for f in figures],
         ["parts beyond 2 % trimmed"] + [count(f["trimmed"], 2.0) for f in figures],
-        ["Q before the Q trim, mean"] + [f"{f['q_untrimmed'].mean():.4f}" for f in figures],
-        ["Q before the Q trim, range"] + [f"{f['q_untrimmed'].min():.4f} to {f['q_untrimmed'].max():.4f}" for f in figures],
+        ["Q at code 31, mean"] + [f"{f['untrimmed_q'].mean():.4f}" for f in figures],
+        ["Q at code 31, range"] + [_q_span(f["untrimmed_q"]) for f in figures],
+        ["Q after the f0 trim, mean"] + [f"{f['q_untrimmed'].mean():.4f}" for f in figures],
+        ["Q after the f0 trim, sigma (%)"] + [_q_sigma(f["q_untrimmed"]) for f in figures],
+        ["Q after the f0 trim, range"] + [_q_span(f["q_untrimmed"]) for f in figures],
         ["Q code, range"] + [f"{f['q_codes'].min()} to {f['q_codes'].max()}" for f in figures],
-        ["Q after the Q trim, mean"] + [f"{f['q_trimmed'].mean():.4f}" for f in figures],
-        ["Q after the Q trim, sigma (%)"] + [f"{100 * f['q_trimmed'].std(ddof=1) / f['q_trimmed'].mean():.3f}" for f in figures],
-        ["Q after the Q trim, range"] + [f"{f['q_trimmed'].min():.4f} to {f['q_trimmed'].max():.4f}" for f in figures],
-        ["parts beyond 0.98 to 1.02 after the Q trim"] + [count(f["q_trimmed"] - 1.0, 0.02) for f in figures],
+        ["Q after both trims, mean"] + [f"{f['q_trimmed'].mean():.4f}" for f in figures],
+        ["Q after both trims, sigma (%)"] + [_q_sigma(f["q_trimmed"]) for f in figures],
+        ["Q after both trims, range"] + [_q_span(f["q_trimmed"]) for f in figures],
+        ["parts beyond 0.98 to 1.02 after both trims"] + [count(f["q_trimmed"] - 1.0, 0.02) for f in figures],
+        ["f0 shift by the Q trim (%), range"] + [_span(f["q_shift"]) for f in figures],
     ]
     for temp, vdd in EXTREMES:
         name = condition_name(temp, vdd)
@@ -93,10 +109,17 @@ def write_report(results):
         for name in ("c1_pf", "c2_pf")
     )
     checks = [
-        ["transistor filter (kHz)"] + [f"{c['nominal']['transistor_f0_hz'] / 1e3:.3f}" for c in corners],
-        ["model filter (kHz)"] + [f"{c['nominal']['model_filter_f0_hz'] / 1e3:.3f}" for c in corners],
-        ["population part (kHz)"] + [f"{c['nominal']['part_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["transistor filter, f0 (kHz)"] + [f"{c['nominal']['transistor_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["model filter, f0 (kHz)"] + [f"{c['nominal']['model_filter_f0_hz'] / 1e3:.3f}" for c in corners],
+        ["population part, f0 (kHz)"] + [f"{c['nominal']['part_f0_hz'] / 1e3:.3f}" for c in corners],
     ]
+    filters = (("transistor", "transistor filter"), ("model_filter", "model filter"), ("part", "population part"))
+    for key, label in filters:
+        checks.append([f"{label}, Q"] + [f"{c['nominal'][f'{key}_q']:.4f}" for c in corners])
+    for key, label in filters:
+        checks.append([f"{label}, angle at f0 (deg)"] + [f"{c['nominal'][f'{key}_centre_angle_deg']:+.3f}" for c in corners])
+    for key, label in filters:
+        checks.append([f"{label}, Q reading error (%)"] + [f"{_reading_pct(c['nominal'], key):+.3f}" for c in corners])
     checks.append(["tone angle with f0 on the tone (deg)"] + [f"{c['nominal']['part_angle_deg']:+.3f}" for c in corners])
     checks.append(
         ["trim shift from it (%)"]
@@ -107,6 +130,11 @@ def write_report(results):
             [f"interpolation error at code {code} (%)"]
             + [f"{c['nominal']['interpolation_pct'][code]:+.3f}" for c in corners]
         )
+
+    model_to_part = max(abs(_reading_pct(c["nominal"], "model_filter") - _reading_pct(c["nominal"], "part")) for c in corners)
+    model_to_transistor = max(
+        abs(_reading_pct(c["nominal"], "model_filter") - _reading_pct(c["nominal"], "transistor")) for c in corners
+    )
 
     netlists = sorted({corner["netlist"] for corner in corners})
     lines = [
@@ -128,12 +156,14 @@ def write_report(results):
         "~~~~~~~",
         "",
         "Errors are in percent from 61.24 kHz. The untrimmed error is f0 at code 31 and the trimmed error f0 at "
-        "both chosen codes, both at 27 C and 1.8 V. Q before the Q trim is read at the chosen f0 code and Q "
-        "code 8, and Q after it at both chosen codes. A held error is f0 at both chosen codes at one of the four "
-        "crossings of -20 and 85 C with 1.62 and 1.98 V, and the worst held error is the largest of the four in "
-        "magnitude, sign kept. The specification holds the trimmed error within 2 % and the held error within "
-        "5 % (3 % as a stretch). The untrimmed rows count every part whose code-31 sweep has a band-pass centre, "
-        "and the other rows every part that was measured throughout.",
+        "both chosen codes, both at 27 C and 1.8 V. Q is read from the same sweeps at code 31 and Q code 8, "
+        "after the f0 trim at the chosen f0 code and Q code 8, and after both trims at both chosen codes. The "
+        "f0 shift by the Q trim compares f0 after both trims with f0 after the f0 trim. A held error is f0 at "
+        "both chosen codes at one of the four crossings of -20 and 85 C with 1.62 and 1.98 V, and the worst held "
+        "error is the largest of the four in magnitude, sign kept. The specification holds the trimmed error "
+        "within 2 % and the held error within 5 % (3 % as a stretch), and the project holds Q after both trims "
+        "within 0.98 to 1.02. The untrimmed error and Q at code 31 count every part whose code-31 sweep has a "
+        "band-pass centre, and the other rows every part that was measured throughout.",
         "",
     ]
     lines += _table(["figure"] + names, rows)
@@ -211,10 +241,20 @@ def write_report(results):
         f"phase offset of {offset:+.3f} deg, which was measured on the transistor filter at tt. The nominal part's "
         "angle with its band-pass centre on the tone is read from tone transients at the two codes that bracket "
         "61.24 kHz. Where it differs from the stored offset, the trim moves f0 by the difference over the "
-        "angle's slope (the trim shift row), and the trimmed error's mean in the results follows that shift.",
+        "angle's slope (the trim shift row), and the trimmed error's mean in the results follows that shift. "
+        "The angle at f0 rows give the same angle from each filter's code-31 sweep at its own band-pass centre, "
+        "so the lag of the model can be set against the transistor filter's at every corner.",
+        "",
+        "The Q trim leaves a part where its two-tone reading gives Q = 1. The Q reading error is the Q that the "
+        "two Q tones give from the phases of the code-31 sweep, with the stored offsets, less the -3 dB Q of "
+        "the same sweep. The stored offsets were measured on the transistor filter at tt, so its error there is "
+        "near zero. Where a part reads Q low, the Q trim sets its Q high by about as much, and Q after both "
+        "trims in the results follows that error. The model filter, which has the same core model inside the "
+        "transistor bias block and buffer, differs from the population part in its reading error by at most "
+        f"{model_to_part:.2f} % at any corner, and from the transistor filter by up to {model_to_transistor:.2f} %.",
         "",
     ]
-    lines += _table(["f0 at code 31, or check"] + names, checks)
+    lines += _table(["code 31, or check"] + names, checks)
     minutes = results["minutes"]
     lines += [
         "",
@@ -236,12 +276,12 @@ def plot(results, corners, figures):
         ("untrimmed", "untrimmed error at code 31 (%)", None),
         ("trimmed", "trimmed error (%)", 2.0),
         ("worst", "worst held error (%)", 5.0),
-        ("q_untrimmed", "Q before the Q trim", None),
-        ("q_trimmed", "Q after the Q trim", None),
+        ("untrimmed_q", "Q at code 31", None),
+        ("q_untrimmed", "Q after the f0 trim", None),
+        ("q_trimmed", "Q after both trims", None),
     ]
     figure, grid = plt.subplots(2, 3, figsize=(9.0, 5.6), dpi=90)
     axes = list(grid.flat)
-    axes[-1].set_visible(False)
     for axis, (key, label, limit) in zip(axes, panels):
         values = np.concatenate([f[key] for f in figures])
         bins = np.linspace(values.min(), values.max(), 41)
