@@ -16,6 +16,7 @@ module dvcccta_va(y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss);
     inout y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss;
     electrical y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss;
     electrical dx, d1, d2;  // the controlling voltages after their excess-phase poles
+    electrical ax, a1, a2;  // the same after their delays
 
     // equation 2 with weak-inversion slope factors in place of the bipolar 1:
     // Rx = nx VT / (2 IB1), gm1 = IB2 / (2 n1 VT), gm2 = IB2 / (2 n2 VT)
@@ -25,13 +26,17 @@ module dvcccta_va(y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss);
     // equation 12: voltage transfer from y1 - y2 to x, current transfer from x to z
     parameter real alpha = 1.0 from (0:inf);
     parameter real beta = 1.0 from (0:inf);
-    // excess phase and droop of each transconductance at f0, as one pole and one zero
+    // droop and excess phase of each transconductance over the band, as one pole and one zero
+    // and a first-order all-pass (1 - s delay)/(1 + s delay) for the delay of its inner loop
     parameter real taux = 0.0 from [0:inf);
     parameter real zerox = 0.0;
+    parameter real delayx = 0.0 from [0:inf);
     parameter real tau1 = 0.0 from [0:inf);
     parameter real zero1 = 0.0;
+    parameter real delay1 = 0.0 from [0:inf);
     parameter real tau2 = 0.0 from [0:inf);
     parameter real zero2 = 0.0;
+    parameter real delay2 = 0.0 from [0:inf);
     // node capacitances to vss: the y inputs, the z node (Z, o1 and the OTA input), the o2 output
     parameter real cy1 = 0.0 from [0:inf);
     parameter real cy2 = 0.0 from [0:inf);
@@ -68,24 +73,30 @@ module dvcccta_va(y1, y2, x, z, o1, o2, vref, vref2, ib1, ibd, ib2, ap, vss);
         gm1 = gm1 * (1.0 + (share1 - 1.0) * high);
         gm2 = ib2_in / (2.0 * n2 * $vt);
 
-        // equation 1: X follows alpha (y1 - y2), less its offset, through its pole and zero
+        // equation 1: X follows alpha (y1 - y2), less its offset, through its pole, zero and delay
         vd = alpha * (V(y1, y2) - vosx);
         I(dx) <+ V(dx) + taux * ddt(V(dx));
         I(dx) <+ -(vd + zerox * ddt(vd));
         // IX flows out of X through Rx; x sits on vref in the filter, so IX lands on vref
-        ix = (V(dx) - V(x, vref)) / rx;
+        I(ax) <+ V(ax) + delayx * ddt(V(ax));
+        I(ax) <+ -(V(dx) - delayx * ddt(V(dx)));
+        ix = (V(ax) - V(x, vref)) / rx;
         I(vss, x) <+ ix;
         // Z copies IX
         I(vss, z) <+ beta * ix;
 
-        // the OTA: o1 and o2 sink gm (vz - vref2), each through its own pole and gain
+        // the OTA: o1 and o2 sink gm (vz - vref2), each through its own pole, zero, delay and gain
         vz = V(z, vref2);
         I(d1) <+ V(d1) + tau1 * ddt(V(d1));
         I(d1) <+ -(vz + zero1 * ddt(vz));
         I(d2) <+ V(d2) + tau2 * ddt(V(d2));
         I(d2) <+ -(vz - vos2 + zero2 * ddt(vz));
-        I(o1, vss) <+ gm1 * V(d1);
-        I(o2, vss) <+ gm2 * V(d2);
+        I(a1) <+ V(a1) + delay1 * ddt(V(a1));
+        I(a1) <+ -(V(d1) - delay1 * ddt(V(d1)));
+        I(a2) <+ V(a2) + delay2 * ddt(V(a2));
+        I(a2) <+ -(V(d2) - delay2 * ddt(V(d2)));
+        I(o1, vss) <+ gm1 * V(a1);
+        I(o2, vss) <+ gm2 * V(a2);
         I(o2, vref) <+ go2 * V(o2, vref);
 
         // node capacitances

@@ -7,7 +7,7 @@ import pytest
 
 from tolquad.model.fit import (
     FIT_HZ,
-    LOW_HZ,
+    FREQUENCIES,
     Block,
     FitError,
     Parameters,
@@ -16,8 +16,8 @@ from tolquad.model.fit import (
     model_card,
     model_filter,
     model_session,
+    excess_phase,
     o1_share,
-    pole_zero,
     read_block,
 )
 from tolquad.tester.record import RecordError
@@ -33,28 +33,35 @@ KNOWN = Parameters(
     cy1=260e-15, cy2=270e-15, cz=300e-15, co2=40e-15, go2=8e-9,
     vosx=0.9e-3, vos2=-0.3e-3,
     rb1=3.3e6, rbd=1.2e6, rb2=1.0e6,
+    delayx=0.13e-6, delay1=0.1e-6, delay2=0.1e-6,
 )
 IB1, IBD, IB2 = 155e-9, 500e-9, 584e-9
 VREF, VREF2 = 1.12, 0.9
 
 
-def section(a, b, omega=OMEGA):
-    return (1 + 1j * omega * a) / (1 + 1j * omega * b)
+OMEGAS = 2 * math.pi * np.array(FREQUENCIES)
 
 
-def test_pole_zero_known_answer():
-    for taux, zerox in ((1.1e-6, 0.65e-6), (0.15e-6, -0.04e-6), (0.3e-6, 0.0)):
-        transfer = np.array([section(zerox, taux, 2 * math.pi * LOW_HZ), section(zerox, taux)])
-        gain, pole, zero = pole_zero(3e-6 * transfer)
+def section(a, b, omega=OMEGA, delay=0.0):
+    return (1 + 1j * omega * a) / (1 + 1j * omega * b) * (1 - 1j * omega * delay) / (1 + 1j * omega * delay)
+
+
+def test_excess_phase_known_answer():
+    for taux, zerox, delay in ((1.1e-6, 0.65e-6, 0.0), (0.15e-6, -0.04e-6, 0.1e-6), (0.3e-6, 0.0, 0.0),
+                               (2.5e-6, 2.2e-6, 0.13e-6)):
+        gain, pole, zero, fitted_delay = excess_phase(3e-6 * section(zerox, taux, OMEGAS, delay))
         assert gain == pytest.approx(3e-6, rel=1e-6)
         assert pole == pytest.approx(taux, rel=1e-3, abs=1e-12)
         assert zero == pytest.approx(zerox, rel=1e-3, abs=1e-12)
+        assert fitted_delay == pytest.approx(delay, rel=1e-3, abs=1e-12)
 
 
-def test_pole_zero_lead_gives_no_unstable_pole():
-    transfer = np.array([1.0, cmath.rect(1.0, math.radians(5.0))])
-    gain, pole, zero = pole_zero(transfer)
+def test_excess_phase_lead_gives_no_unstable_pole_or_delay():
+    lead = math.tan(math.radians(5.0)) / OMEGA
+    transfer = np.array([cmath.rect(1.0, math.atan(omega * lead)) for omega in OMEGAS])
+    gain, pole, zero, delay = excess_phase(transfer)
     assert pole == 0.0
+    assert delay == 0.0
     assert zero > 0.0
     assert math.degrees(math.atan(OMEGA * zero)) == pytest.approx(5.0, rel=0.02)
 
@@ -66,15 +73,18 @@ def synthetic_block(parameters=KNOWN, gx_scale=1.0):
     gm1 = IB2 / (2 * p.n1 * VT)
     gm2 = IB2 / (2 * p.n2 * VT)
     vcm = 0.9
-    admittance = {drive: {pin: np.zeros(2, complex) for pin in ("y1", "y2", "z", "lp")} for drive in ("y1", "y2", "z", "lp")}
-    for index, omega in enumerate((2 * math.pi * LOW_HZ, OMEGA)):
-        x = gx * section(p.zerox, p.taux, omega)
+    admittance = {
+        drive: {pin: np.zeros(len(FREQUENCIES), complex) for pin in ("y1", "y2", "z", "lp")}
+        for drive in ("y1", "y2", "z", "lp")
+    }
+    for index, omega in enumerate(OMEGAS):
+        x = gx * section(p.zerox, p.taux, omega, p.delayx)
         admittance["y1"]["z"][index] = x
         admittance["y2"]["z"][index] = -x
         admittance["y1"]["y1"][index] = -1j * omega * p.cy1
         admittance["y2"]["y2"][index] = -1j * omega * p.cy2
-        admittance["z"]["z"][index] = -(gm1 * section(p.zero1, p.tau1, omega) + 1j * omega * p.cz)
-        admittance["z"]["lp"][index] = -gm2 * section(p.zero2, p.tau2, omega)
+        admittance["z"]["z"][index] = -(gm1 * section(p.zero1, p.tau1, omega, p.delay1) + 1j * omega * p.cz)
+        admittance["z"]["lp"][index] = -gm2 * section(p.zero2, p.tau2, omega, p.delay2)
         admittance["lp"]["lp"][index] = -(p.go2 + 1j * omega * p.co2)
     iz0 = -gx * p.vosx
     ilp0 = gm2 * p.vos2 - p.go2 * (vcm - VREF)

@@ -216,8 +216,8 @@ def write_report(results):
         "production trim.",
         "",
         "A part draws the figures that the block benches print under mismatch: IB1, IB2, the slope factors, the "
-        "pole and zero of the X stage and of the OTA, the node capacitances, go2, the two input offsets and C1 "
-        "and C2. Each sample's deviation from the samples' mean is taken as a ratio for the positive figures and "
+        "pole, zero and delay of the X stage and of the OTA, the node capacitances, go2, the two input offsets "
+        "and C1 and C2. Each sample's deviation from the samples' mean is taken as a ratio for the positive figures and "
         "as a difference for the zeros and offsets. Parts are drawn from a normal distribution with the "
         "covariance of those deviations, so correlations such as that of gm1 with gm2 are kept, and the "
         "deviations are applied to the nominal parameters of every temperature, supply and code. The samples "

@@ -5,8 +5,11 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 from .. import CODE_DEFAULT, F0_TARGET_HZ, Q_CODE_DEFAULT
+from ..tester.offset import TARGET_ABOVE_PCT
+from ..tester.qphase import q_tones
 from ..tester.record import RecordError, read_wrdata
 from ..seeded import NO_TRANSIENT_OP, refuse_transient_op
 from ..spice import ROOT, Session, SimulationError
@@ -17,6 +20,11 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 FIT_HZ = F0_TARGET_HZ
 LOW_HZ = 1e3
+# the Q trim reads the phase at both tones, so the excess phase is fitted across them as well
+TONES_HZ = q_tones(F0_TARGET_HZ * (1.0 + TARGET_ABOVE_PCT / 100.0))
+FREQUENCIES = (LOW_HZ, TONES_HZ[0], FIT_HZ, TONES_HZ[1])
+LOW, FIT = FREQUENCIES.index(LOW_HZ), FREQUENCIES.index(FIT_HZ)
+DELAY_GRID = np.linspace(0.0, 2e-6, 401)
 DRIVES = ("y1", "y2", "z", "lp")
 
 
@@ -45,6 +53,9 @@ class Parameters:
     rb1: float
     rbd: float
     rb2: float
+    delayx: float = 0.0
+    delay1: float = 0.0
+    delay2: float = 0.0
     # o1 with ap high against o1 with ap low
     share1: float = 1.0
 
@@ -67,7 +78,7 @@ class Block:
     ilp0: float
     c1: float
     c2: float
-    # pin current out of the core per volt at each driven pin, at LOW_HZ and FIT_HZ
+    # pin current out of the core per volt at each driven pin, at FREQUENCIES
     admittance: dict
 
     def thermal_voltage(self):
@@ -118,17 +129,20 @@ def block_deck(temp, vdd, code, fixture=None, ap=0):
     """The core with its signal pins held; x on vref as in the filter.
 
     Each pin is held through a zero-volt source, so i(va...) is the current out of that pin.
-    z follows vref2, where the filter holds it at dc, and lp, y1 and y2 sit at the common mode.
-    The fixture feeds bib1, bibd and bib2 and drives vref and vref2; by default it is the
+    z sits at the dc level of vref2, where the filter holds it, and lp, y1 and y2 at the common
+    mode. The fixture feeds bib1, bibd and bib2 and drives vref and vref2; by default it is the
     transistor bias block and the core.
     """
     runs = []
     for drive in DRIVES:
         source = {"y1": "vhy1", "y2": "vhy2", "z": "vhz", "lp": "vhlp"}[drive]
+        currents = " ".join(f"real(i(va{pin})) imag(i(va{pin}))" for pin in DRIVES)
         runs.append(
             f"alter {source} acmag=1\n"
             f"ac lin 3 {LOW_HZ:g} {FIT_HZ:g}\n"
-            f"wrdata ac_{drive}.txt " + " ".join(f"real(i(va{pin})) imag(i(va{pin}))" for pin in DRIVES) + "\n"
+            f"wrdata ac_{drive}.txt {currents}\n"
+            f"ac lin 3 {TONES_HZ[0]:.9g} {TONES_HZ[1]:.9g}\n"
+            f"wrdata ac_{drive}_tones.txt {currents}\n"
             f"alter {source} acmag=0\n"
         )
     return (
@@ -143,7 +157,11 @@ def block_deck(temp, vdd, code, fixture=None, ap=0):
         "valp lp hlp 0\n"
         "vhy1 hy1 0 dc {vcm} ac 0\n"
         "vhy2 hy2 0 dc {vcm} ac 0\n"
-        "ez qz 0 vref2 0 1\n"
+        "* z follows vref2 at dc only: in the filter vref2 moves with z through the OTA's input pair,\n"
+        "* about 1% at the tones, and the OTA sees only the difference\n"
+        "rzdc vref2 vref2dc 1g\n"
+        "czdc vref2dc 0 1\n"
+        "ez qz 0 vref2dc 0 1\n"
         "vhz hz qz dc 0 ac 0\n"
         "vhlp hlp 0 dc {vcm} ac 0\n"
         "vhc1 c1 0 dc 0 ac 1\n"
@@ -159,7 +177,7 @@ def block_deck(temp, vdd, code, fixture=None, ap=0):
     )
 
 
-BLOCK_OUTPUTS = ["block_op.txt", "caps.txt"] + [f"ac_{drive}.txt" for drive in DRIVES]
+BLOCK_OUTPUTS = ["block_op.txt", "caps.txt"] + [f"ac_{drive}{part}.txt" for drive in DRIVES for part in ("", "_tones")]
 
 
 def read_block(folder, temp):
@@ -168,13 +186,17 @@ def read_block(folder, temp):
     ib1, ibd, ib2, vib1, vibd, vib2, vref, vref2, vcm, iz0, ilp0 = (float(value[0]) for value in values)
     admittance = {}
     for drive in DRIVES:
-        frequency, columns = read_wrdata(folder / f"ac_{drive}.txt", 2 * len(DRIVES))
+        points = {}
         # ngspice's lin sweep of two points gives one, so three are run and the ends kept
-        if frequency.size != 3 or not np.allclose(frequency[[0, 2]], [LOW_HZ, FIT_HZ], rtol=1e-6):
-            raise RecordError(f"ac_{drive}.txt: expected three points from {LOW_HZ:g} to {FIT_HZ:g} Hz")
-        admittance[drive] = {
-            pin: (columns[2 * index] + 1j * columns[2 * index + 1])[[0, 2]] for index, pin in enumerate(DRIVES)
-        }
+        for part, ends in (("", (LOW_HZ, FIT_HZ)), ("_tones", TONES_HZ)):
+            name = f"ac_{drive}{part}.txt"
+            frequency, columns = read_wrdata(folder / name, 2 * len(DRIVES))
+            if frequency.size != 3 or not np.allclose(frequency[[0, 2]], ends, rtol=1e-6):
+                raise RecordError(f"{name}: expected three points from {ends[0]:g} to {ends[1]:g} Hz")
+            for index, pin in enumerate(DRIVES):
+                values = columns[2 * index] + 1j * columns[2 * index + 1]
+                points.setdefault(pin, {}).update({ends[0]: values[0], ends[1]: values[2]})
+        admittance[drive] = {pin: np.array([points[pin][hz] for hz in FREQUENCIES]) for pin in DRIVES}
     frequency, (c1, c2) = read_wrdata(folder / "caps.txt", 2)
     omega = 2.0 * math.pi * frequency[-1]
     return Block(
@@ -182,53 +204,80 @@ def read_block(folder, temp):
     )
 
 
-def pole_zero(transfer):
-    """Gain, pole and zero time constants of g (1 + s zero) / (1 + s pole) through `transfer`.
+def excess_phase(transfer):
+    """Gain, pole, zero and delay of g (1 + s zero)/(1 + s pole) (1 - s delay)/(1 + s delay) through `transfer`.
 
-    transfer holds the values at LOW_HZ and FIT_HZ. H (1 + j w pole) = g + j w (g zero) is linear
-    in g, g zero and pole, so the four real equations are solved by least squares. A pole below
-    zero would be unstable, so it is then held at zero and the zero carries the phase alone.
+    transfer holds the values at FREQUENCIES. For a given delay, H (1 + s delay)/(1 - s delay)
+    (1 + j w pole) = g + j w (g zero) is linear in g, g zero and pole and is solved by least squares;
+    the delay is the one that leaves the smallest relative misfit, found on a grid and then refined.
+    A pole below zero would be unstable, so it is then held at zero and the zero carries the phase.
     """
-    omegas = 2.0 * math.pi * np.array([LOW_HZ, FIT_HZ])
+    omegas = 2.0 * math.pi * np.array(FREQUENCIES)
     values = np.asarray(transfer, dtype=complex)
-    rows = np.column_stack([np.ones(2), 1j * omegas, -1j * omegas * values])
-    system = np.vstack([rows.real, rows.imag])
-    target = np.concatenate([values.real, values.imag])
-    (gain, gain_zero, pole), *_ = np.linalg.lstsq(system, target, rcond=None)
-    if pole < 0.0:
-        (gain, gain_zero), *_ = np.linalg.lstsq(system[:, :2], target, rcond=None)
-        pole = 0.0
-    if gain == 0.0:
-        return 0.0, 0.0, 0.0
-    return float(gain), float(pole), float(gain_zero / gain)
+
+    def solve(delay):
+        shifted = values * (1.0 + 1j * omegas * delay) / (1.0 - 1j * omegas * delay)
+        rows = np.column_stack([np.ones(omegas.size), 1j * omegas, -1j * omegas * shifted])
+        system = np.vstack([rows.real, rows.imag])
+        target = np.concatenate([shifted.real, shifted.imag])
+        (gain, gain_zero, pole), *_ = np.linalg.lstsq(system, target, rcond=None)
+        if pole < 0.0:
+            (gain, gain_zero), *_ = np.linalg.lstsq(system[:, :2], target, rcond=None)
+            pole = 0.0
+        zero = gain_zero / gain if gain != 0.0 else 0.0
+        return float(gain), float(pole), float(zero)
+
+    def misfit(delay):
+        gain, pole, zero = solve(delay)
+        model = gain * section(omegas, pole, zero, delay)
+        return float(np.sum(np.abs(model / values - 1.0) ** 2))
+
+    if not np.all(np.isfinite(values)) or np.any(values == 0.0):
+        return 0.0, 0.0, 0.0, 0.0
+    errors = [misfit(delay) for delay in DELAY_GRID]
+    best = int(np.argmin(errors))
+    step = DELAY_GRID[1] - DELAY_GRID[0]
+    low, high = max(0.0, DELAY_GRID[best] - step), DELAY_GRID[best] + step
+    delay = optimize.minimize_scalar(misfit, bounds=(low, high), method="bounded", options={"xatol": 1e-12}).x
+    if misfit(DELAY_GRID[best]) < misfit(delay):
+        delay = DELAY_GRID[best]
+    gain, pole, zero = solve(delay)
+    return gain, pole, zero, float(delay)
+
+
+def section(omegas, pole, zero, delay):
+    """(1 + s zero)/(1 + s pole) (1 - s delay)/(1 + s delay) at s = j omegas."""
+    s = 1j * np.asarray(omegas)
+    return (1.0 + s * zero) / (1.0 + s * pole) * (1.0 - s * delay) / (1.0 + s * delay)
 
 
 def fit(block):
     """Model parameters from the block measurements (equations 1 and 2 with slope factors)."""
     vt = block.thermal_voltage()
-    omega = 2.0 * math.pi * FIT_HZ
+    omegas = 2.0 * math.pi * np.array(FREQUENCIES)
+    omega = omegas[FIT]
     y = block.admittance
 
     # gX: Z current per volt of y1 - y2, with x on vref
     transfer_x = (y["y1"]["z"] - y["y2"]["z"]) / 2.0
-    gx, taux, zerox = pole_zero(transfer_x)
+    gx, taux, zerox, delayx = excess_phase(transfer_x)
     # o2 sinks current from lp
-    gm2, tau2, zero2 = pole_zero(-y["z"]["lp"])
+    gm2, tau2, zero2, delay2 = excess_phase(-y["z"]["lp"])
     # o1 damps z with the Z and o1 output conductances; o1 and o2 share the OTA's mirror nodes,
-    # so o1 takes o2's pole and zero
-    tau1, zero1 = tau2, zero2
-    low = 2.0 * math.pi * LOW_HZ
-    gm1 = -y["z"]["z"][0].real / ((1.0 + low * low * zero1 * tau1) / (1.0 + (low * tau1) ** 2))
+    # so o1 takes o2's pole, zero and delay, and its gain and cz are solved over every frequency
+    tau1, zero1, delay1 = tau2, zero2, delay2
+    damping = -y["z"]["z"]
+    rows = np.column_stack([section(omegas, tau1, zero1, delay1), 1j * omegas])
+    (gm1, cz), *_ = np.linalg.lstsq(np.vstack([rows.real, rows.imag]),
+                                    np.concatenate([damping.real, damping.imag]), rcond=None)
     for name, value in (("gx", gx), ("gm1", gm1), ("gm2", gm2), ("ib1", block.ib1), ("ib2", block.ib2)):
         if not value > 0.0:
             raise FitError(f"{name} = {value:.4g}: the core is not biased or not connected")
 
-    damping = gm1 * (1.0 + 1j * omega * zero1) / (1.0 + 1j * omega * tau1)
-    cz = (-y["z"]["z"][1].imag - damping.imag) / omega
-    co2 = -y["lp"]["lp"][1].imag / omega
-    go2 = max(0.0, -y["lp"]["lp"][0].real)
-    cy1 = -y["y1"]["y1"][1].imag / omega
-    cy2 = -y["y2"]["y2"][1].imag / omega
+    co2 = -y["lp"]["lp"][FIT].imag / omega
+    go2 = max(0.0, -y["lp"]["lp"][LOW].real)
+    cy1 = -y["y1"]["y1"][FIT].imag / omega
+    cy2 = -y["y2"]["y2"][FIT].imag / omega
 
     # offsets: at rest the z pin gives -gx vosx, the lp pin gm2 vos2 less what go2 draws
     vosx = -block.iz0 / gx
@@ -254,6 +303,9 @@ def fit(block):
         rb1=block.vib1 / block.ib1,
         rbd=block.vibd / block.ibd,
         rb2=block.vib2 / block.ib2,
+        delayx=delayx,
+        delay1=delay1,
+        delay2=delay2,
     )
 
 
@@ -348,7 +400,7 @@ def main():
     print(f"gm2_us = {block.ib2 / (2.0 * parameters.n2 * vt) * 1e6:.5g}")
     for key in ("nx", "n1", "n2"):
         print(f"{key} = {getattr(parameters, key):.5g}")
-    for key in ("taux", "zerox", "tau2", "zero2"):
+    for key in ("taux", "zerox", "delayx", "tau2", "zero2", "delay2"):
         print(f"{key}_ns = {getattr(parameters, key) * 1e9:.4g}")
     for key in ("cy1", "cy2", "cz", "co2"):
         print(f"{key}_ff = {getattr(parameters, key) * 1e15:.4g}")

@@ -53,17 +53,19 @@ WORKERS = 2
 SAMPLES = 30
 
 # printed by tolquad.model.fit --blocks: what a part draws, and whether its deviation is a ratio or a difference
-RELATIVE = ("ib1_na", "ib2_na", "nx", "n1", "n2", "taux_ns", "tau2_ns", "cy1_ff", "cy2_ff", "cz_ff", "co2_ff",
-            "go2_ns", "c1_pf", "c2_pf")
+RELATIVE = ("ib1_na", "ib2_na", "nx", "n1", "n2", "taux_ns", "delayx_ns", "tau2_ns", "delay2_ns", "cy1_ff", "cy2_ff",
+            "cz_ff", "co2_ff", "go2_ns", "c1_pf", "c2_pf")
 ABSOLUTE = ("zerox_ns", "zero2_ns", "vosx_mv", "vos2_mv")
 DRAWN = RELATIVE + ABSOLUTE
 SCALES = {"ib1_na": 1e-9, "ib2_na": 1e-9, "taux_ns": 1e-9, "tau2_ns": 1e-9, "zerox_ns": 1e-9, "zero2_ns": 1e-9,
-          "cy1_ff": 1e-15, "cy2_ff": 1e-15, "cz_ff": 1e-15, "co2_ff": 1e-15, "go2_ns": 1e-9, "c1_pf": 1e-12,
-          "c2_pf": 1e-12, "vosx_mv": 1e-3, "vos2_mv": 1e-3, "nx": 1.0, "n1": 1.0, "n2": 1.0}
+          "delayx_ns": 1e-9, "delay2_ns": 1e-9, "cy1_ff": 1e-15, "cy2_ff": 1e-15, "cz_ff": 1e-15, "co2_ff": 1e-15,
+          "go2_ns": 1e-9, "c1_pf": 1e-12, "c2_pf": 1e-12, "vosx_mv": 1e-3, "vos2_mv": 1e-3, "nx": 1.0, "n1": 1.0,
+          "n2": 1.0}
 # where each drawn figure lands among the model's parameters
-TARGETS = {"nx": ["nx"], "n1": ["n1"], "n2": ["n2"], "taux_ns": ["taux"], "zerox_ns": ["zerox"],
-           "tau2_ns": ["tau1", "tau2"], "zero2_ns": ["zero1", "zero2"], "cy1_ff": ["cy1"], "cy2_ff": ["cy2"],
-           "cz_ff": ["cz"], "co2_ff": ["co2"], "go2_ns": ["go2"], "vosx_mv": ["vosx"], "vos2_mv": ["vos2"]}
+TARGETS = {"nx": ["nx"], "n1": ["n1"], "n2": ["n2"], "taux_ns": ["taux"], "zerox_ns": ["zerox"], "delayx_ns": ["delayx"],
+           "tau2_ns": ["tau1", "tau2"], "zero2_ns": ["zero1", "zero2"], "delay2_ns": ["delay1", "delay2"],
+           "cy1_ff": ["cy1"], "cy2_ff": ["cy2"], "cz_ff": ["cz"], "co2_ff": ["co2"], "go2_ns": ["go2"],
+           "vosx_mv": ["vosx"], "vos2_mv": ["vos2"]}
 
 LINE = re.compile(r"^(\w+) = (\S+)$")
 

@@ -100,9 +100,9 @@ The procedure reports the untrimmed pole at code 31, the trimmed error, the chos
 
 ## Model
 
-model/dvcccta.va is the DVCCCTA written as its port equations for OpenVAF, in the notation of the reference paper (Section II, equations 1 and 2, and the non-ideal gains of Section IV, equation 12). X follows alpha (y1 - y2) through Rx, and Z copies IX with gain beta. o1 and o2 sink gm1 (vz - vref2) and gm2 (vz - vref2) with their own gains. Rx = nx VT/(2 IB1) and gm = IB2/(2 n VT) follow the bias currents that flow into the model's ib1 and ib2 pins, so the model tracks the trim code through the transistor bias block. Each transconductance carries one pole and one zero for its excess phase and droop at f0. The node capacitances at y1, y2, z and o2, the o2 output conductance and two input-referred offsets complete it. The model is continuous-time only.
+model/dvcccta.va is the DVCCCTA written as its port equations for OpenVAF, in the notation of the reference paper (Section II, equations 1 and 2, and the non-ideal gains of Section IV, equation 12). X follows alpha (y1 - y2) through Rx, and Z copies IX with gain beta. o1 and o2 sink gm1 (vz - vref2) and gm2 (vz - vref2) with their own gains. Rx = nx VT/(2 IB1) and gm = IB2/(2 n VT) follow the bias currents that flow into the model's ib1 and ib2 pins, so the model tracks the trim code through the transistor bias block. Each transconductance carries one pole and one zero for its droop and a first-order all-pass, (1 - s delay)/(1 + s delay), for the delay of its inner loop, so its excess phase holds across the band that the Q trim reads. The node capacitances at y1, y2, z and o2, the o2 output conductance and two input-referred offsets complete it. The model is continuous-time only.
 
-The model bench (`python3 -m tolquad.model.fit`, bench model of signoff/tolquad.toml) fits the model at each corner from block simulations on the same netlist as the other benches, the extracted core fed by the bias block. The core's signal pins are held through ammeters with x on vref. An operating point gives the bias currents and the offsets. AC runs at 1 kHz and at 61.24 kHz, driving y1, y2, z and lp in turn, give the Z current per volt of (y1 - y2) (gX, never the conductance seen at X), the damping at z (gm1 with the output conductances), the o2 current per volt of z (gm2), and the node admittances. Gain, pole and zero come from both frequencies by least squares, and o1 takes o2's pole and zero, since they share the OTA's mirror nodes. The bench then runs spice/tolquad.spice with the model in place of the core (the kit's C1 and C2, the bias block and the buffer as in the filter) and the transistor filter, both at code 31 as an AC sweep at vout from vin3. It prints each fitted parameter, model_f0_khz, transistor_f0_khz and bp_f0_error_pct, the model's band-pass centre against the transistors'. `make model` builds build/model/dvcccta.osdi, and CI stops if openvaf is missing.
+The model bench (`python3 -m tolquad.model.fit`, bench model of signoff/tolquad.toml) fits the model at each corner from block simulations on the same netlist as the other benches, the extracted core fed by the bias block. The core's signal pins are held through ammeters with x on vref and z at the dc level of vref2. z does not follow vref2 at AC, because in the filter vref2 moves with z by about 1% through the OTA's input pair and the OTA sees only the difference. An operating point gives the bias currents and the offsets. AC runs at 1 kHz, at both Q tones and at 61.24 kHz, driving y1, y2, z and lp in turn, give the Z current per volt of (y1 - y2) (gX, never the conductance seen at X), the damping at z (gm1 with the output conductances), the o2 current per volt of z (gm2), and the node admittances. Gain, pole, zero and delay come from the four frequencies by least squares, o1 takes o2's pole, zero and delay, since they share the OTA's mirror nodes, and o1's gain and cz are solved over the same four. The bench then runs spice/tolquad.spice with the model in place of the core (the kit's C1 and C2, the bias block and the buffer as in the filter) and the transistor filter, both at code 31 as an AC sweep at vout from vin3. It prints each fitted parameter, model_f0_khz, transistor_f0_khz and bp_f0_error_pct, the model's band-pass centre against the transistors'. `make model` builds build/model/dvcccta.osdi, and CI stops if openvaf is missing.
 
 ## Planted faults
 
