@@ -273,7 +273,14 @@ Trim sweep on a failed operating point
    With the new target the trim held code 18 at ff_hot, and its sweep at -20 C and 1.62 V failed every stepping method. ngspice's transient fallback left the output dead, and the trim stopped with no -3 dB points. The trim's sweep now solves with klu and a 10 Tohm shunt, as the sweep bench does, and solves a dead sweep again with the sparse solver. That retry has since gone: every operating point of the trim bench is seeded from the nominal solution at its own temperature and supply, a dead sweep is an error, and the trim bench reads the same codes and figures at tt as before (signoff sim of the trim bench at tt on commits 028ba9c and 8475a7c).
 
 Held error at ss_cold in the population
-   ``make population`` on commit f6c2da3 put 8 of 1,000 parts at ss_cold beyond the specification's 5% held limit, all at -20 C and 1.62 V (worst -5.108%), and none at tt or ff_hot. At ss_cold f0 falls 4.92% there from its trimmed value, and the trim lands only 0.36% above the tone on average instead of about 0.9%, because the filter's lag at its band-pass centre is 3.85 degrees at ss_cold against the 4.25 degrees at tt from which the design phase offset was taken. The 8 parts are those whose quantisation left them 0.09% to 0.25% below the tone. The model's lag at ss_cold agrees with the transistor filter's within 0.04 degrees (the population's checks), so the miss belongs to the design and not to the model. Not mended: a larger target shift would move the ff_hot parts, which reach +4.77% at 85 C and 1.98 V, toward +5%, and the drift itself needs the bias term against PTAT that Design review, P1, describes, which is not designed.
+   ``make population`` on commit f6c2da3 put 8 of 1,000 parts at ss_cold beyond the specification's 5% held limit, all at -20 C and 1.62 V (worst -5.108%), and none at tt or ff_hot. At ss_cold f0 falls 4.92% there from its trimmed value, and the trim lands only 0.36% above the tone on average instead of about 0.9%, because the filter's lag at its band-pass centre is 3.85 degrees at ss_cold against the 4.25 degrees at tt from which the design phase offset was taken. The 8 parts are those whose quantisation left them 0.09% to 0.25% below the tone. The model's lag at ss_cold agrees with the transistor filter's within 0.04 degrees (the population's checks), so the miss belongs to the design and not to the model. Not mended: a larger target shift would move the ff_hot parts, which reach +4.77% at 85 C and 1.98 V, toward +5%, and the drift itself needs the bias term against PTAT that Design review, P1, describes, which is not designed. ``make population`` on commit 9e72be3, with the model's phase fitted across the Q tones (Model phase at the Q tones), puts 10 parts at ss_cold beyond 5% (worst -5.118%) and none at tt or ff_hot, where the worst is +4.959%. The trim now lands 0.48% above the tone on average at ss_cold, and f0 falls 5.03% from its trimmed value at -20 C and 1.62 V. At code 31 the new model's f0 falls 4.95% from 27 C, 1.8 V to -20 C, 1.62 V at ss_cold against 5.05% on the transistor filter (4.88% with the earlier fit), and rises 3.03% to 85 C, 1.98 V at ff_hot against 2.97% (the model bench at those corners and the population's checks).
 
 Q after both trims on the population's parts
-   The same run leaves Q after both trims at 1.004 to 1.023 at tt, 1.009 to 1.028 at ss_cold and 0.997 to 1.014 at ff_hot, so 47 parts at tt and 405 at ss_cold lie above the project's 1.02 (q_trimmed). The Q trim stops where its two-tone reading gives 1, and on the core model that reading runs low. On the sweep at code 31 the model reads 1.25%, 0.34% and 1.53% below its -3 dB Q at tt, ss_cold and ff_hot, where the transistor filter reads -0.01%, +0.29% and +0.37%. The part's buffer and bias sources add almost nothing, since the model filter, with the transistor buffer and bias block, reads within 0.07% of the part. Where in the core model the error sits was not traced. Its poles and zeros are fitted at 1 kHz and 61.24 kHz only, while the tones lie at 39 and 98 kHz, and Q moves by about 1% for each 0.5 degree of phase error between the tones. The transistor filter's own Q trim ends at 1.005, 0.9994 and 0.9992 (q_trimmed, whole run of commit 6dbf054). Not mended: the model fit is unchanged, so the population's Q after both trims stands about 1.4% high at tt and 1.9% at ss_cold. Its f0 figures are not affected beyond the Q trim's own f0 shift of at most 0.22%.
+   The same run leaves Q after both trims at 1.004 to 1.023 at tt, 1.009 to 1.028 at ss_cold and 0.997 to 1.014 at ff_hot, so 47 parts at tt and 405 at ss_cold lie above the project's 1.02 (q_trimmed). The Q trim stops where its two-tone reading gives 1, and on the core model that reading runs low. On the sweep at code 31 the model reads 1.25%, 0.34% and 1.53% below its -3 dB Q at tt, ss_cold and ff_hot, where the transistor filter reads -0.01%, +0.29% and +0.37%. The part's buffer and bias sources add almost nothing, since the model filter, with the transistor buffer and bias block, reads within 0.07% of the part. Where in the core model the error sits was not traced. Its poles and zeros are fitted at 1 kHz and 61.24 kHz only, while the tones lie at 39 and 98 kHz, and Q moves by about 1% for each 0.5 degree of phase error between the tones. The transistor filter's own Q trim ends at 1.005, 0.9994 and 0.9992 (q_trimmed, whole run of commit 6dbf054). Mended in the model fit (Model phase at the Q tones). ``make population`` on commit 9e72be3 leaves Q after both trims at 0.994 to 1.010 at tt, 0.995 to 1.014 at ss_cold and 0.989 to 1.005 at ff_hot, with no part outside 0.98 to 1.02. The population's nominal part now reads Q at the tones 0.20% low, 0.11% high and 0.10% high at tt, ss_cold and ff_hot, within 0.27% of the transistor filter at every corner.
+
+Model phase at the Q tones
+   With the fit of commit f6c2da3 the model filter read Q at the Q tones 1.25%, 0.34% and 1.53% below its -3 dB Q at tt, ss_cold and ff_hot, where the transistor filter reads -0.01%, +0.29% and +0.37%. On the code-31 sweep at tt its angle of -vout conj(vin3) stood 0.01 degree below the transistor filter's at the low tone and 0.37 degree above it at the high tone, with its band-pass centre 0.48% high. Two faults of the fit were found by sweeping the block deck from 1 kHz to 400 kHz. The Z current per volt of (y1 - y2) is not one pole and one zero over the band: fitted at 1 kHz and 61.24 kHz, the model stands 0.7% high and 0.45 degree ahead at the low tone and 3.9% low at the high one. And the block deck held z on vref2 at AC as well as at dc, while in the filter vref2 moves with z by about 1.3% at the low tone and 1.6% at the high one through the OTA's input pair. A nodal solution of the filter from the held core's admittances gave Q 0.984 where the same filter simulated with the core gives 1.004, and 1.003 once z was held at the dc level of vref2 only. Each attempt below was run at 27 C and 1.8 V on the extracted core, with the model filter of the model bench at code 31.
+
+   1. The X stage's pole and zero solved over 1 kHz, both tones and 61.24 kHz, with the deck unchanged. The model filter read Q 0.76% low at tt. Fell short: one pole and one zero left 0.8% and 0.96 degree at the low tone and -1.2% and -0.57 degree at the high one, and the error in o1 and o2 remained.
+   2. z held at the dc level of vref2 only, through a 1 GOhm and 1 F low-pass into its source, with the fit at 1 kHz and 61.24 kHz. The model filter's Q rose to 1.042 against 1.004, and it read Q 1.12% low at tt. Fell short: with vref2 free, o2's current per volt of z departs from one pole and one zero as well, about 0.4% high at the low tone and 1.5% low at the high one.
+   3. Held: z at the dc level of vref2 only, and each transconductance a pole, a zero and a first-order all-pass (1 - s delay)/(1 + s delay), solved over 1 kHz, both tones and 61.24 kHz (the delay on a grid and then refined, the rest by linear least squares). o1 keeps o2's pole, zero and delay, and its gain and cz are solved over the four frequencies. On the 1 kHz to 400 kHz sweep at tt the fit stays within 0.1% and 0.07 degree of the block deck up to 98 kHz. The population's checks on commit 9e72be3 read the model filter's Q reading error at -0.14%, +0.18% and +0.14% against the transistor filter's -0.01%, +0.29% and +0.37%, its Q at 1.0033, 1.0042 and 1.0037 against 1.0036, 1.0034 and 1.0048, and its angle at f0 within 0.04 degree. The model bench's bp_f0_error_pct is 0.049%, 0.208% and 0.051% at tt, ss_cold and ff_hot (signoff sim of the model bench on the same commit, against 0.48%, 0.99% and 0.04% before).

@@ -119,7 +119,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 
 `make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model.fit are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its f0 and Q codes, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same searches and readings as the transistor filter, the f0 trim first and then the Q trim, many parts to one ngspice deck, and f0 and Q are read from AC sweeps at code 31, after the f0 trim, after both trims and with both codes held. The Q code's effect on IB1 and IB2 comes from a dc sweep of the nominal bias block over the Q codes. The nominal part is checked against the model filter and the transistor filter for f0, Q, the angle at f0 and the Q reading.
 
-`make population` on commit f6c2da3 (run folder build/population, 18 min at -j 2) trimmed all 3,000 parts with both trims, and no reading failed. No part lay beyond the specification's 2% trimmed limit (trimmed error -0.25% to +1.72% over the three corners). Beyond its 5% held limit lay 8 of the 1,000 parts at ss_cold, all at -20 C and 1.62 V, and none at tt or ff_hot. The worst held error was -4.67% at tt, -5.11% at ss_cold and +4.77% at ff_hot, and every part missed the 3% held stretch (doc/failures.rst). The Q trim chose Q codes 3 to 13. Q at code 31 spans 0.948 to 1.075, Q after the f0 trim 0.951 to 1.101 and Q after both trims 0.997 to 1.028, with 47 parts at tt and 405 at ss_cold above the project's 1.02. That last figure comes from the model, which reads Q 0.3 to 1.6% low at the Q tones on the sweep at code 31 where the transistor filter reads within 0.4%, while the transistor filter's own Q trim ends at 0.999 to 1.005 (q_trimmed in the results). doc/population.rst gives every corner and the checks of the nominal part against the model filter and the transistor filter. The Q trim of ideal parts is also covered by pytest (tests/test_population.py).
+`make population` on commit 9e72be3 (run folder build/population, 24 min at -j 2) trimmed all 3,000 parts with both trims, and no reading failed. No part lay beyond the specification's 2% trimmed limit (trimmed error -0.13% to +1.89% over the three corners). Beyond its 5% held limit lay 10 of the 1,000 parts at ss_cold, all at -20 C and 1.62 V, and none at tt or ff_hot. The worst held error was -4.67% at tt, -5.12% at ss_cold and +4.96% at ff_hot, and every part missed the 3% held stretch (doc/failures.rst). The Q trim chose Q codes 2 to 13. Q at code 31 spans 0.942 to 1.077, Q after the f0 trim 0.943 to 1.087 and Q after both trims 0.989 to 1.014, so every part lies within the project's 0.98 to 1.02. On the sweep at code 31 the population's nominal part reads Q at the Q tones 0.20% low, 0.11% high and 0.10% high at tt, ss_cold and ff_hot, against -0.01%, +0.29% and +0.37% on the transistor filter, whose own Q trim ends at 0.999 to 1.005 (q_trimmed in the results). doc/population.rst gives every corner and the checks of the nominal part against the model filter and the transistor filter. The Q trim of ideal parts is also covered by pytest (tests/test_population.py).
 
 ## Use
 
