@@ -146,7 +146,7 @@ The trim bench runs this procedure on ngspice transient output instead of a test
 Model
 -----
 
-model/dvcccta.va describes the DVCCCTA for OpenVAF as the port equations of the reference paper (Section II, equations 1 and 2). X follows y1 - y2 through Rx = nx VT/(2 IB1) and Z copies IX. o1 and o2 sink gm (vz - vref2) with gm = IB2/(2 n VT) and their own slope factors. The bias currents enter through the model's own pins, so the model follows the trim code. Each transconductance has one pole and one zero, and the node capacitances and two input-referred offsets complete the model. The model bench fits every parameter at each corner from block simulations of the extracted core fed by the bias block, then compares the band-pass centre of the filter built around the model with the transistor filter's at code 31 (row model_agreement).
+model/dvcccta.va describes the DVCCCTA for OpenVAF as the port equations of the reference paper (Section II, equations 1 and 2). X follows y1 - y2 through Rx = nx VT/(2 IB1) and Z copies IX. o1 and o2 sink gm (vz - vref2) with gm = IB2/(2 n VT) and their own slope factors. The bias currents enter through the model's own pins, so the model follows the trim code. Each transconductance has one pole, one zero and a first-order all-pass for its delay, fitted over 1 kHz, both Q tones and 61.24 kHz, and the node capacitances and two input-referred offsets complete the model. The model bench fits every parameter at each corner from block simulations of the extracted core fed by the bias block, then compares the band-pass centre of the filter built around the model with the transistor filter's at code 31 (row model_agreement).
 
 Specification
 -------------
