@@ -146,7 +146,7 @@ The trim bench runs this procedure on ngspice transient output instead of a test
 Model
 -----
 
-model/dvcccta.va describes the DVCCCTA for OpenVAF as the port equations of the reference paper (Section II, equations 1 and 2). X follows y1 - y2 through Rx = nx VT/(2 IB1) and Z copies IX. o1 and o2 sink gm (vz - vref2) with gm = IB2/(2 n VT) and their own slope factors. The bias currents enter through the model's own pins, so the model follows the trim code. Each transconductance has one pole and one zero, and the node capacitances and two input-referred offsets complete the model. The model bench fits every parameter at each corner from block simulations of the extracted core fed by the bias block, then compares the band-pass centre of the filter built around the model with the transistor filter's at code 31 (row model_agreement).
+model/dvcccta.va describes the DVCCCTA for OpenVAF as the port equations of the reference paper (Section II, equations 1 and 2). X follows y1 - y2 through Rx = nx VT/(2 IB1) and Z copies IX. o1 and o2 sink gm (vz - vref2) with gm = IB2/(2 n VT) and their own slope factors. The bias currents enter through the model's own pins, so the model follows the trim code. Each transconductance has one pole, one zero and a first-order all-pass for its delay, fitted over 1 kHz, both Q tones and 61.24 kHz, and the node capacitances and two input-referred offsets complete the model. The model bench fits every parameter at each corner from block simulations of the extracted core fed by the bias block, then compares the band-pass centre of the filter built around the model with the transistor filter's at code 31 (row model_agreement).
 
 Specification
 -------------
@@ -162,7 +162,7 @@ Plots
 
 {{population}}
 
-The population run above is ``make population`` on commit f6c2da3, with the f0 trim and then the Q trim on every part. Eight of its 1,000 parts at ss_cold exceed the 5% held limit at -20 C and 1.62 V. Its Q after both trims stands 0.6% to 1.9% above 1 on average because the model reads Q low at the Q tones (the population's checks), so the q_trimmed row of the specification table gives Q after the trim on the transistor filter.
+The population run above is ``make population`` on commit 9e72be3, with the f0 trim and then the Q trim on every part. Ten of its 1,000 parts at ss_cold exceed the 5% held limit at -20 C and 1.62 V. Its Q after both trims lies within 0.989 to 1.014 at every corner, since the model reads Q at the Q tones within 0.3% of the transistor filter (the population's checks). The q_trimmed row of the specification table gives Q after the trim on the transistor filter.
 
 Verification scope
 ------------------
