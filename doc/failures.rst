@@ -119,6 +119,9 @@ Code 0 of one sweep sample
 Seeds that pinned the switched nodes
    A first seed set that held every node of the nominal solution did not solve that code either, since at another code the trim pins' logic levels and the DAC cells that they switch sit elsewhere by up to the whole supply. The next set left out every node at a rail and every channel node of a device gated by one, which also dropped z, the DAC buses and the DDA's inner nodes, since tie-off gates at a rail counted as logic. At ss_cold each of the 64 codes then failed Newton and solved only by gmin stepping, 203 s a run against 22 s at tt. The seed run now solves the nominal codes and then every pin flipped (f0 code 32, Q code 7, ap high), and seeds the nodes that move less than 0.1 V between the two: at ss_cold 117 of 171 nodes, with the 54 that follow the pins moving 0.5 V or more and every other node 3 mV or less. Every code then solves directly, in 29 s a run, with the same f0 at each code to ten digits.
 
+Cold start with every pin flipped
+   The first whole run with the flipped seed solution (.ci/run on a clean clone of commit 0db34d4) failed the loop bench at ff_hot: that bench's circuit, with its loop broken, failed every stepping method from a cold start with every pin flipped, so buffer_pm and dvcc_pm had no value there and buffer_miller_plates could not be judged. The flipped solution is now a second ngspice run that starts from a .nodeset of every node of the nominal solution but the pins. It solves the loop bench at ff_hot (dvcc_pm 53.72 degrees, buffer_pm 69.30), and at ss_cold the sweep circuit's seeded flipped solution lies within 0.1 uV of its cold one.
+
 Seeded Newton within its tolerance of the seed
    With the default tolerances a seeded operating point stops within reltol of where it starts, so the far codes kept some of the nominal code's bias: q_f0_shift read 0.333% against 0.2153% from cold starts. Every seeded sweep solves with reltol 1e-6, vntol 1 nV and abstol 1 fA, which gives the cold-start figures again.
 

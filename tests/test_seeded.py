@@ -6,7 +6,7 @@ import pytest
 from tolquad.seeded import (
     nodeset_lines,
     nominal_nodesets,
-    solve_nominal,
+    solve_flipped,
     read_nodes,
     refuse_transient_op,
     seeds,
@@ -42,11 +42,24 @@ def test_solutions_of_different_nodes_refused():
 
 
 def test_every_pin_flipped():
-    control = solve_nominal("nominal")
-    for pin in [f"trim{bit}" for bit in range(6)] + [f"qtrim{bit}" for bit in range(4)] + ["ap"]:
-        assert f"alter v{pin} dc = $&level" in control
-    first, second = control.index("wrnodev nominal.ic"), control.index("wrnodev nominal_flipped.ic")
-    assert first < control.index("alter vtrim0") < second
+    nominal = read_nodes(CASES / "nodes.ic")
+    pins = [f"trim{bit}" for bit in range(6)] + [f"qtrim{bit}" for bit in range(4)] + ["ap"]
+    nominal.update({pin: 1.8 for pin in pins if pin not in nominal})
+    nominal["ap"] = 0.0
+    control = solve_flipped("nominal_flipped", nominal)
+    assert "alter vtrim0 dc = 0\n" in control
+    assert "alter vap dc = 1.8\n" in control
+    for pin in pins:
+        assert f"alter v{pin} dc = " in control
+    assert control.index("alter vap") < control.index("op\n") < control.index("wrnodev nominal_flipped.ic")
+
+
+def test_seed_run_without_pins_refused(tmp_path):
+    (tmp_path / "nominal.ic").write_text((CASES / "nodes.ic").read_text())
+    (tmp_path / "nominal.log").write_text("Doing analysis at TEMP = 27\n")
+    session = SimpleNamespace(folder=tmp_path, run=lambda name, deck, outputs: [tmp_path / outputs[0]])
+    with pytest.raises(SimulationError):
+        nominal_nodesets(session, "nominal", "")
 
 
 def test_transient_operating_point_refused(tmp_path):

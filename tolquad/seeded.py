@@ -27,18 +27,12 @@ SEED_MOVE_V = 0.1
 
 
 def solve_nominal(name):
-    flips = "".join(f"let level = v(vdd) - v({pin})\nalter v{pin} dc = $&level\n" for pin in PINS)
-    return (
-        ".control\n"
-        "option klu rshunt=1e13\n"
-        + NO_TRANSIENT_OP
-        + "op\n"
-        f"wrnodev {name}.ic\n"
-        + flips
-        + "op\n"
-        f"wrnodev {name}_flipped.ic\n"
-        ".endc\n"
-    )
+    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + f"op\nwrnodev {name}.ic\n.endc\n"
+
+
+def solve_flipped(name, nominal):
+    flips = "".join(f"alter v{pin} dc = {nominal['vdd'] - nominal[pin]:.9g}\n" for pin in PINS)
+    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + flips + f"op\nwrnodev {name}.ic\n.endc\n"
 
 
 # cells that the sign-off netlist and the session already give
@@ -100,9 +94,21 @@ def nominal_nodesets(session, name, circuit):
     # ngspice lowercases the file names that wrnodev writes
     if name != name.lower():
         raise SimulationError(f"{name}: a seed run's name must be lower case")
-    nominal, flipped = session.run(name, circuit + solve_nominal(name), [f"{name}.ic", f"{name}_flipped.ic"])
+    (path,) = session.run(name, circuit + solve_nominal(name), [f"{name}.ic"])
     refuse_transient_op(session, name)
-    seeded = seeds(read_nodes(nominal), read_nodes(flipped))
+    nominal = read_nodes(path)
+    missing = [pin for pin in PINS if pin not in nominal]
+    if missing:
+        raise SimulationError(f"{name}: no pin {', '.join(missing)} in the solution")
+
+    # a cold start with every pin flipped failed in the loop bench at ff_hot, so that solution
+    # starts from the nominal one too
+    flipped_name = f"{name}_flipped"
+    start = nodeset_lines({node: volts for node, volts in nominal.items() if node not in PINS})
+    (path,) = session.run(flipped_name, circuit + start + solve_flipped(flipped_name, nominal), [f"{flipped_name}.ic"])
+    refuse_transient_op(session, flipped_name)
+
+    seeded = seeds(nominal, read_nodes(path))
     return nodeset_lines(seeded), len(seeded)
 
 

@@ -19,7 +19,7 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped, and every later operating point starts from a .nodeset of the nodes that did not move between the two (117 of 171 at ss_cold, leaving out the logic levels and the switched DAC cells). With those seeds the sweep bench solves all 64 codes of every sample directly. Its 93 runs with 30 samples at every corner took 33 CPU-minutes, about 22 s a run against about 96 s before (`signoff sim` of the sweep bench on commit 1a892da; doc/failures.rst).
+The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two (117 of 171 at ss_cold, leaving out the logic levels and the switched DAC cells). With those seeds the sweep bench solves all 64 codes of every sample directly. Its 93 runs with 30 samples at every corner took 33 CPU-minutes, about 22 s a run against about 96 s before (`signoff sim` of the sweep bench on commit 1a892da; doc/failures.rst).
 
 The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core but trim_step and trim_monotonic, which one mismatch sample of the sweep bench leaves unmeasured, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch. Those three stand in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. A stretch row is printed and gates nothing; the two stretch rows, f0_held_stretch and offset_stretch, are missed.
 
