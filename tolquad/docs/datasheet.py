@@ -359,7 +359,7 @@ def read_runs(path=RUNS):
 
 
 def operating_point(run, plots):
-    f0 = log_figure(run.folder / "spec" / "ac" / "tt" / "run.log", "f0_khz") * 1e3
+    f0 = log_figure(run.folder / "spec" / "ac" / "tt" / "command.log", "f0_khz") * 1e3
     q = value_at(run, "q", "tt")
     idd = value_at(run, "idd", "tt")
     point = plots["operating_point"]

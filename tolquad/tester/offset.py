@@ -16,7 +16,7 @@ from .response import band_pass_centre
 from .trim import DESIGN_PHASE
 
 COMMAND = ["signoff", "sim", "signoff/tolquad.toml", "ac", "--corner", "tt", "--samples", "0"]
-LOG = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "spec" / "ac" / "tt" / "run.log"
+LOG = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "spec" / "ac" / "tt" / "command.log"
 CORE = ROOT / "build" / "signoff" / "tolquad.sim.ac" / "netlists" / "dvcccta.spice"
 CORE_SCHEMATIC = CORE.with_name("dvcccta.schematic.spice")
 BP_VOUT = LOG.parent / "response_bp.txt"

@@ -21,11 +21,11 @@ The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven M
 
 The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two (117 of 171 at ss_cold, leaving out the logic levels and the switched DAC cells). With those seeds the sweep bench solves all 64 codes of every sample directly. Its 93 runs with 30 samples at every corner took 33 CPU-minutes, about 22 s a run against about 96 s before (`signoff sim` of the sweep bench on commit 1a892da; doc/failures.rst).
 
-The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core but trim_step and trim_monotonic, which one mismatch sample of the sweep bench leaves unmeasured, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch. Those three stand in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. A stretch row is printed and gates nothing; the two stretch rows, f0_held_stretch and offset_stretch, are missed.
+The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core, with all 30 mismatch samples of the sweep bench measured at every corner, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch. That row stands in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. The startup row holds the worst of f0 code 31 and the two slowest settings of the start-up table (f0 code 0 with ap high, at Q code 15 and at Q code 0). A stretch row is printed and gates nothing; the two stretch rows, f0_held_stretch and offset_stretch, are missed.
 
 <!-- results: written by python3 -m tolquad.docs.results from the run named below -->
 
-Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 6dbf054 (.ci/run wall time 29 min 10 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 3923bb3 (.ci/run wall time 12 min 58 s and CPU time 97 min 55 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -34,8 +34,8 @@ Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 
 | f0_held_stretch | at least -3, at most 3 | % | -4.216 to 3.68 | -4.346 to 3.197 | -3.818 to 4.185 | missed (stretch) |
 | trim_low | at most 46 | kHz | 45.85 |  |  | met |
 | trim_high | at least 77 | kHz | 77.34 |  |  | met |
-| trim_step | at most 1.1 | % |  |  |  | not measured, listed in signoff/pending |
-| trim_monotonic | at least 0 | % |  |  |  | not measured, listed in signoff/pending |
+| trim_step | at most 1.1 | % | 0.9721 to 1.044 | 0.968 to 1.052 | 0.9807 to 1.043 | met |
+| trim_monotonic | at least 0 | % | 0.6569 to 0.7092 | 0.6384 to 0.6988 | 0.6681 to 0.713 | met |
 | q | at least 0.9, at most 1.1 |  | 1.004 | 0.9737 | 1.031 | met |
 | q_mismatch | at least 0.9, at most 1.1 |  | 0.9613 to 1.063 | 0.9207 to 1.047 | 0.9951 to 1.081 | met |
 | offset | at least -8, at most 8 | mV | -6.624 to 7.331 | -7.342 to 6.787 | -6.342 to 7.747 | met |
@@ -43,12 +43,12 @@ Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 
 | noise | at most 200 | uV | 75.31 | 64.94 | 88.14 | met |
 | thd | at most -40 | dB | -58.15 | -47.99 | -72.39 | met |
 | idd | at most 25 | uA | 23.42 |  |  | met |
-| model_agreement | at least -3, at most 3 | % | 0.4781 | 0.9887 | 0.0376 | met |
+| model_agreement | at least -3, at most 3 | % | 0.0491 | 0.2081 | 0.0508 | met |
 | function_typ | at most -20 | dB | -26.51 |  |  | met |
 | function | at most -30 | dB | -39.4 | -64.41 | -35.23 | met |
 | buffer_pm | at least 45 | deg | 70.47 | 72.03 | 69.3 | met |
 | dvcc_pm | at least 45 | deg | 50.22 | 48.56 | 53.72 | met |
-| startup | at most 200 | us | 106.6 | 118.2 | 88.34 | met |
+| startup | at most 200 | us | 136 | 141.6 | 107.6 | met |
 | q_trimmed | at least 0.98, at most 1.02 |  | 1.005 | 0.9994 | 0.9992 | met |
 | x_loop_saturation | at least 0 | mV | 23.09 | 20.44 | 23.03 | met |
 | q_step | at most 1.6 | % | 1.447 | 1.438 | 1.462 | met |
@@ -59,8 +59,6 @@ Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 
 | ap_q | at least 1.8, at most 2.2 |  | 2.087 | 2.027 | 2.131 | met |
 
 <!-- end of results -->
-
-In this run trim_step and trim_monotonic were not measured, because one mismatch sample (tt, sample 8) left the sweep bench's code 0 on a dead operating point with both solvers; both rows stand in signoff/pending. The sweep's other runs of this whole run read largest steps of 0.968 to 1.052% and smallest steps of 0.638 to 0.713% (each run's log).
 
 The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +0.49, -0.13 and +0.82 mV at tt, ss_cold and ff_hot on the extracted core (the dc bench with `--samples 0` on commit 185899f), over the 0.5 mV systematic budget of the plan at ff_hot (doc/design_review.rst, L2).
 
@@ -130,7 +128,7 @@ Two commands serve most uses:
 - `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason; CI prints that list, which holds three rows at present: the project's own ap_ripple_mismatch (1.004 dB against 1 dB), and trim_step and trim_monotonic, which one mismatch sample of the sweep bench leaves unmeasured. The whole of .ci/run takes about 26 minutes on 8 cores (25 min 37 s on commit 02cc898, and 29 min 10 s on commit 6dbf054 with a trim bench of a fresh clone at low priority beside it), since the locked rows run the trim sweep, the ac and the dc benches with 30 seeds at every corner, and the trim bench runs both trims at each of its 15 conditions.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason, and CI prints that list. It holds the project's own ap_ripple_mismatch (1.004 dB against 1 dB), the population's held misses at ss_cold (10 of 1,000 model parts beyond 5%), and the cells and layout faults of the macro that are not drawn yet (the buffer, the capacitor array, the bias block and the top cell). The whole of .ci/run took 12 min 58 s on 8 cores and 97 min 55 s of CPU time on a clean clone of commit 3923bb3, and prints both at its end.
 
 | Target | What it does |
 |---|---|
