@@ -122,6 +122,9 @@ Seeds that pinned the switched nodes
 Cold start with every pin flipped
    The first whole run with the flipped seed solution (.ci/run on a clean clone of commit 0db34d4) failed the loop bench at ff_hot: that bench's circuit, with its loop broken, failed every stepping method from a cold start with every pin flipped, so buffer_pm and dvcc_pm had no value there and buffer_miller_plates could not be judged. The flipped solution is now a second ngspice run that starts from a .nodeset of every node of the nominal solution but the pins. It solves the loop bench at ff_hot (dvcc_pm 53.72 degrees, buffer_pm 69.30), and at ss_cold the sweep circuit's seeded flipped solution lies within 0.1 uV of its cold one.
 
+Seed file under a lower-case name
+   The trim bench's first seed run was named after its condition (nominal_27C_1.8V), and ngspice wrote its node file as nominal_27c_1.8v.ic, so the run stopped with no seed file at every condition. Seed runs take lower-case names, and tolquad.seeded refuses any other.
+
 Seeded Newton within its tolerance of the seed
    With the default tolerances a seeded operating point stops within reltol of where it starts, so the far codes kept some of the nominal code's bias: q_f0_shift read 0.333% against 0.2153% from cold starts. Every seeded sweep solves with reltol 1e-6, vntol 1 nV and abstol 1 fA, which gives the cold-start figures again.
 

@@ -56,6 +56,12 @@ def test_excess_phase_known_answer():
         assert fitted_delay == pytest.approx(delay, rel=1e-3, abs=1e-12)
 
 
+def test_excess_phase_refuses_a_dead_transfer():
+    for broken in (np.zeros(len(FREQUENCIES), complex), np.full(len(FREQUENCIES), np.nan + 0j)):
+        with pytest.raises(FitError):
+            excess_phase(broken)
+
+
 def test_excess_phase_lead_gives_no_unstable_pole_or_delay():
     lead = math.tan(math.radians(5.0)) / OMEGA
     transfer = np.array([cmath.rect(1.0, math.atan(omega * lead)) for omega in OMEGAS])

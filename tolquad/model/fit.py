@@ -204,7 +204,7 @@ def read_block(folder, temp):
     )
 
 
-def excess_phase(transfer):
+def excess_phase(transfer, name="transfer"):
     """Gain, pole, zero and delay of g (1 + s zero)/(1 + s pole) (1 - s delay)/(1 + s delay) through `transfer`.
 
     transfer holds the values at FREQUENCIES. For a given delay, H (1 + s delay)/(1 - s delay)
@@ -233,7 +233,7 @@ def excess_phase(transfer):
         return float(np.sum(np.abs(model / values - 1.0) ** 2))
 
     if not np.all(np.isfinite(values)) or np.any(values == 0.0):
-        return 0.0, 0.0, 0.0, 0.0
+        raise FitError(f"{name} is zero or not finite: the core is not biased or not connected")
     errors = [misfit(delay) for delay in DELAY_GRID]
     best = int(np.argmin(errors))
     step = DELAY_GRID[1] - DELAY_GRID[0]
@@ -260,9 +260,9 @@ def fit(block):
 
     # gX: Z current per volt of y1 - y2, with x on vref
     transfer_x = (y["y1"]["z"] - y["y2"]["z"]) / 2.0
-    gx, taux, zerox, delayx = excess_phase(transfer_x)
+    gx, taux, zerox, delayx = excess_phase(transfer_x, "gx")
     # o2 sinks current from lp
-    gm2, tau2, zero2, delay2 = excess_phase(-y["z"]["lp"])
+    gm2, tau2, zero2, delay2 = excess_phase(-y["z"]["lp"], "gm2")
     # o1 damps z with the Z and o1 output conductances; o1 and o2 share the OTA's mirror nodes,
     # so o1 takes o2's pole, zero and delay, and its gain and cz are solved over every frequency
     tau1, zero1, delay1 = tau2, zero2, delay2
