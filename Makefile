@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 mismatch population startup-table clean
+.PHONY: check test signoff trim phase-offset plots blocks dvcc-block dvcc-loop ota-block bias-block buffer-block crossings offset-300 seeds-120 mismatch population startup-table clean
 
 # the model and population tests simulate the model, so it is built first
 check: model test layout signoff
@@ -83,6 +83,19 @@ offset-300: $(GDS)
 	mkdir -p build
 	rm -rf build/offset-300
 	signoff sim signoff/tolquad.toml dc --corner tt --samples 300 --out build/offset-300 | tee build/offset-300.log
+
+# q and offset with 120 seeds each, at the corner where the whole run leaves each least margin
+Q_CORNER ?= ss_cold
+OFFSET_CORNER ?= ff_hot
+
+seeds-120: $(GDS)
+	mkdir -p build
+	rm -rf build/seeds-120
+	signoff sim signoff/tolquad.toml ac --corner $(Q_CORNER) --samples 120 -j 2 --out build/seeds-120/ac \
+		> build/seeds-120-ac.log || { cat build/seeds-120-ac.log; exit 1; }
+	signoff sim signoff/tolquad.toml dc --corner $(OFFSET_CORNER) --samples 120 -j 2 --out build/seeds-120/dc \
+		> build/seeds-120-dc.log || { cat build/seeds-120-dc.log; exit 1; }
+	cat build/seeds-120-ac.log build/seeds-120-dc.log
 
 # start-up at both ends of each trim and both input conditions, outside CI
 STARTUP_CORNERS := tt,ss_cold,ff_hot

@@ -148,6 +148,66 @@ def table(rows, base, corner, source):
     return "\n".join(lines) + "\n"
 
 
+def printed(command, folder, prefix):
+    """Figures of every line that starts with prefix and a corner, keyed by that corner."""
+    result = subprocess.run(command + ["--out", str(folder)], cwd=ROOT, capture_output=True, text=True)
+    found = {}
+    for line in result.stdout.splitlines():
+        if not line.startswith(prefix + " ") or ": " not in line:
+            continue
+        head, body = line.split(": ", 1)
+        corner = head.split()[1]
+        found[corner] = {key: float(value) for key, value in (item.split("=") for item in body.split(", "))
+                         if re.fullmatch(r"[-+]?[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?", value)}
+    if result.returncode != 0 or not found:
+        raise RuntimeError(f"{' '.join(command)} failed or printed no figures:\n{result.stdout}\n{result.stderr}")
+    return found
+
+
+def systematic(corners, work):
+    """The offset with no mismatch at each corner: the whole filter's, split where its nodes allow."""
+    listing = ",".join(corners)
+    filter_run = printed(["signoff", "sim", "signoff/tolquad.toml", "dc", "--corner", listing, "--samples", "0",
+                          "-j", "2"], work / "systematic" / "filter", "dc")
+    blocks = {}
+    for bench in ("dvcc_block", "ota_block", "buffer_block"):
+        blocks[bench] = printed(["signoff", "sim", "bench/blocks/crossings.toml", bench, "--corner", listing,
+                                 "-j", "2"], work / "systematic" / bench, bench)
+    header = ("Corner", "LP offset", "Buffer", "Core", "OTA o2 input", "DVCC block", "OTA block o1-o2",
+              "Buffer block")
+    body = []
+    for corner in corners:
+        whole = filter_run[corner]
+        for key in ("offset_mv", "buffer_mv", "o2_input_mv"):
+            if key not in whole:
+                raise RuntimeError(f"dc at {corner} printed no {key}")
+        body.append((corner, f"{whole['offset_mv']:+.3f}", f"{whole['buffer_mv']:+.3f}",
+                     f"{whole['offset_mv'] - whole['buffer_mv']:+.3f}", f"{whole['o2_input_mv']:+.3f}",
+                     f"{blocks['dvcc_block'][corner]['z_offset_mv']:+.3f}",
+                     f"{blocks['ota_block'][corner]['offset_o1_o2_mv']:+.3f}",
+                     f"{blocks['buffer_block'][corner]['offset_mv']:+.3f}"))
+    widths = [max(len(str(item)) for item in column) for column in zip(header, *body)]
+    rule = " ".join("=" * width for width in widths)
+    lines = [
+        "",
+        "Systematic offset",
+        "-----------------",
+        "",
+        "With no mismatch, the dc bench gives the LP offset (vout less vin2) of the whole filter with the core"
+        " as it is signed off, and splits it at the buffer (vout less lp) and at the OTA's o2 input (z less"
+        " vref2). Core is the rest, lp less vin2, which the DVCC and the OTA's o1 output share. The block"
+        " benches give each block's own offset on the schematic under its bench's bias, for comparison."
+        " Every figure is in mV.",
+        "",
+        rule,
+        " ".join(item.ljust(width) for item, width in zip(header, widths)),
+        rule,
+    ]
+    lines += [" ".join(item.ljust(width) for item, width in zip(entry, widths)) for entry in body]
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
@@ -155,6 +215,8 @@ def main():
     parser.add_argument("--blocks", default="dvcc,ota,buffer,bias")
     parser.add_argument("--out", default="doc/mismatch.rst")
     parser.add_argument("--source", default="schematic")
+    parser.add_argument("--systematic", default="tt,ss_cold,ff_hot",
+                        help="corners of the systematic table, or none")
     arguments = parser.parse_args()
 
     work = ROOT / "build" / "mismatch"
@@ -164,7 +226,10 @@ def main():
         results = list(pool.map(lambda device: measure(work / device["block"] / device["name"], device,
                                                        arguments.corner), chosen))
     rows = [dict(device, figures=figures) for device, figures in zip(chosen, results)]
-    (ROOT / arguments.out).write_text(table(rows, base, arguments.corner, arguments.source))
+    text = table(rows, base, arguments.corner, arguments.source)
+    if arguments.systematic != "none":
+        text += systematic(arguments.systematic.split(","), work)
+    (ROOT / arguments.out).write_text(text)
     print((ROOT / arguments.out).read_text())
     return 0
 

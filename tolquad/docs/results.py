@@ -45,6 +45,66 @@ def spread(values):
     return number(low) if low == high else f"{number(low)} to {number(high)}"
 
 
+# the project's margin aims: none is a gate, and the locked limits stay as they are
+AIMS = (
+    ("q_mismatch", "mean less and plus 3 sigma within 0.93 to 1.07", "band", (0.93, 1.07)),
+    ("q_mismatch", "sigma at most 1.8% of the mean", "q_sigma", 1.8),
+    ("offset_stretch", "sigma at most 1.0 mV", "sigma", 1.0),
+    ("offset_stretch", "mean of the samples within 0.3 mV", "mean", 0.3),
+    ("dvcc_pm", "at least 55 deg", "min", 55.0),
+    ("x_loop_saturation", "at least 50 mV", "min", 50.0),
+    ("trim_low", "at most 45.5 kHz", "max", 45.5),
+    ("trim_high", "at least 77.8 kHz", "min", 77.8),
+)
+
+
+def margin(kind, bound, found):
+    """The figure a margin aim judges at one corner, and whether it meets the aim."""
+    if kind == "band":
+        figure = f"{number(min(found))} to {number(max(found))}"
+        return figure, bound[0] <= min(found) and max(found) <= bound[1]
+    if len(found) == 1:
+        value = found[0]
+    elif kind in ("q_sigma", "sigma", "mean"):
+        if len(found) != 2:
+            raise SystemExit(f"results: a mismatch row gave {len(found)} values where 2 were expected")
+        low, high = found
+        centre = (low + high) / 2
+        value = {"q_sigma": 100 * (high - low) / 6 / centre, "sigma": (high - low) / 6, "mean": centre}[kind]
+    else:
+        value = min(found) if kind == "min" else max(found)
+    held = {"min": value >= bound, "max": value <= bound, "q_sigma": value <= bound,
+            "sigma": value <= bound, "mean": abs(value) <= bound}[kind]
+    return number(value), held
+
+
+def margin_lines(values):
+    lines = [
+        "",
+        "The margin aims below are the project's own and gate nothing. Each figure comes from the same run:"
+        " a sigma is a sixth of the row's 3 sigma span and a mean its centre.",
+        "",
+        "| Row | Aim | tt | ss_cold | ff_hot | Status |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name, aim, kind, bound in AIMS:
+        cells, short = [], []
+        for corner in CORNERS:
+            found = values[name][corner]
+            if not found:
+                cells.append("")
+                continue
+            figure, held = margin(kind, bound, found)
+            cells.append(figure)
+            if not held:
+                short.append(corner)
+        if not any(cells):
+            raise SystemExit(f"results: no figure for the margin aim of {name}")
+        status = "aim met" if not short else "short of the aim at " + ", ".join(short)
+        lines.append(f"| {name} | {aim} | " + " | ".join(cells) + f" | {status} |")
+    return lines
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: python3 -m tolquad.docs.results 'RUN DESCRIPTION'")
@@ -80,6 +140,7 @@ def main():
         if f"tolquad:spec:{name}" in pending:
             status += ", listed in signoff/pending"
         lines.append(f"| {name} | {limit} | {unit} | " + " | ".join(cells) + f" | {status} |")
+    lines += margin_lines(values)
     lines += ["", END]
 
     readme = ROOT / "README.md"
