@@ -141,6 +141,7 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | `make mismatch` | writes the per-device mismatch budget, doc/mismatch.rst, on the schematic |
 | `make population` | trims 1,000 model parts at each corner and writes doc/population.rst and doc/population.png |
 | `make offset-300` | runs the offset bench with 300 seeds at tt into build/offset-300.log |
+| `make seeds-120` | runs the ac bench with 120 seeds at ss_cold (Q) and the dc bench with 120 seeds at ff_hot (offset) into build/seeds-120-ac.log and build/seeds-120-dc.log; `Q_CORNER` and `OFFSET_CORNER` choose other corners |
 | `make startup-table` | runs the start-up bench at both ends of the f0 code, the Q code and ap, with the inputs rising with the supply and held at their common mode, at every corner, and writes doc/startup.rst |
 | `make plots` | redraws doc/responses.png |
 | `make datasheet-plots` | reruns the sweep, trim, held f0, noise density and operating point benches at tt on the extracted core, redraws doc/trim_f0.png, doc/held_f0.png and doc/noise_density.png and records the runs in doc/datasheet_runs.json |
