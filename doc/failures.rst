@@ -167,6 +167,28 @@ Held f0 at -20 C and 1.62 V
 Trim span on the extracted core
    The first whole run on the extracted core read 76.93 kHz at code 63 (trim_high missed), and with the X loop at twice IB1 the sweep at tt gave 46.73 and 77.72 kHz at codes 0 and 63, a span of 1.663 against the 1.674 that 77/46 needs: the larger loop currents sit deeper in moderate inversion. N1 went from 190 to 178, ib1's width from 6.8 to 6.40 for Q, and the sum width to 21.12, which gives 45.78 and 77.31 kHz (whole run in README).
 
+IB1 temperature term under the Q level
+   The term was first placed between the IB1 Q level's output cascode and its pfet source, as an nfet pair. The pfet source's diode (qap) sits at 0.41 V at 1.62 V and -20 C on the bias block alone, since its long cells run near 1.2 V of gate drive, so the pair had no room for its drains. The term now sits between the IB1 taps and the Q level's diode, as a pfet pair.
+
+Regular pfets in the IB1 temperature term
+   With pfet_01v8 diodes of w 8, l 4 the kit's threshold read 1.05 V at tt, and the diodes' gates fell to the rail at 27 C and 1.8 V. The diodes, the pair and the level diode are pfet_01v8_lvt (0.45 V).
+
+Short resistor units in the IB1 temperature term
+   With the string built of 88 units of 200 um, the ac bench's cold operating point at ff_hot failed every stepping method with klu and the 10 TOhm shunt, while the same deck solved without either. Eleven units of 1,600 um, the same resistance with a quarter of the nodes, solve it.
+
+Held f0 with the IB1 temperature term
+   IB1 now passes a weak-inversion lvt pfet pair that keeps P/(P + k X) of the taps' current, where P is a PTAT copy of iref and X is what a string of res_high_po leaves of another, so IB1 falls against PTAT as the X loop's slope factor does. Three attempts were made, each judged with the trim bench and the ac bench on the extracted core.
+
+   1. Pair under the taps' lvt cascode, diodes of two units, sinks of two reference units, IB1_WIDTH 10.01 for the old IB1 at 27 C. The bias block alone put IB1/IB2 7.8% above its 27 C value at -20 C and 6.1% below it at 85 C (tt). The trim bench read a held error of -1.338 to +1.069% at tt (with the string still of 88 short units), -1.712 to +0.886% at ss_cold and -0.398 to +1.987% at ff_hot (trimmed +0.774, +0.523 and +1.527%, target 0.9% high). Q on the ac bench read 1.0035, 1.034 and 0.979. Fell short: q_mismatch at ss_cold read 0.954 to 1.120 (ac bench, 30 samples), since Q now rises at the cold corner and the two-unit diodes' mismatch added about 1.2% to IB2/IB1's sigma at ss_cold (bias block alone, 20 seeds, 1.55% against 0.96%).
+   2. Diodes of eight units, sinks of four-times-area units, IB1_WIDTH 10.2 for Q near 0.988 at tt. The pair also became the taps' cascode, since the taps' lvt cascode kept only 12 to 33 mV at 85 C and 1.62 V at ff. Q read 0.988, 1.012 and 0.970 and q_mismatch at ss_cold 0.944 to 1.074. Fell short: at ff_hot the flipped seed solution and 4 of 30 samples of the ac bench failed their operating point with every stepping method.
+   3. The pair's bodies on vdd, the diodes' still on their own sources. The four failing decks solve. The bias block alone puts IB1/IB2 6.4% above its 27 C value at -20 C and 4.8% below it at 85 C (tt), and 1.7% above and below it at ss and ff at 27 C. Held: the trim bench (``signoff sim signoff/tolquad.toml trim --corner tt,ss_cold,ff_hot``, target still 0.9% high) reads -1.558 to +1.614% at tt, -1.660 to +1.504% at ss_cold and -1.119 to +1.758% at ff_hot, with trimmed errors of +0.928, +1.073 and +1.128%, so f0_held_stretch is met at all three. From the trimmed value at tt, f0 moves -1.28% at -20 C and -0.05% at 85 C at mid supply, and the supply moves it 2.42% at -20 C and 1.47% at 85 C. Q reads 0.987, 1.010 and 0.968 on the ac bench with no mismatch, against 1.004, 0.974 and 1.031 before the term.
+
+Trim span widened for the term
+   The project aims at 45.5 kHz at most at code 0 and 77.8 kHz at least at code 63 at tt. With the IB1 temperature term in place and N1 = 178 the sweep bench (tt, no mismatch) read 45.466 and 76.530 kHz, a span of 1.683 against the 1.710 needed, with the filter's exponent a at 0.887. The largest step goes as a (1/N1 + 1/N2) for a given span wherever N1 and N2 sit, so a span of 1.710 costs a nominal step near 1.03%, not the 0.99% that N1 = 170 was expected to give (that N1 spans only 1.701).
+
+   1. N1 = 165 read 45.474 and 77.775 kHz with a largest step of 1.033%. Fell short: code 63 stood 0.025 kHz under 77.8.
+   2. RESULTSPAN
+
 Systematic offset on the extracted core
    With no mismatch the LP offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core, against the plan's 0.5 mV systematic budget. The dvcc block bench on the schematic gives a Z offset of -0.61 to +0.13 mV over the crossings (doc/crossings.rst), so the rest probably comes with the drawn core, where the fingers bin differently from the netlist's nf devices; the buffer adds about +0.4 mV of its own in its block bench. This was not traced device by device, and it is not mended: the offset row holds with the random part.
 

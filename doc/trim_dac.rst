@@ -5,7 +5,7 @@ The 6-bit trim code scales IB1 and IB2 together through two current DACs in casc
 
    I(code) = I(0) (N1 + code)(N2 + code) / (N1 N2)
 
-with N1 = 178 and N2 = 192. f0 follows I(code) to a power a a little below 1, set by the moderate-inversion compression of gX and gm. The relative step between adjacent codes is then a (1/(N1 + code) + 1/(N2 + code)), which is largest at code 0 and falls by a quarter towards code 63, while the span grows as the square of each factor.
+with N1 = 164 and N2 = 192. f0 follows I(code) to a power a a little below 1, set by the moderate-inversion compression of gX and gm. The relative step between adjacent codes is then a (1/(N1 + code) + 1/(N2 + code)), which is largest at code 0 and falls by a quarter towards code 63, while the span grows as the square of each factor.
 
 Why two DACs
 ------------
@@ -29,7 +29,7 @@ Structure
      - 32 units, lvt cascode, start-up kick
      - about 1.3 nA a unit
    * - DAC A
-     - fixed part of 4 reference units (N1 = 178 units' worth), 63 binary units, switches
+     - fixed part of 4 reference units (N1 = 164 units' worth), 63 binary units, switches
      - first factor, (N1 + code)
    * - mirror A
      - 16 pfet 6/6 units; 2 feed bank B, 12 make the fixed part of DAC B
@@ -107,8 +107,8 @@ The 4-bit Q code q (qtrim0 the LSB, 8 the middle) scales IB1 by (A + q)/(A + 8) 
      - Devices
      - Role
    * - ib1 tap
-     - IB1_TAPS = 2 copies of the old ib1 device (12.8/12) and its lvt cascode, into qain
-     - twice IB1, for start-up speed and the tap's matching
+     - IB1_TAPS = 2 copies of a 20.4/12 pfet, through the temperature term's pair into qain
+     - twice IB1, for start-up speed and the tap's matching; the pair keeps about three quarters of the taps' current at 27 C, a share that falls with temperature
    * - ib1 ratio level
      - nfet diode of A + 8 = 85 cells; output of A = 77 fixed cells and 1, 2, 4, 8 switched cells, each steered to the output or to vdd
      - IB1 as (A + q); the cells are identical 3/12 devices, so the kit's width, length and area terms cancel in the ratio

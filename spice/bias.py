@@ -11,9 +11,9 @@ NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # tuning, set at tt on the whole filter with the drawn core extracted
-FIXED_UNITS = 178
-SUM_WIDTH = 22.57
-IB1_WIDTH = 7.32
+FIXED_UNITS = 164
+SUM_WIDTH = 22.54
+IB1_WIDTH = 10.2
 IB2_UNITS = 4
 
 # f0 follows the product (n1 + code)(n2 + code): n1 is fixed_units, n2 is 16 per second_fixed unit
@@ -49,6 +49,18 @@ IB1_TAPS = 2
 # (code 63, q code 0); at 2 to 3 ua a square the vsg reached 1.3 v at tt
 Q_MIRROR_IB1 = (12, 20)
 Q_MIRROR_IB2 = (20, 20)
+
+# ib1 temperature term: the taps' current passes a weak-inversion pair of lvt pfets whose gates sit on
+# two diodes, one carrying a ptat copy of iref and one carrying what a resistor string leaves of another.
+# the pair keeps p/(p + k x) of the current for ib1, and x rises faster than ptat, so ib1 falls against
+# ptat as the x loop's nx does (1.72 at -20 c, 1.49 at 85 c) and gx = 2 ib1/(nx ut) holds. ib2 stays ptat.
+# the string's voltage (two vsg) and its resistance rise together at ss, so the kept share moves only
+# about 1.7% between ss and ff; the diodes' mismatch sets most of the term's share of ib1's sigma
+TERM_UNIT = (8, 4)
+TERM_KEPT = 16
+TERM_DUMPED = 10
+TERM_DIODE = 8
+TERM_RESISTORS = 11
 
 # lvt cascodes, w and l per unit of current
 REFERENCE_CASCODE = (8, 1)
@@ -217,6 +229,35 @@ def qtrim(name, tap, output, size, mirror, switched_diode, current, fixed, scale
     return lines
 
 
+def term():
+    """ib1's temperature term between the taps (ib1top) and the q level's diode (qain)."""
+    width, length = TERM_UNIT
+    lines = ["", "* ib1 temperature term", "* the diodes sit in wells of their own; the pair's bodies on its tail left cold operating points at ff_hot unsolved"]
+    add = lines.append
+    add(device("xtermlevel", "termlevel", "termlevel", "vdd", "vdd", PFET_LVT, 1, 4, "w/l 0.25, holds the diodes' sources and so the taps' drains 0.5 to 0.7 v below vdd"))
+    for index in range(1, TERM_DIODE + 1):
+        add(device(f"xtermdp{index}", "termp", "termp", "termlevel", "termlevel", PFET_LVT, width, length, "ptat diode unit, the same unit as the pair's" if index == 1 else "ptat diode unit"))
+    for index in range(1, TERM_DIODE + 1):
+        add(device(f"xtermdx{index}", "termx", "termx", "termlevel", "termlevel", PFET_LVT, width, length, "diode unit of what the resistors leave" if index == 1 else "diode unit"))
+    for index in range(1, 3):
+        add(device(f"xtermsp{index}", "termpbase", "iref", "vss", "vss", NFET, 4, 16, "reference unit at four times its area, two sink 125 na of ptat from termp"))
+    add(ncascode("xtermspc", "termp", "iref", "termpbase", 2, "same density as xrefc"))
+    for index in range(1, 3):
+        add(device(f"xtermsx{index}", "termxbase", "iref", "vss", "vss", NFET, 4, 16, "as xtermsp1, two sink 125 na from termx"))
+    add(ncascode("xtermsxc", "termx", "iref", "termxbase", 2, "same density as xrefc"))
+    add("* termx sits two vsg below vdd, about 1 v that falls with temperature, so the resistors supply a share")
+    add("* of the sink that falls against ptat and the diode carries the rest, which rises faster than ptat")
+    nodes = ["vdd"] + [f"termr{index}" for index in range(1, TERM_RESISTORS)] + ["termx"]
+    for index in range(TERM_RESISTORS):
+        reason = f"about 1.5 mohm a unit, {TERM_RESISTORS} supply about half of the sink at 27 c; 88 short units left the cold operating point at ff_hot unsolved" if index == 0 else "same as xtermr1"
+        add(f"xtermr{index + 1} {nodes[index]} {nodes[index + 1]} vss sky130_fd_pr__res_high_po w=0.35 l=1600 $ {reason}")
+    for index in range(1, TERM_KEPT + 1):
+        add(device(f"xtermkeep{index}", "qain", "termp", "ib1top", "vdd", PFET_LVT, width, length, "pair unit on the ptat side, its share goes on to ib1" if index == 1 else "pair unit"))
+    for index in range(1, TERM_DUMPED + 1):
+        add(device(f"xtermdump{index}", "vss", "termx", "ib1top", "vdd", PFET_LVT, width, length, "pair unit on the other side, its share is dumped" if index == 1 else "pair unit"))
+    return lines
+
+
 def netlist():
     lines = [
         "* typed out by spice/bias.py; edit the script, not this file",
@@ -306,9 +347,10 @@ def netlist():
     add(pcascode("xsumc", "sum", "sum", "sumtop", SUM_WIDTH / MIRROR_UNIT, "same density as xfixedpc"))
     add("* ib1 against the four ib2 units sets q; trim it with this width")
     add("* ib1's tap: ib1_taps copies of the old single ib1 device into the q trim level, which divides by ib1_taps")
+    add("* the temperature term's pair is the taps' cascode")
     for index in range(1, IB1_TAPS + 1):
         add(device(f"xib1_{index}", "ib1top", "sum", "vdd", "vdd", PFET, IB1_WIDTH * MIRROR_UNIT / 6, MIRROR_UNIT, "ib1_width/6 of a mirror unit" if index == 1 else "same as xib1_1"))
-    add(pcascode("xib1c", "qain", "sum", "ib1top", IB1_TAPS * IB1_WIDTH / 6, "same density as xsumc"))
+    lines += term()
     for index in range(1, IB2_UNITS + 1):
         add(device(f"xib2_{index}", "ib2top", "sum", "vdd", "vdd", PFET, MIRROR_UNIT, MIRROR_UNIT, "mirror unit, separate for matching"))
     add(pcascode("xib2c", "qbin", "sum", "ib2top", IB2_UNITS, "same density as xsumc"))
