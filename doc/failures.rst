@@ -181,13 +181,13 @@ Held f0 with the IB1 temperature term
 
    1. Pair under the taps' lvt cascode, diodes of two units, sinks of two reference units, IB1_WIDTH 10.01 for the old IB1 at 27 C. The bias block alone put IB1/IB2 7.8% above its 27 C value at -20 C and 6.1% below it at 85 C (tt). The trim bench read a held error of -1.338 to +1.069% at tt (with the string still of 88 short units), -1.712 to +0.886% at ss_cold and -0.398 to +1.987% at ff_hot (trimmed +0.774, +0.523 and +1.527%, target 0.9% high). Q on the ac bench read 1.0035, 1.034 and 0.979. Fell short: q_mismatch at ss_cold read 0.954 to 1.120 (ac bench, 30 samples), since Q now rises at the cold corner and the two-unit diodes' mismatch added about 1.2% to IB2/IB1's sigma at ss_cold (bias block alone, 20 seeds, 1.55% against 0.96%).
    2. Diodes of eight units, sinks of four-times-area units, IB1_WIDTH 10.2 for Q near 0.988 at tt. The pair also became the taps' cascode, since the taps' lvt cascode kept only 12 to 33 mV at 85 C and 1.62 V at ff. Q read 0.988, 1.012 and 0.970 and q_mismatch at ss_cold 0.944 to 1.074. Fell short: at ff_hot the flipped seed solution and 4 of 30 samples of the ac bench failed their operating point with every stepping method.
-   3. The pair's bodies on vdd, the diodes' still on their own sources. The four failing decks solve. The bias block alone puts IB1/IB2 6.4% above its 27 C value at -20 C and 4.8% below it at 85 C (tt), and 1.7% above and below it at ss and ff at 27 C. Held: the trim bench (``signoff sim signoff/tolquad.toml trim --corner tt,ss_cold,ff_hot``, target still 0.9% high) reads -1.558 to +1.614% at tt, -1.660 to +1.504% at ss_cold and -1.119 to +1.758% at ff_hot, with trimmed errors of +0.928, +1.073 and +1.128%, so f0_held_stretch is met at all three. From the trimmed value at tt, f0 moves -1.28% at -20 C and -0.05% at 85 C at mid supply, and the supply moves it 2.42% at -20 C and 1.47% at 85 C. Q reads 0.987, 1.010 and 0.968 on the ac bench with no mismatch, against 1.004, 0.974 and 1.031 before the term.
+   3. The pair's bodies on vdd, the diodes' still on their own sources. The four failing decks solve. The bias block alone puts IB1/IB2 6.4% above its 27 C value at -20 C and 4.8% below it at 85 C (tt), and 1.7% above and below it at ss and ff at 27 C. Held: the trim bench (``signoff sim signoff/tolquad.toml trim --corner tt,ss_cold,ff_hot``, target still 0.9% high) reads -1.558 to +1.614% at tt, -1.660 to +1.504% at ss_cold and -1.119 to +1.758% at ff_hot, with trimmed errors of +0.928, +1.073 and +1.128%, so f0_held_stretch is met at all three. From the trimmed value at tt, the mean of the two supplies moves f0 by -1.28% at -20 C and -0.05% at 85 C, and the supply moves it 2.42% at -20 C and 1.47% at 85 C. IB1 moves 0.47% between 1.62 and 1.98 V against 0.43% before, since the pair's drains follow vdd, and IB2 is unchanged at 0.43% (bias block bench, tt). Q reads 0.987, 1.010 and 0.968 on the ac bench with no mismatch, against 1.004, 0.974 and 1.031 before the term, and q_mismatch reads 0.929 to 1.038, 0.942 to 1.071 and 0.918 to 1.012 at tt, ss_cold and ff_hot (30 samples). At tt Q reads 0.986 at -20 C and 0.985 at 85 C, against 0.961 and 1.037 before (ac bench with --at temp=-20,85). The supply bench reads an idd of 23.86 uA at tt and the startup bench 142.8 us at ss_cold. The target stays 0.9% above the tone. Both ends of the temperature part still fall below the 27 C value, and the supply part at -20 C is about 2.4%, so from the trimmed value the held error spans about -2.7 to +0.7% over the three corners, and a trim aimed at the tone would leave ss_cold some 0.3% from the 3% stretch limit before quantisation.
 
 Trim span widened for the term
    The project aims at 45.5 kHz at most at code 0 and 77.8 kHz at least at code 63 at tt. With the IB1 temperature term in place and N1 = 178 the sweep bench (tt, no mismatch) read 45.466 and 76.530 kHz, a span of 1.683 against the 1.710 needed, with the filter's exponent a at 0.887. The largest step goes as a (1/N1 + 1/N2) for a given span wherever N1 and N2 sit, so a span of 1.710 costs a nominal step near 1.03%, not the 0.99% that N1 = 170 was expected to give (that N1 spans only 1.701).
 
    1. N1 = 165 read 45.474 and 77.775 kHz with a largest step of 1.033%. Fell short: code 63 stood 0.025 kHz under 77.8.
-   2. RESULTSPAN
+   2. Held: N1 = 164, and SUM_WIDTH 22.54 once the term's pair had its bodies moved to vdd. The sweep bench at tt reads 45.457 and 77.866 kHz with a largest step of 1.036% (no mismatch), and with 30 samples a largest step of 1.087% at tt, 1.077% at ss_cold and 1.095% at ff_hot, and a smallest of 0.644% or more (``signoff sim signoff/tolquad.toml sweep --corner tt,ff_hot`` and ``--corner ss_cold``, commit 3975e9f). The largest step stands 0.005% under the specification's 1.1% at ff_hot, so a wider span would cost trim_step.
 
 Systematic offset on the extracted core
    With no mismatch the LP offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core, against the plan's 0.5 mV systematic budget. The dvcc block bench on the schematic gives a Z offset of -0.61 to +0.13 mV over the crossings (doc/crossings.rst), so the rest probably comes with the drawn core, where the fingers bin differently from the netlist's nf devices; the buffer adds about +0.4 mV of its own in its block bench. This was not traced device by device, and it is not mended: the offset row holds with the random part.

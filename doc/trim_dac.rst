@@ -56,7 +56,7 @@ Each gate bus carries about 16 pF of gate capacitance and would charge from its 
 Tuning
 ------
 
-FIXED_UNITS sets N1 through the width of the first unit source, and SUM_WIDTH sets f0 at every code without changing the shape. N2 is fixed by whole units. When the filter's exponent a changes, N1 is set first for a span of about 1.69 at tt, then SUM_WIDTH centres codes 0 and 63 on 46 and 77 kHz. IB1_WIDTH and IB2_UNITS set Q; a change of IB1_WIDTH moves f0 and the span a little, so N1 and SUM_WIDTH follow it. All three are set on the extracted core, whose wiring and finger binning move Q by about 3.5% and f0 by about 1.7% against the schematic: the sweep bench at tt (``signoff sim signoff/tolquad.toml sweep --corner tt --samples 0``) gave 45.59 and 77.01 kHz at codes 0 and 63 with N1 = 178 before SUM_WIDTH was set to 21.12.
+FIXED_UNITS sets N1 through the width of the first unit source, and SUM_WIDTH sets f0 at every code without changing the shape. N2 is fixed by whole units. When the filter's exponent a changes, N1 is set first for a span of about 1.69 at tt, then SUM_WIDTH centres codes 0 and 63 on 46 and 77 kHz. IB1_WIDTH and IB2_UNITS set Q; a change of IB1_WIDTH moves f0 and the span a little, so N1 and SUM_WIDTH follow it. All three are set on the extracted core, whose wiring and finger binning move Q by about 3.5% and f0 by about 1.7% against the schematic: the sweep bench at tt (``signoff sim signoff/tolquad.toml sweep --corner tt --samples 0``) gave 45.59 and 77.01 kHz at codes 0 and 63 with N1 = 178 before SUM_WIDTH was set to 21.12. With the IB1 temperature term in place the span is aimed at 45.5 and 77.8 kHz: N1 = 164 and SUM_WIDTH = 22.54 give 45.457 and 77.866 kHz, with a largest step of 1.036% at tt with no mismatch and 1.087% to 1.095% over 30 samples at the three corners (sweep bench, commit 3975e9f).
 
 Compression
 -----------
