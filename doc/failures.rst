@@ -177,7 +177,7 @@ Short resistor units in the IB1 temperature term
    With the string built of 88 units of 200 um, the ac bench's cold operating point at ff_hot failed every stepping method with klu and the 10 TOhm shunt, while the same deck solved without either. Eleven units of 1,600 um, the same resistance with a quarter of the nodes, solve it.
 
 Held f0 with the IB1 temperature term
-   IB1 now passes a weak-inversion lvt pfet pair that keeps P/(P + k X) of the taps' current, where P is a PTAT copy of iref and X is what a string of res_high_po leaves of another, so IB1 falls against PTAT as the X loop's slope factor does. Three attempts were made, each judged with the trim bench and the ac bench on the extracted core.
+   IB1 now passes a weak-inversion lvt pfet pair that keeps P/(P + k X) of the taps' current, where P is a PTAT copy of iref and X is what a string of res_high_po leaves of another, so IB1 falls against PTAT as the X loop's slope factor does. Three attempts were made, each judged with the trim bench and the ac bench on the extracted core (``signoff sim signoff/tolquad.toml trim`` and ``ac`` at each corner). The netlists of the first two were not committed, and the third is commit 3975e9f.
 
    1. Pair under the taps' lvt cascode, diodes of two units, sinks of two reference units, IB1_WIDTH 10.01 for the old IB1 at 27 C. The bias block alone put IB1/IB2 7.8% above its 27 C value at -20 C and 6.1% below it at 85 C (tt). The trim bench read a held error of -1.338 to +1.069% at tt (with the string still of 88 short units), -1.712 to +0.886% at ss_cold and -0.398 to +1.987% at ff_hot (trimmed +0.774, +0.523 and +1.527%, target 0.9% high). Q on the ac bench read 1.0035, 1.034 and 0.979. Fell short: q_mismatch at ss_cold read 0.954 to 1.120 (ac bench, 30 samples), since Q now rises at the cold corner and the two-unit diodes' mismatch added about 1.2% to IB2/IB1's sigma at ss_cold (bias block alone, 20 seeds, 1.55% against 0.96%).
    2. Diodes of eight units, sinks of four-times-area units, IB1_WIDTH 10.2 for Q near 0.988 at tt. The pair also became the taps' cascode, since the taps' lvt cascode kept only 12 to 33 mV at 85 C and 1.62 V at ff. Q read 0.988, 1.012 and 0.970 and q_mismatch at ss_cold 0.944 to 1.074. Fell short: at ff_hot the flipped seed solution and 4 of 30 samples of the ac bench failed their operating point with every stepping method.
@@ -186,7 +186,7 @@ Held f0 with the IB1 temperature term
 Trim span widened for the term
    The project aims at 45.5 kHz at most at code 0 and 77.8 kHz at least at code 63 at tt. With the IB1 temperature term in place and N1 = 178 the sweep bench (tt, no mismatch) read 45.466 and 76.530 kHz, a span of 1.683 against the 1.710 needed, with the filter's exponent a at 0.887. The largest step goes as a (1/N1 + 1/N2) for a given span wherever N1 and N2 sit, so a span of 1.710 costs a nominal step near 1.03%, not the 0.99% that N1 = 170 was expected to give (that N1 spans only 1.701).
 
-   1. N1 = 165 read 45.474 and 77.775 kHz with a largest step of 1.033%. Fell short: code 63 stood 0.025 kHz under 77.8.
+   1. N1 = 165 (not committed) read 45.474 and 77.775 kHz with a largest step of 1.033%. Fell short: code 63 stood 0.025 kHz under 77.8.
    2. Held: N1 = 164, and SUM_WIDTH 22.54 once the term's pair had its bodies moved to vdd. The sweep bench at tt reads 45.457 and 77.866 kHz with a largest step of 1.036% (no mismatch), and with 30 samples a largest step of 1.087% at tt, 1.077% at ss_cold and 1.095% at ff_hot, and a smallest of 0.644% or more (``signoff sim signoff/tolquad.toml sweep --corner tt,ff_hot`` and ``--corner ss_cold``, commit 3975e9f). The largest step stands 0.005% under the specification's 1.1% at ff_hot, so a wider span would cost trim_step.
 
 Systematic offset on the extracted core
