@@ -51,10 +51,8 @@ set tables(dvcc) {
     xmz5  nfet_01v8      2.4   12   1  q5       ng     vss      vss
 }
 set tables(ota) {
-    xdiode    nfet_01v8  12     12    1  diodebase ib2     vss       vss
-    xdiodec   nfet_01v8_lvt 8   1     1  ib2       ib2     diodebase vss
-    xtail     nfet_01v8  13.5   12    1  tailbase  ib2     vss       vss
-    xtailc    nfet_01v8_lvt 9   1     1  tail      ib2     tailbase  vss
+    xdiode    nfet_01v8  12     12    1  ib2       ib2     vss       vss
+    xtail     nfet_01v8  13.5   12    1  tail      ib2     vss       vss
     xinp      nfet_01v8  100    1     4  drainp    inp     tail      tail
     xinn      nfet_01v8  100    1     4  drainn    inn     tail      tail
     xloadp    pfet_01v8  12     3     1  drainp    drainp  vdd       vdd
@@ -104,7 +102,6 @@ set ports {y1 y2 x z lp vref vref2 ib1 ibd ib2 ap vdd vss}
 set plan {
     {
         {xota {xdiode xtail}}
-        {xota {xdiodec xtailc}}
         {xota {-xturna xsink2a xturna xsink1h xsink1 xturnb xsink2b -xturna}}
         {xota {xswitchn xinvn}}
     }

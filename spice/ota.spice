@@ -1,12 +1,8 @@
 .subckt ota inp inn o1 o2 ib2 ap vdd vss
 
 * tail
-* the lvt cascodes share the mirror gate and hold both drains near 0.15 v, so the tail no longer
-* follows the input common mode up with vdd
-xdiode diodebase ib2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 144 um2, the tail copy sets gm2 and so q
-xdiodec ib2 ib2 diodebase vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a low vgs, leaves xdiode 0.14 v at ss cold
-xtail tailbase ib2 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=12 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 12.5% over xdiode, so gm and gx meet at q = 1 with f0 at code 31 near 61 khz
-xtailc tail ib2 tailbase vss sky130_fd_pr__nfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ xdiodec scaled with xtail, so both drains sit at one level
+xdiode ib2 ib2 vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 144 um2, the tail copy sets gm2 and so q
+xtail tail ib2 vss vss sky130_fd_pr__nfet_01v8 w=13.5 l=12 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 12.5% over xdiode, so gm and gx meet at q = 1 with f0 at code 31 near 61 khz
 
 * input pair
 xinp drainp inp tail tail sky130_fd_pr__nfet_01v8 w=100 l=1 nf=4 ad=14.5 as=21.75 pd=101.2 ps=151.7 $ w/l 100 keeps ic under 0.01 at code 63
