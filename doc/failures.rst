@@ -170,6 +170,23 @@ Trim span on the extracted core
 Systematic offset on the extracted core
    With no mismatch the LP offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core, against the plan's 0.5 mV systematic budget. The dvcc block bench on the schematic gives a Z offset of -0.61 to +0.13 mV over the crossings (doc/crossings.rst), so the rest probably comes with the drawn core, where the fingers bin differently from the netlist's nf devices; the buffer adds about +0.4 mV of its own in its block bench. This was not traced device by device, and it is not mended: the offset row holds with the random part.
 
+OTA tail cascode against the supply
+   On commit 1e39137 the OTA block bench at ss_cold (-20 C) gives gm at code 31 of 8.505 uS at 1.62 V and 8.706 uS at 1.98 V, 2.37% apart. xtail's drain follows the input common mode, so its VDS goes from 0.34 to 0.52 V while xdiode stays at 0.615 V. An lvt cascode over each of xdiode and xtail (8/1 and 9/1, gates on ib2) held both drains near 0.12 V and left the cascode 0.22 V at 1.62 V. gm then read 8.658 and 8.758 uS, 1.16% apart, and f0 at tt and -20 C moved 1.76% from 1.62 to 1.98 V (58.130 to 59.154 kHz) against 2.38% (57.709 to 59.080 kHz) on commit 1e39137 (signoff sim of the ota block bench on the schematic and of the ac bench with --samples 0 and --at on the extracted core, commit baf47e4). The rest of the gm term is the pair's output conductance, which falls from 0.104 to 0.069 uS as the drains rise and so shunts 1.8% and then 1.2% of the signal away from the 5.9 uS load diode. A 150/1.5 pair on top of the cascode left 1.18% and added 0.4 degrees of lag at f0, so it was not kept.
+
+   The cascode was taken out again. The plain tail gives 1.8% less gm than the cascoded one at ss_cold and 1.62 V, where its drain sits below xdiode's, and more at ff_hot and 1.98 V, where it sits above. That lowers gm where gX is low and offsets part of Q's spread over the corners. With the cascode the ac bench read Q 1.0006, 0.9625 and 1.0337 at tt, ss_cold and ff_hot, against 1.004, 0.974 and 1.031, and q_mismatch at ss_cold read 0.881 to 1.044 (missed) against 0.921 to 1.047 on commit 1e39137 (signoff sim of the ac bench at ss_cold, extracted core, 30 samples). Part of the rise in Q sigma, 2.8% against 2.2%, may come from the new draw, since the two added instances change the draw of every later device. Cutting the OTA's supply term needs gX to follow the same change, or Q's spread over the corners to be won back elsewhere.
+
+OTA mirrors in stronger inversion, first attempt
+   The o1 and o2 source mirrors pass their threshold mismatch to the input at gm/id of about 20 against the pair's 28 (7/3.5 units at 0.14 uA). Longer units (7/5, and 12/4.3 for xloadp and xcopy) add 25 mV of VSG at ss_cold, within the 60 mV the pair has to spare there. The shares on the schematic at tt (2 mV steps through the functions of tolquad.docs.mismatch) fell by a fifth, from 0.449 to 0.368 mV for xsource1 and 0.382 to 0.311 mV for xsource1h, and the Q shares of xloadp and xcopy from 0.48 and 0.50 to 0.39 and 0.41%. The o2 mirror's lag at f0 rose from 3.92 to 4.90 degrees on the ota block bench (both with the tail cascode in place), which the all-pass pays for in ripple, so the units were left at 7/3.5. At a fixed gate area on drainn the shares fall only with gm/id, and the pair leaves too little headroom for more.
+
+OTA mirrors behind a level shift, second attempt
+   Each mirror gate was driven one lvt follower (4/1 at 0.26 uA) below its drain node, with every pfet of the mirrors a 3/20 unit at gm/id 11.5. The pair then had 0.56 V at ss_cold and 1.62 V, gm moved 0.53% from 1.62 to 1.98 V at -20 C, the o2 lag at f0 fell to 2.36 degrees, and each source unit's current mismatch fell by about 2.7 by its gm/id and area. With o1 at 1.171 of o2 (0.672 with ap high) the schematic at tt read an all-pass ripple of 0.21 dB, a notch of -41.6 dB and Q 1.017. The OTA drew 2.05 uA against 1.52 uA. The follower and the mirror form a local loop with two poles, and it oscillated in the dc bench (an LP offset of -3.1, -8.7 and -6.7 mV at tt, ss_cold and ff_hot, the mirror gate swinging 0.6 to 2.2 V at ff_hot) and in a transient of the ota block bench's circuit at ff_hot after a 10 mV step. A MIM capacitor from each drain node to its mirror gate stopped the oscillation, but a 15 um square left a peak of 3.4 times the gm near 0.7 MHz and 2.9 degrees of lag at f0, and a 25 um square 1.7 times and 3.8 degrees. With 1.2/20 units and a capacitor from each drain node to vss the loop read 1.8 times and 3.8 degrees (7 um square) or 1.18 times and 5.0 degrees (10 um square). Damped, the loop gives back the lag it saved, and the ratioed fixed part of o1 moved offset_o1_o2_mv from -0.54 mV at ss_cold to +0.55 mV at ff_hot, so the level shift was not kept. A follower with several times the current, or a zero in the loop, would be needed.
+
+Buffer pair doubled
+   The buffer's pair went from 80/2 to 160/2, which brings each device's threshold sigma from 0.27 to 0.19 mV. The wider pair moved the output pfet's gate level, and xout went from 110 to 100 um to bring it back. The buffer block bench reads a systematic offset of 0.31, 0.45 and 0.19 mV at tt, ss_cold and ff_hot against 0.38, 0.51 and 0.34 mV, and a phase margin of 61.9, 55.6 and 60.5 degrees against 69.7, 64.1 and 68.3. With xout at 110 um the offset was 0.39, 0.51 and 0.34 mV, and at 120 um 0.45, 0.57 and 0.49 mV. A 120/3 pair gave 50.2 degrees at ss_cold. The loop bench at ss_cold reads buffer_pm 65.1 degrees against 72.0, and the dc bench with no mismatch reads an LP offset of +0.42, -0.19 and +0.67 mV at tt, ss_cold and ff_hot against +0.49, -0.13 and +0.82 mV on commit 185899f (signoff sim of the loop and dc benches, extracted core, commit 6a9daf4). The dc bench's 30 samples at tt span -6.68 to +7.17 mV as mean less and plus 3 sigma, so the buffer's part of the offset sigma was small beside the core's.
+
+All-pass ripple under mismatch with the wider buffer pair
+   With the buffer pair at 160/2 and the OTA as before, ap_ripple_mismatch reads 1.000011 dB at tt (nominal 0.525 dB), so the row misses by 1e-5 dB and stays in signoff/pending. ap_ripple reads 0.525, 0.609 and 0.679 dB and ap_q 2.086, 2.027 and 2.131 at tt, ss_cold and ff_hot, and q_mismatch at ss_cold 0.920 to 1.046 (signoff sim of the allpass and ac benches, extracted core, commit 6a9daf4). With the tail cascode in place the same row had read 1.061 dB on a new draw.
+
 Layout
 ------
 
@@ -259,6 +276,9 @@ Q trim read against vin3
 
 Tests that could not fail
    Two first cases of the Q trim's tests could not fail: a trial code beyond 15 went unnoticed by the search test, and the sweep-range refusal was never reached by its case. Each was rewritten until a planted slip in the code made it fail.
+
+Mismatch budget with a shifted o2 source
+   ``python3 -m tolquad.docs.mismatch --blocks ota,buffer`` on commit 1e39137 stopped with a Python error and wrote no table. With the 2 mV step on either o2 source unit (xsource2a or xsource2b) the ac bench's operating point failed every stepping method, and the bench printed no figures. The other OTA and buffer devices ran. The cause was not traced, and the mismatch budget still holds the table of commit b802666.
 
 Model
 -----
