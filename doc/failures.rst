@@ -182,7 +182,7 @@ OTA mirrors behind a level shift, second attempt
    Each mirror gate was driven one lvt follower (4/1 at 0.26 uA) below its drain node, with every pfet of the mirrors a 3/20 unit at gm/id 11.5. The pair then had 0.56 V at ss_cold and 1.62 V, gm moved 0.53% from 1.62 to 1.98 V at -20 C, the o2 lag at f0 fell to 2.36 degrees, and each source unit's current mismatch fell by about 2.7 by its gm/id and area. With o1 at 1.171 of o2 (0.672 with ap high) the schematic at tt read an all-pass ripple of 0.21 dB, a notch of -41.6 dB and Q 1.017. The OTA drew 2.05 uA against 1.52 uA. The follower and the mirror form a local loop with two poles, and it oscillated in the dc bench (an LP offset of -3.1, -8.7 and -6.7 mV at tt, ss_cold and ff_hot, the mirror gate swinging 0.6 to 2.2 V at ff_hot) and in a transient of the ota block bench's circuit at ff_hot after a 10 mV step. A MIM capacitor from each drain node to its mirror gate stopped the oscillation, but a 15 um square left a peak of 3.4 times the gm near 0.7 MHz and 2.9 degrees of lag at f0, and a 25 um square 1.7 times and 3.8 degrees. With 1.2/20 units and a capacitor from each drain node to vss the loop read 1.8 times and 3.8 degrees (7 um square) or 1.18 times and 5.0 degrees (10 um square). Damped, the loop gives back the lag it saved, and the ratioed fixed part of o1 moved offset_o1_o2_mv from -0.54 mV at ss_cold to +0.55 mV at ff_hot, so the level shift was not kept. A follower with several times the current, or a zero in the loop, would be needed.
 
 Buffer pair doubled
-   The buffer's pair went from 80/2 to 160/2, which brings each device's threshold sigma from 0.27 to 0.19 mV. The wider pair moved the output pfet's gate level, and xout went from 110 to 100 um to bring it back. The buffer block bench reads a systematic offset of 0.31, 0.45 and 0.19 mV at tt, ss_cold and ff_hot against 0.38, 0.51 and 0.34 mV, and a phase margin of 61.9, 55.6 and 60.5 degrees against 69.7, 64.1 and 68.3. With xout at 110 um the offset was 0.39, 0.51 and 0.34 mV, and at 120 um 0.45, 0.57 and 0.49 mV. A 120/3 pair gave 50.2 degrees at ss_cold. The loop bench at ss_cold reads buffer_pm 65.1 degrees against 72.0, and the dc bench with no mismatch reads an LP offset of +0.42, -0.19 and +0.67 mV at tt, ss_cold and ff_hot against +0.49, -0.13 and +0.82 mV on commit 185899f (signoff sim of the loop and dc benches, extracted core, commit 6a9daf4). The dc bench's 30 samples at tt span -6.68 to +7.17 mV as mean less and plus 3 sigma, so the buffer's part of the offset sigma was small beside the core's.
+   The buffer's pair went from 80/2 to 160/2, which brings each device's threshold sigma from 0.27 to 0.19 mV. The wider pair moved the output pfet's gate level, and xout went from 110 to 100 um to bring it back. The buffer block bench reads a systematic offset of 0.31, 0.45 and 0.19 mV at tt, ss_cold and ff_hot against 0.38, 0.51 and 0.34 mV, and a phase margin of 61.9, 55.6 and 60.5 degrees against 69.7, 64.1 and 68.3. With xout at 110 um the offset was 0.39, 0.51 and 0.34 mV, and at 120 um 0.45, 0.57 and 0.49 mV. A 120/3 pair gave 50.2 degrees at ss_cold. The loop bench at ss_cold reads buffer_pm 65.1 degrees against 72.0, and the dc bench with no mismatch reads an LP offset of +0.42, -0.19 and +0.67 mV at tt, ss_cold and ff_hot against +0.49, -0.13 and +0.82 mV on commit 185899f (signoff sim of the loop and dc benches, extracted core, commit 6a9daf4). The dc bench's 30 samples at tt span -6.68 to +7.17 mV as mean less and plus 3 sigma, so the buffer's part of the offset sigma was small beside the core's. The 2 mV steps through the functions of tolquad.docs.mismatch (schematic, tt, commit 6a9daf4) give the pair 0.19 mV each, but the lvt loads 0.26 and 0.27 mV, since the lvt pfet's threshold slope is 2.4 times the regular one's, and the buffer 0.46 mV in all. The budget table of commit b802666 still lists the loads as regular pfets. The buffer's aim of 0.3 mV is missed, and the next step is more degeneration under the loads, which needs the headroom checked at ss_cold.
 
 All-pass ripple under mismatch with the wider buffer pair
    With the buffer pair at 160/2 and the OTA as before, ap_ripple_mismatch reads 1.000011 dB at tt (nominal 0.525 dB), so the row misses by 1e-5 dB and stays in signoff/pending. ap_ripple reads 0.525, 0.609 and 0.679 dB and ap_q 2.086, 2.027 and 2.131 at tt, ss_cold and ff_hot, and q_mismatch at ss_cold 0.920 to 1.046 (signoff sim of the allpass and ac benches, extracted core, commit 6a9daf4). With the tail cascode in place the same row had read 1.061 dB on a new draw.
