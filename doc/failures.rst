@@ -146,6 +146,13 @@ lvt pfet diode out of saturation at ff_hot
 DDA loop margin at ff_hot
    dvcc_pm read 43.9 degrees at ff_hot with the 0.34 pF Miller capacitor. A 15 um square (0.45 pF) gives 48.7 to 54.5 degrees over the three corners with the present DDA load (whole run in README).
 
+DDA loop margin of 55 degrees
+   The project aims at 55 degrees of dvcc_pm at every corner, and the 0.45 pF Miller capacitor gave 50.2, 48.6 and 53.7 degrees at tt, ss_cold and ff_hot. Each attempt was read with the loop bench at each corner (schematic DDA, as in the whole run).
+
+   1. A longer nulling device (xmc l 8), which moves the Miller zero into the left half-plane, gave 55.1 and 56.6 degrees at tt and ss_cold but 33.5 at ff_hot, where the loop gain peaks and unity gain moves to 2.09 MHz. With the larger capacitor of attempt 3, l 6 still gave 49.5 at ff_hot. Fell short.
+   2. A 16 um square (0.51 pF) gave 55.3, 53.5 and 58.5 degrees. Fell short at ss_cold.
+   3. Held: a 17 um square (0.58 pF) with xmc unchanged gives 60.0, 58.0 and 62.9 degrees, with unity gain at 851, 687 and 1273 kHz (`signoff sim signoff/tolquad.toml loop` at each corner, on the commit that adds this note). The DDA's larger lag at f0 moves the schematic ac bench at tt from f0 = 60.74 kHz and Q = 0.978 to 59.99 kHz and 1.001. The drawn core grows from 45,735 to 46,130 um2.
+
 Offset from the DDA load, first attempt
    The mismatch budget (doc/mismatch.rst) put 1.95 mV of the 2.68 mV offset sigma on the DDA's pfet load, whose mismatch passes to the input at 1.3 mV/mV because its gm is larger than the weak-inversion pair's. At w 32, l 4 (128 um2) dvcc_pm fell to 46.2 degrees at ss_cold from the load's gate capacitance on the mirror node. The load is w 24, l 3 (72 um2, w/l 8 as before), which keeps 48.9 degrees.
 

@@ -77,7 +77,7 @@ set tables(ota) {
 
 # mim capacitors: instance name w l top bottom
 set caps {
-    xdvcc xcc 15 15 miller w
+    xdvcc xcc 17 17 miller w
 }
 
 # instances of dvcccta and their port maps

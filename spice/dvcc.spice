@@ -17,7 +17,7 @@ xml1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 p
 xml2 sum diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matched to xml1
 xmo w sum vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ three times xml2 at three times its current, so sum sits at the diode voltage
 xmc sum vdd miller vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, about 1/gm of xmo to null the miller zero
-xcc miller w sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF miller, unity gain near 1.2 MHz for 55 degrees at every corner
+xcc miller w sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.58 pF miller, unity gain near 0.85 MHz at tt for 58 degrees or more at every corner; 16 um gave 53 at ss cold
 
 * x stage bias
 * each ib1 unit carries an lvt cascode on its own gate, the diode as well, so that every unit's
