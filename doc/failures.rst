@@ -146,15 +146,31 @@ lvt pfet diode out of saturation at ff_hot
 DDA loop margin at ff_hot
    dvcc_pm read 43.9 degrees at ff_hot with the 0.34 pF Miller capacitor. A 15 um square (0.45 pF) gives 48.7 to 54.5 degrees over the three corners with the present DDA load (whole run in README).
 
-DDA loop margin of 55 degrees
-   The project aims at 55 degrees of dvcc_pm at every corner, and the 0.45 pF Miller capacitor gave 50.2, 48.6 and 53.7 degrees at tt, ss_cold and ff_hot. Each attempt was read with the loop bench at each corner (schematic DDA, as in the whole run).
-
-   1. A longer nulling device (xmc l 8), which moves the Miller zero into the left half-plane, gave 55.1 and 56.6 degrees at tt and ss_cold but 33.5 at ff_hot, where the loop gain peaks and unity gain moves to 2.09 MHz. With the larger capacitor of attempt 3, l 6 still gave 49.5 at ff_hot. Fell short.
-   2. A 16 um square (0.51 pF) gave 55.3, 53.5 and 58.5 degrees. Fell short at ss_cold.
-   3. Held: a 17 um square (0.58 pF) with xmc unchanged gives 60.0, 58.0 and 62.9 degrees, with unity gain at 851, 687 and 1273 kHz (`signoff sim signoff/tolquad.toml loop` at each corner, on the commit that adds this note). The DDA's larger lag at f0 moves the schematic ac bench at tt from f0 = 60.74 kHz and Q = 0.978 to 59.99 kHz and 1.001. The drawn core grows from 45,735 to 46,130 um2.
-
 Offset from the DDA load, first attempt
    The mismatch budget (doc/mismatch.rst) put 1.95 mV of the 2.68 mV offset sigma on the DDA's pfet load, whose mismatch passes to the input at 1.3 mV/mV because its gm is larger than the weak-inversion pair's. At w 32, l 4 (128 um2) dvcc_pm fell to 46.2 degrees at ss_cold from the load's gate capacitance on the mirror node. The load is w 24, l 3 (72 um2, w/l 8 as before), which keeps 48.9 degrees.
+
+DDA share of the offset
+   The project's offset stretch asks for about 0.65 mV of offset sigma from the DVCC at tt, against 1.68 mV from the landed sizes (per-device budget of tolquad.docs.mismatch on the schematic at tt). The load xml1 and xml2 gave 0.91 and 0.93 mV of it, the four DDA inputs 0.34 to 0.35 mV each, the X loop pairs 0.28 mV each and the Z mirrors up to 0.31 mV. At ss_cold the diode node sits at 0.54 V and xmi3 and xmi4 have 0.12 V of drain to source, 30 mV above 4 UT, so the load has almost no room for more gate drive.
+
+   1. The load at w/l 4 (24/6), xmo at 72/6 and the inputs at l 4, so that the load runs deeper in inversion and the inputs give back some headroom. dvcc_pm fell to 19.6 and 25.9 degrees at tt and ss_cold, and xmi3 was left at 86 mV of drain to source at ss_cold. Fell short.
+   2. The load at w/l 8 and 162 um2 (36/4.5) with the inputs at 72/3 (216 um2). dvcc_pm read 44.5, 44.0 and 45.2 degrees at tt, ss_cold and ff_hot with a 0.58 pF Miller capacitor, and the inputs alone gave 47.1 and 45.9 at tt and ss_cold, because their gates load w and the mirror node. Fell short.
+   3. Held: the load alone at 36/4.5, with the second stage and compensation of the next entry. The DVCC's offset sigma is 1.37 mV (load 0.61 and 0.62 mV) and its Q sigma 1.18% against 1.17% (the same budget on both commits), and the dc bench on the extracted core at tt gives a sigma of 1.79 mV and -4.76 to +5.99 mV at 3 sigma, against 2.33 mV and -6.62 to +7.33 mV on commit 1e39137 (`signoff sim signoff/tolquad.toml dc --corner tt`, 30 samples, on both commits). With no mismatch the offset is +0.44, -0.18 and +0.75 mV at tt, ss_cold and ff_hot, against +0.49, -0.13 and +0.82 mV. The aim is missed: the four inputs alone add up to 0.69 mV and cannot grow without the DDA's margin, and the load cannot move into strong inversion within the headroom at ss_cold.
+
+DDA loop margin with the larger load
+   The project aims at 55 degrees of dvcc_pm at every corner, where the landed DDA gave 50.2, 48.6 and 53.7 degrees at tt, ss_cold and ff_hot, and the larger load of the entry above costs about 4 degrees at the mirror node. Each attempt was read with the loop bench at each corner, and the all-pass ripple with the allpass bench on the extracted core.
+
+   1. A longer nulling device (xmc l 8), which moves the Miller zero into the left half-plane, gave 55.1 and 56.6 degrees at tt and ss_cold but 33.5 at ff_hot, where the loop gain peaks and unity gain moves to 2.09 MHz. Fell short.
+   2. A 17 um square Miller capacitor (0.58 pF) gave 60.0, 58.0 and 62.9 degrees with the landed load, but unity gain fell to 851, 687 and 1273 kHz, and the DDA's lag at f0 raised ap_ripple from 0.54, 0.61 and 0.70 dB to 0.94, 0.71 and 1.24 dB at tt, ss_cold and ff_hot, past the project's 1 dB. Fell short (commit 3c1ef88, since replaced).
+   3. Held: the second stage at 4.5 times the load current (xmd3 31.5/12 at 1.58 uA, xmo 72/2, same density as xml2), which raises its pole, with xmc at l 4.6 and a 15.5 um square (0.48 pF). dvcc_pm reads 55.2, 54.1 and 55.3 degrees with unity gain at 928, 754 and 1333 kHz, and ap_ripple 0.53, 0.46 and 0.82 dB. ss_cold stays 0.9 degree short of the aim. The second stage at 2.1 uA gave 57.7, 57.0 and 55.5 degrees, but the ac bench's operating point at ss_cold then failed every stepping method, and a 16 um capacitor gave 56.4 degrees or more at every corner with ap_ripple at 0.95 dB at ff_hot. The loop bench's operating point with every pin flipped failed at ff_hot for xmc at l 4.4 and 4.5 (lp at the rail, vref pulled to 0.55 V) and solves at l 4.6. idd at tt rises from 23.42 to 23.97 uA (supply bench). Nominal Q on the extracted core is 1.010, 0.981 and 1.036 and f0 60.55, 50.82 and 71.11 kHz at tt, ss_cold and ff_hot, against 1.004, 0.974 and 1.031 and 60.74, 50.94 and 71.37 kHz (ac bench with --samples 0, both commits), so Q is to be centred again in the bias block. The drawn core grows from 45,735 to 47,020 um2 (signoff/tolquad_core.toml).
+
+X loop saturation margin of 50 mV
+   The xloop bench's smallest margin over 4 UT is 23.1, 20.4 and 23.0 mV at tt, ss_cold and ff_hot (xmn2's drain at n2 against x), against the project's aim of 50 mV. At ss_cold vdd less w is 0.61 V, and it must hold xmb8's drain (vdd to a), xnc1's gate to source (0.37 V at an eighth of the loop current) and xmn1's drain (n1 to w), so xnc1 must fall by about 40 mV for both margins to reach 50 mV, with xnc2 at the same current density. Each attempt was read from an operating point of the filter at code 63 on the schematic at each corner, and with the ac bench at tt.
+
+   1. xnc1 and xnc2 at 90/0.6 and 780/0.6 (the longer channel lowers the lvt threshold), xmn1 and xmn2 at 150/0.75, xmz3 at l 14 to lift zdrain and the ib1 cascodes a quarter wider for xmb1's drain. Every margin was 50.4 mV or more at every corner, but Q rose from 0.978 to 1.087 and the notch to -23.9 dB, from xnc2's gate on a. Fell short.
+   2. The bodies of xnc1 and xnc2 tied to a, a forward bias of about 0.3 V at ss_cold that lowers their threshold by 72 mV there, with xnc1 and xnc2 at 45/0.45 and 360/0.45, xmn1 and xmn2 at 150/0.75, xmz3 at l 20 and the ib1 cascodes a quarter wider. Every margin was 52.4 mV or more, Q 1.018 and the notch -41.5 dB, but the loop bench's operating point failed at tt and ff_hot, and with the bodies alone at ff_hot, with the bias block left near zero current. Fell short.
+   3. The same sizes with the bodies on their sources. The margins fell to 48.3, 35.5 and 45.7 mV (xmb8 at ss_cold) and the loop bench's operating point with every pin flipped failed at tt and ff_hot. Not kept. xmn1 and xmn2 at 150/0.75 alone also failed that operating point at ff_hot.
+
+   The X loop is unchanged, and the margin stays at 23.1, 20.4 and 23.0 mV. A margin of 50 mV at ss_cold needs xnc1's gate to source about 40 mV lower without more gate capacitance on a, or a higher x level.
 
 Buffer load on regular pfets
    Moving the buffer's load and output pfets from lvt to regular for matching cut the buffer's offset sigma from 0.66 to 0.42 mV, but its phase margin fell from 70 to 47 degrees at ss_cold in the block bench, and a regular load under an lvt output gave 3.8 mV of systematic offset. The buffer keeps its lvt load and output, and only its pair grew (w 80, l 2).
