@@ -154,21 +154,21 @@ DDA share of the offset
 
    1. The load at w/l 4 (24/6), xmo at 72/6 and the inputs at l 4, so that the load runs deeper in inversion and the inputs give back some headroom. dvcc_pm fell to 19.6 and 25.9 degrees at tt and ss_cold, and xmi3 was left at 86 mV of drain to source at ss_cold. Fell short.
    2. The load at w/l 8 and 162 um2 (36/4.5) with the inputs at 72/3 (216 um2). dvcc_pm read 44.5, 44.0 and 45.2 degrees at tt, ss_cold and ff_hot with a 0.58 pF Miller capacitor, and the inputs alone gave 47.1 and 45.9 at tt and ss_cold, because their gates load w and the mirror node. Fell short.
-   3. Held: the load alone at 36/4.5, with the second stage and compensation of the next entry. The DVCC's offset sigma is 1.37 mV (load 0.61 and 0.62 mV) and its Q sigma 1.18% against 1.17% (the same budget on both commits), and the dc bench on the extracted core at tt gives a sigma of 1.79 mV and -4.76 to +5.99 mV at 3 sigma, against 2.33 mV and -6.62 to +7.33 mV on commit 1e39137 (`signoff sim signoff/tolquad.toml dc --corner tt`, 30 samples, on both commits). With no mismatch the offset is +0.44, -0.18 and +0.75 mV at tt, ss_cold and ff_hot, against +0.49, -0.13 and +0.82 mV. The aim is missed: the four inputs alone add up to 0.69 mV and cannot grow without the DDA's margin, and the load cannot move into strong inversion within the headroom at ss_cold.
+   3. The load alone at 36/4.5, with the second stage and compensation of attempt 3 of the next entry (commit 8082b80). The DVCC's offset sigma is 1.37 mV (load 0.61 and 0.62 mV) and its Q sigma 1.18% against 1.17% (the same budget on both commits), and the dc bench on the extracted core at tt gives a sigma of 1.79 mV and -4.76 to +5.99 mV at 3 sigma, against 2.33 mV and -6.62 to +7.33 mV on commit 1e39137 (`signoff sim signoff/tolquad.toml dc --corner tt`, 30 samples, on both commits). With no mismatch the offset is +0.44, -0.18 and +0.75 mV at tt, ss_cold and ff_hot, against +0.49, -0.13 and +0.82 mV, and the dvcc block bench (schematic) reads a Z offset of -0.09, -0.17 and -0.29 mV against -0.04, -0.12 and -0.23 mV, since xmo keeps l 2 beside the longer load. Not kept, with the second stage of the next entry, so the load is as landed. The aim is missed in any case: the four inputs alone add up to 0.69 mV and cannot grow without the DDA's margin, and the load cannot move into strong inversion within the headroom at ss_cold.
 
 DDA loop margin with the larger load
    The project aims at 55 degrees of dvcc_pm at every corner, where the landed DDA gave 50.2, 48.6 and 53.7 degrees at tt, ss_cold and ff_hot, and the larger load of the entry above costs about 4 degrees at the mirror node. Each attempt was read with the loop bench at each corner, and the all-pass ripple with the allpass bench on the extracted core.
 
    1. A longer nulling device (xmc l 8), which moves the Miller zero into the left half-plane, gave 55.1 and 56.6 degrees at tt and ss_cold but 33.5 at ff_hot, where the loop gain peaks and unity gain moves to 2.09 MHz. Fell short.
    2. A 17 um square Miller capacitor (0.58 pF) gave 60.0, 58.0 and 62.9 degrees with the landed load, but unity gain fell to 851, 687 and 1273 kHz, and the DDA's lag at f0 raised ap_ripple from 0.54, 0.61 and 0.70 dB to 0.94, 0.71 and 1.24 dB at tt, ss_cold and ff_hot, past the project's 1 dB. Fell short (commit 3c1ef88, since replaced).
-   3. Held: the second stage at 4.5 times the load current (xmd3 31.5/12 at 1.58 uA, xmo 72/2, same density as xml2), which raises its pole, with xmc at l 4.6 and a 15.5 um square (0.48 pF). dvcc_pm reads 55.2, 54.1 and 55.3 degrees with unity gain at 928, 754 and 1333 kHz, and ap_ripple 0.53, 0.46 and 0.82 dB. ss_cold stays 0.9 degree short of the aim. The second stage at 2.1 uA gave 57.7, 57.0 and 55.5 degrees, but the ac bench's operating point at ss_cold then failed every stepping method, and a 16 um capacitor gave 56.4 degrees or more at every corner with ap_ripple at 0.95 dB at ff_hot. The loop bench's operating point with every pin flipped failed at ff_hot for xmc at l 4.4 and 4.5 (lp at the rail, vref pulled to 0.55 V) and solves at l 4.6. idd at tt rises from 23.42 to 23.97 uA (supply bench). Nominal Q on the extracted core is 1.010, 0.981 and 1.036 and f0 60.55, 50.82 and 71.11 kHz at tt, ss_cold and ff_hot, against 1.004, 0.974 and 1.031 and 60.74, 50.94 and 71.37 kHz (ac bench with --samples 0, both commits), so Q is to be centred again in the bias block. The drawn core grows from 45,735 to 47,020 um2 (signoff/tolquad_core.toml).
+   3. The second stage at 4.5 times the load current (xmd3 31.5/12 at 1.58 uA, xmo 72/2, same density as xml2), which raises its pole, with xmc at l 4.6 and a 15.5 um square (0.48 pF), on the load of the entry above (commit 8082b80). dvcc_pm read 55.2, 54.1 and 55.3 degrees with unity gain at 928, 754 and 1333 kHz, and ap_ripple 0.53, 0.46 and 0.82 dB. The second stage at 2.1 uA gave 57.7, 57.0 and 55.5 degrees, but the ac bench's operating point at ss_cold failed every stepping method, and a 16 um capacitor gave 56.4 degrees or more at every corner with ap_ripple at 0.95 dB at ff_hot. The loop bench's operating point with every pin flipped failed at ff_hot for xmc at l 4.4 and 4.5 (lp at the rail, vref pulled to 0.55 V) and solved at l 4.6. idd at tt rose from 23.42 to 23.97 uA (supply bench), nominal Q on the extracted core read 1.010, 0.981 and 1.036 and f0 60.55, 50.82 and 71.11 kHz at tt, ss_cold and ff_hot, against 1.004, 0.974 and 1.031 and 60.74, 50.94 and 71.37 kHz (ac bench with --samples 0, both commits), and the drawn core grew from 45,735 to 47,020 um2 (signoff/tolquad_core.toml). Samples 9 and 13 of the ac bench's 30 at ss_cold then failed every stepping method from a cold start, with ib1 and vref left near zero while ibd was up, so q_mismatch could not be read there, while all 30 solve on commit 1e39137 (`signoff sim signoff/tolquad.toml ac --corner ss_cold` on both commits). Not kept: the DDA is as landed, and dvcc_pm stays at 50.2, 48.6 and 53.7 degrees.
 
 X loop saturation margin of 50 mV
    The xloop bench's smallest margin over 4 UT is 23.1, 20.4 and 23.0 mV at tt, ss_cold and ff_hot (xmn2's drain at n2 against x), against the project's aim of 50 mV. At ss_cold vdd less w is 0.61 V, and it must hold xmb8's drain (vdd to a), xnc1's gate to source (0.37 V at an eighth of the loop current) and xmn1's drain (n1 to w), so xnc1 must fall by about 40 mV for both margins to reach 50 mV, with xnc2 at the same current density. Each attempt was read from an operating point of the filter at code 63 on the schematic at each corner, and with the ac bench at tt.
 
    1. xnc1 and xnc2 at 90/0.6 and 780/0.6 (the longer channel lowers the lvt threshold), xmn1 and xmn2 at 150/0.75, xmz3 at l 14 to lift zdrain and the ib1 cascodes a quarter wider for xmb1's drain. Every margin was 50.4 mV or more at every corner, but Q rose from 0.978 to 1.087 and the notch to -23.9 dB, from xnc2's gate on a. Fell short.
    2. The bodies of xnc1 and xnc2 tied to a, a forward bias of about 0.3 V at ss_cold that lowers their threshold by 72 mV there, with xnc1 and xnc2 at 45/0.45 and 360/0.45, xmn1 and xmn2 at 150/0.75, xmz3 at l 20 and the ib1 cascodes a quarter wider. Every margin was 52.4 mV or more, Q 1.018 and the notch -41.5 dB, but the loop bench's operating point failed at tt and ff_hot, and with the bodies alone at ff_hot, with the bias block left near zero current. Fell short.
-   3. The same sizes with the bodies on their sources. The margins fell to 48.3, 35.5 and 45.7 mV (xmb8 at ss_cold) and the loop bench's operating point with every pin flipped failed at tt and ff_hot. Not kept. xmn1 and xmn2 at 150/0.75 alone also failed that operating point at ff_hot.
+   3. xnc1 and xnc2 at 45/0.45 and 360/0.45 with their bodies on their sources, xmn1 and xmn2 as landed, xmz3 at 0.42/8 and the ib1 cascodes a quarter wider. The smallest margins were 48.3, 35.5 and 45.7 mV (xmb8 at ss_cold), Q 1.022, and the loop bench's operating point failed at tt and ff_hot. Not kept. xmn1 and xmn2 at 150/0.75 alone also failed that operating point at ff_hot.
 
    The X loop is unchanged, and the margin stays at 23.1, 20.4 and 23.0 mV. A margin of 50 mV at ss_cold needs xnc1's gate to source about 40 mV lower without more gate capacitance on a, or a higher x level.
 

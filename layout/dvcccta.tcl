@@ -7,15 +7,15 @@ set tables(dvcc) {
     xmd0  nfet_01v8      10    12   1  ibd      ibd    vss      vss
     xmd1  nfet_01v8      11.67 20   1  tail1    ibd    vss      vss
     xmd2  nfet_01v8      11.67 20   1  tail2    ibd    vss      vss
-    xmd3  nfet_01v8      31.5  12   2  w        ibd    vss      vss
+    xmd3  nfet_01v8      21    12   2  w        ibd    vss      vss
     xmi1  nfet_01v8      48    2    8  sum      y1     tail1    vss
     xmi2  nfet_01v8      48    2    8  diode    y2     tail1    vss
     xmi3  nfet_01v8      48    2    8  sum      vref   tail2    vss
     xmi4  nfet_01v8      48    2    8  diode    wf     tail2    vss
-    xml1  pfet_01v8      36    4.5  2  diode    diode  vdd      vdd
-    xml2  pfet_01v8      36    4.5  2  sum      diode  vdd      vdd
-    xmo   pfet_01v8      72    2    6  w        sum    vdd      vdd
-    xmc   nfet_01v8      0.42  4.6  1  sum      vdd    miller   vss
+    xml1  pfet_01v8      24    3    2  diode    diode  vdd      vdd
+    xml2  pfet_01v8      24    3    2  sum      diode  vdd      vdd
+    xmo   pfet_01v8      48    2    6  w        sum    vdd      vdd
+    xmc   nfet_01v8      0.42  4    1  sum      vdd    miller   vss
     xmb0  nfet_01v8      15.95 8    2  ib1base  ib1    ib1stack vss
     xmb0s nfet_01v8      15.95 8    2  ib1stack ib1    vss      vss
     xmbc0 nfet_01v8_lvt  18    1    1  ib1      ib1    ib1base  vss
@@ -77,7 +77,7 @@ set tables(ota) {
 
 # mim capacitors: instance name w l top bottom
 set caps {
-    xdvcc xcc 15.5 15.5 miller w
+    xdvcc xcc 15 15 miller w
 }
 
 # instances of dvcccta and their port maps

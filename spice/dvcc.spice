@@ -4,7 +4,7 @@
 xmd0 ibd ibd vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.5 uA input diode, 120 um2 so the tails match
 xmd1 tail1 ibd vss vss sky130_fd_pr__nfet_01v8 w=11.67 l=20 nf=1 ad=3.384 as=3.384 pd=23.92 ps=23.92 $ 0.35 uA tail, its ratio to xmd2 sets the dda gain and so gx; w/l as before at 233 um2 for q
 xmd2 tail2 ibd vss vss sky130_fd_pr__nfet_01v8 w=11.67 l=20 nf=1 ad=3.384 as=3.384 pd=23.92 ps=23.92 $ matched to xmd1
-xmd3 w ibd vss vss sky130_fd_pr__nfet_01v8 w=31.5 l=12 nf=2 ad=4.568 as=9.135 pd=32.08 ps=64.16 $ 1.58 uA, 4.5 times xml2, for the second stage's pole; at 2.1 uA the ac bench's operating point at ss cold did not solve
+xmd3 w ibd vss vss sky130_fd_pr__nfet_01v8 w=21 l=12 nf=2 ad=3.045 as=6.09 pd=21.58 ps=43.16 $ 1.05 uA, so xmo runs at three times xml2
 
 * dda input pairs
 xmi1 sum y1 tail1 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd=52.64 ps=59.22 $ weak inversion, 96 um2 for offset; regular vt since vref sits above the y inputs
@@ -13,11 +13,11 @@ xmi3 sum vref tail2 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd
 xmi4 diode wf tail2 vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=8 ad=6.96 as=7.83 pd=52.64 ps=59.22 $ matched to xmi1
 
 * dda load and second stage
-xml1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ w/l 8 at 162 um2, since the load's offset passes to the input at 1.3 mV/mV; larger or longer cost the mirror pole or the headroom at ss cold
-xml2 sum diode vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=4.5 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ matched to xml1
-xmo w sum vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=2 nf=6 ad=10.44 as=13.92 pd=73.74 ps=98.32 $ 4.5 times the w/l of xml2 at 4.5 times its current, so sum sits at the diode voltage
-xmc sum vdd miller vss sky130_fd_pr__nfet_01v8 w=0.42 l=4.6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, a little above 1/gm of xmo so the zero leads; l 5 lets the loop peak at ff hot
-xcc miller w sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5 $ 0.48 pF miller; a larger one lowers unity gain, and the dda's lag at f0 then raises the all-pass ripple (1.24 db at ff hot with 0.58 pf)
+xml1 diode diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ w/l 8 as before at 72 um2, since the load's offset passes to the input at 1.3 mV/mV
+xml2 sum diode vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=3 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ matched to xml1
+xmo w sum vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32 $ three times xml2 at three times its current, so sum sits at the diode voltage
+xmc sum vdd miller vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ triode, about 1/gm of xmo to null the miller zero
+xcc miller w sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pF miller, unity gain near 1.2 MHz for 55 degrees at every corner
 
 * x stage bias
 * each ib1 unit carries an lvt cascode on its own gate, the diode as well, so that every unit's
