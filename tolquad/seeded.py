@@ -26,8 +26,17 @@ PINS = [f"trim{bit}" for bit in range(6)] + [f"qtrim{bit}" for bit in range(4)] 
 SEED_MOVE_V = 0.1
 
 
+# the supply that every corner's first solution is found at
+NOMINAL_SUPPLY_V = 1.8
+
+
 def solve_nominal(name):
     return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + f"op\nwrnodev {name}.ic\n.endc\n"
+
+
+def solve_at_nominal_supply(name):
+    return (".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + f"alterparam vdd={NOMINAL_SUPPLY_V}\nreset\n"
+            f"op\nwrnodev {name}.ic\n.endc\n")
 
 
 def solve_flipped(name, nominal):
@@ -89,17 +98,27 @@ def nodeset_lines(seeded):
     return "".join(f".nodeset v({name})={volts:.9g}\n" for name, volts in seeded.items())
 
 
-def nominal_nodesets(session, name, circuit):
-    """.nodeset lines from the operating point of `circuit`, which must set the nominal codes."""
+def nominal_nodesets(session, name, circuit, flip=True):
+    """.nodeset lines from the operating point of `circuit`, which must set the nominal codes; with
+    flip false every node is seeded, for a deck that never leaves the nominal codes."""
     # ngspice lowercases the file names that wrnodev writes
     if name != name.lower():
         raise SimulationError(f"{name}: a seed run's name must be lower case")
-    (path,) = session.run(name, circuit + solve_nominal(name), [f"{name}.ic"])
+
+    # cold starts at 1.98 v failed in the loop bench at ff_hot with the ib1 temperature term, and at
+    # 1.8 v they solve, so the corner's own supply starts from that solution
+    supply_name = f"{name}_supply"
+    (path,) = session.run(supply_name, circuit + solve_at_nominal_supply(supply_name), [f"{supply_name}.ic"])
+    refuse_transient_op(session, supply_name)
+    start = nodeset_lines(read_nodes(path))
+    (path,) = session.run(name, circuit + start + solve_nominal(name), [f"{name}.ic"])
     refuse_transient_op(session, name)
     nominal = read_nodes(path)
     missing = [pin for pin in PINS if pin not in nominal]
     if missing:
         raise SimulationError(f"{name}: no pin {', '.join(missing)} in the solution")
+    if not flip:
+        return nodeset_lines(nominal), len(nominal)
 
     # a cold start with every pin flipped failed in the loop bench at ff_hot, so that solution
     # starts from the nominal one too
@@ -120,18 +139,23 @@ def refuse_transient_op(session, name):
     return log
 
 
-def run(deck, session):
+def run(deck, session, flip=True):
     """Solve the nominal setting, then run the deck with every operating point seeded from it."""
     circuit, control = split_deck(deck)
-    nodesets, count = nominal_nodesets(session, "nominal", circuit + NOMINAL)
+    nodesets, count = nominal_nodesets(session, "nominal", circuit + NOMINAL, flip)
     name = Path(deck).stem
     session.run(name, circuit + nodesets + control, [])
     return refuse_transient_op(session, name), count
 
 
 def main():
-    if len(sys.argv) != 2:
-        print("usage: python3 -m tolquad.seeded DECK", file=sys.stderr)
+    # a deck that stays at the nominal codes (the loop bench) needs no flipped solution, and the
+    # loop bench's flipped solve failed at tt and ff_hot with the ib1 temperature term
+    arguments = sys.argv[1:]
+    flip = "--nominal-only" not in arguments
+    arguments = [argument for argument in arguments if argument != "--nominal-only"]
+    if len(arguments) != 1:
+        print("usage: python3 -m tolquad.seeded [--nominal-only] DECK", file=sys.stderr)
         return 2
     try:
         session = Session(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
@@ -139,7 +163,7 @@ def main():
         print(f"seeded: {error.args[0]} is not set; run through signoff", file=sys.stderr)
         return 2
     try:
-        log, count = run(ROOT / sys.argv[1], session)
+        log, count = run(ROOT / arguments[0], session, flip)
     except (SimulationError, OSError) as error:
         print(f"seeded: {error}", file=sys.stderr)
         return 1
