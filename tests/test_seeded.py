@@ -55,8 +55,10 @@ def test_every_pin_flipped():
 
 
 def test_seed_run_without_pins_refused(tmp_path):
-    (tmp_path / "nominal.ic").write_text((CASES / "nodes.ic").read_text())
-    (tmp_path / "nominal.log").write_text("Doing analysis at TEMP = 27\n")
+    # the first solution at 1.8 v, then the corner's own
+    for name in ("nominal_supply", "nominal"):
+        (tmp_path / f"{name}.ic").write_text((CASES / "nodes.ic").read_text())
+        (tmp_path / f"{name}.log").write_text("Doing analysis at TEMP = 27\n")
     session = SimpleNamespace(folder=tmp_path, run=lambda name, deck, outputs: [tmp_path / outputs[0]])
     with pytest.raises(SimulationError):
         nominal_nodesets(session, "nominal", "")
