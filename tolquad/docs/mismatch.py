@@ -87,9 +87,11 @@ def run(folder, bench, corner):
     prefix = f"{bench} {corner}: "
     for line in result.stdout.splitlines():
         if line.startswith(prefix):
-            return {key: float(value) for key, value in
-                    (item.split("=") for item in line[len(prefix):].split(", "))
-                    if re.fullmatch(r"[-+]?[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?", value)}
+            figures = {key: float(value) for key, value in
+                       (item.split("=", 1) for item in line[len(prefix):].split(", ") if "=" in item)
+                       if re.fullmatch(r"[-+]?[0-9]*\.?[0-9]+(e[-+]?[0-9]+)?", value)}
+            if figures:
+                return figures
     raise RuntimeError(f"{bench} in {folder} printed no figures:\n{result.stdout}\n{result.stderr}")
 
 
