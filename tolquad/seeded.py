@@ -39,9 +39,11 @@ def solve_at_nominal_supply(name):
             f"op\nwrnodev {name}.ic\n.endc\n")
 
 
-def solve_flipped(name, nominal):
-    flips = "".join(f"alter v{pin} dc = {nominal['vdd'] - nominal[pin]:.9g}\n" for pin in PINS)
-    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + flips + f"op\nwrnodev {name}.ic\n.endc\n"
+def solve_flipped(name, nominal, pins=PINS):
+    """`pins` at their other level, at the supply of `nominal`, which the deck is set to first."""
+    flips = "".join(f"alter v{pin} dc = {nominal['vdd'] - nominal[pin]:.9g}\n" for pin in pins)
+    supply = f"alterparam vdd={nominal['vdd']:.9g}\nreset\n"
+    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + supply + flips + f"op\nwrnodev {name}.ic\n.endc\n"
 
 
 # cells that the sign-off netlist and the session already give
@@ -100,7 +102,7 @@ def nodeset_lines(seeded):
 
 def nominal_nodesets(session, name, circuit, flip=True):
     """.nodeset lines from the operating point of `circuit`, which must set the nominal codes; with
-    flip false every node is seeded, for a deck that never leaves the nominal codes."""
+    flip false every node is seeded, for a deck that never leaves the setting of `circuit`."""
     # ngspice lowercases the file names that wrnodev writes
     if name != name.lower():
         raise SimulationError(f"{name}: a seed run's name must be lower case")
@@ -110,7 +112,8 @@ def nominal_nodesets(session, name, circuit, flip=True):
     supply_name = f"{name}_supply"
     (path,) = session.run(supply_name, circuit + solve_at_nominal_supply(supply_name), [f"{supply_name}.ic"])
     refuse_transient_op(session, supply_name)
-    start = nodeset_lines(read_nodes(path))
+    supply = read_nodes(path)
+    start = nodeset_lines(supply)
     (path,) = session.run(name, circuit + start + solve_nominal(name), [f"{name}.ic"])
     refuse_transient_op(session, name)
     nominal = read_nodes(path)
@@ -120,15 +123,37 @@ def nominal_nodesets(session, name, circuit, flip=True):
     if not flip:
         return nodeset_lines(nominal), len(nominal)
 
-    # a cold start with every pin flipped failed in the loop bench at ff_hot, so that solution
-    # starts from the nominal one too
-    flipped_name = f"{name}_flipped"
-    start = nodeset_lines({node: volts for node, volts in nominal.items() if node not in PINS})
-    (path,) = session.run(flipped_name, circuit + start + solve_flipped(flipped_name, nominal), [f"{flipped_name}.ic"])
-    refuse_transient_op(session, flipped_name)
-
-    seeded = seeds(nominal, read_nodes(path))
+    # a cold start with every pin flipped failed in the loop bench at ff_hot, and a flipped start
+    # from the nominal solution failed in the trim bench at ff, -20 c and 1.62 v, so the flipped
+    # solution is found at 1.8 v from the 1.8 v one, and those two tell which nodes follow the pins
+    flipped = flipped_solution(session, f"{name}_flipped", circuit, supply)
+    held = seeds(supply, flipped)
+    if supply.keys() != nominal.keys():
+        raise SimulationError(f"{name}: the solutions at 1.8 v and at the corner's supply name different nodes")
+    seeded = {node: nominal[node] for node in held}
     return nodeset_lines(seeded), len(seeded)
+
+
+def flipped_solution(session, name, circuit, supply):
+    """The solution with every pin flipped, from `supply`; where flipping them all at once fails,
+    they are flipped one at a time, each step started from the one before."""
+    start = nodeset_lines({node: volts for node, volts in supply.items() if node not in PINS})
+    try:
+        (path,) = session.run(name, circuit + start + solve_flipped(name, supply), [f"{name}.ic"])
+        refuse_transient_op(session, name)
+        return read_nodes(path)
+    except SimulationError:
+        pass
+
+    # the q trim's ib2 level failed its direct flip from q code 8 to 7 in the allpass bench at tt
+    previous = supply
+    for count in range(1, len(PINS) + 1):
+        step = f"{name}_{count}"
+        start = nodeset_lines({node: volts for node, volts in previous.items() if node not in PINS[:count]})
+        (path,) = session.run(step, circuit + start + solve_flipped(step, supply, PINS[:count]), [f"{step}.ic"])
+        refuse_transient_op(session, step)
+        previous = read_nodes(path)
+    return previous
 
 
 def refuse_transient_op(session, name):
@@ -140,22 +165,23 @@ def refuse_transient_op(session, name):
 
 
 def run(deck, session, flip=True):
-    """Solve the nominal setting, then run the deck with every operating point seeded from it."""
+    """Solve the nominal setting, then run the deck with every operating point seeded from it; a
+    deck that runs at one setting only (flip false) is seeded by the whole solution of its own."""
     circuit, control = split_deck(deck)
-    nodesets, count = nominal_nodesets(session, "nominal", circuit + NOMINAL, flip)
+    nodesets, count = nominal_nodesets(session, "nominal", circuit + (NOMINAL if flip else ""), flip)
     name = Path(deck).stem
     session.run(name, circuit + nodesets + control, [])
     return refuse_transient_op(session, name), count
 
 
 def main():
-    # a deck that stays at the nominal codes (the loop bench) needs no flipped solution, and the
-    # loop bench's flipped solve failed at tt and ff_hot with the ib1 temperature term
+    # a deck that runs at one setting (the loop and all-pass benches) needs no flipped solution,
+    # and the flipped solves of both failed on some parts with the ib1 temperature term
     arguments = sys.argv[1:]
-    flip = "--nominal-only" not in arguments
-    arguments = [argument for argument in arguments if argument != "--nominal-only"]
+    flip = "--one-setting" not in arguments
+    arguments = [argument for argument in arguments if argument != "--one-setting"]
     if len(arguments) != 1:
-        print("usage: python3 -m tolquad.seeded [--nominal-only] DECK", file=sys.stderr)
+        print("usage: python3 -m tolquad.seeded [--one-setting] DECK", file=sys.stderr)
         return 2
     try:
         session = Session(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"])
