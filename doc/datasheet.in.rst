@@ -162,7 +162,7 @@ Plots
 
 {{population}}
 
-The population run above is ``make population`` on commit 9e72be3, with the f0 trim and then the Q trim on every part. Ten of its 1,000 parts at ss_cold exceed the 5% held limit at -20 C and 1.62 V. Its Q after both trims lies within 0.989 to 1.014 at every corner, since the model reads Q at the Q tones within 0.3% of the transistor filter (the population's checks). The q_trimmed row of the specification table gives Q after the trim on the transistor filter.
+The population run above is ``make population`` on commit 07dce07, with the f0 trim and then the Q trim on every part. No part exceeds the 2% trimmed limit, the 5% held limit or the 3% held stretch, since IB1 carries a temperature term that follows the X loop's slope factor. Its Q after both trims lies within 0.990 to 1.013 at every corner. The q_trimmed row of the specification table gives Q after the trim on the transistor filter.
 
 Verification scope
 ------------------

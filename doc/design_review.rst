@@ -135,8 +135,8 @@ Population trim
    * - P1
      - With the code held, f0 falls 4.82% at -20 C and 1.62 V for every part and rises 2.4 to 2.9% at 85 C and 1.98 V. A part trimmed onto 61.24 kHz keeps only what its quantisation leaves of the 5% held limit, and 465 of 1,000 parts at tt, 968 at ss_cold and 16 at ff_hot read beyond it. The sign-off's one part a corner passed at -4.88% because its trim landed 0.1% low.
      - high
-     - The trim aims 0.9% above 61.24 kHz, a shift of 1.035 degrees in the design phase offset at the measured Q, which splits the drift. The drift itself is the X loop's: nx = 2 IB1/(gX VT) moves from 1.72 at -20 C to 1.49 at 85 C, while the OTA's n2 moves only from 1.40 to 1.36 (model fits at tt in the nominal block runs of ``make population`` on commit e8ad520). A bias term of about -660 ppm/K against PTAT would centre it within the 3% stretch; it is not designed.
-     - f0_trimmed and f0_held at every corner (whole run); ``make population`` (doc/population.rst), which on commit 336afcb, with the target shift, put no part beyond 5% held or 2% trimmed at any corner (worst held -4.93% at ss_cold and +4.71% at ff_hot); pytest of the target shift. On commit 9e72be3, with both trims, ``make population`` put 10 of the 1,000 parts at ss_cold beyond 5% held (worst -5.12%, all at -20 C and 1.62 V), because the filter lags 0.4 degree less at ss_cold than at tt and its trim lands nearer the tone (doc/failures.rst). They stand in signoff/pending until the drift is centred.
+     - The trim aims 0.9% above 61.24 kHz, a shift of 1.035 degrees in the design phase offset at the measured Q, which splits the drift. The drift itself is the X loop's: nx = 2 IB1/(gX VT) moves from 1.72 at -20 C to 1.49 at 85 C, while the OTA's n2 moves only from 1.40 to 1.36 (model fits at tt in the nominal block runs of ``make population`` on commit e8ad520). A bias term of about -660 ppm/K against PTAT would centre it within the 3% stretch. It is built as a weak-inversion lvt pfet pair in IB1's tap that keeps a share of IB1 falling against PTAT, set by a PTAT diode against one fed through a res_high_po string (doc/failures.rst, held f0 with the IB1 temperature term), and the trim still aims 0.9% high.
+     - f0_trimmed and f0_held at every corner (whole run); ``make population`` (doc/population.rst), which on commit 336afcb, with the target shift, put no part beyond 5% held or 2% trimmed at any corner (worst held -4.93% at ss_cold and +4.71% at ff_hot); pytest of the target shift. On commit 9e72be3, with both trims, ``make population`` put 10 of the 1,000 parts at ss_cold beyond 5% held (worst -5.12%, all at -20 C and 1.62 V), because the filter lags 0.4 degree less at ss_cold than at tt and its trim lands nearer the tone (doc/failures.rst). With the term, ``make population`` on commit 07dce07 put no part beyond 2% trimmed, 5% held or the 3% held stretch at any corner (worst held -2.80% at ss_cold and +2.59% at ff_hot, trimmed error up to +1.92% at ff_hot).
 
 Q trim and all-pass mode
 ------------------------

@@ -207,10 +207,12 @@ Held f0 with the IB1 temperature term
    3. The pair's bodies on vdd, the diodes' still on their own sources. The four failing decks solve. The bias block alone puts IB1/IB2 6.4% above its 27 C value at -20 C and 4.8% below it at 85 C (tt), and 1.7% above and below it at ss and ff at 27 C. Held: the trim bench (``signoff sim signoff/tolquad.toml trim --corner tt,ss_cold,ff_hot``, target still 0.9% high) reads -1.558 to +1.614% at tt, -1.660 to +1.504% at ss_cold and -1.119 to +1.758% at ff_hot, with trimmed errors of +0.928, +1.073 and +1.128%, so f0_held_stretch is met at all three. From the trimmed value at tt, the mean of the two supplies moves f0 by -1.28% at -20 C and -0.05% at 85 C, and the supply moves it 2.42% at -20 C and 1.47% at 85 C. IB1 moves 0.47% between 1.62 and 1.98 V against 0.43% before, since the pair's drains follow vdd, and IB2 is unchanged at 0.43% (bias block bench, tt). Q reads 0.987, 1.010 and 0.968 on the ac bench with no mismatch, against 1.004, 0.974 and 1.031 before the term, and q_mismatch reads 0.929 to 1.038, 0.942 to 1.071 and 0.918 to 1.012 at tt, ss_cold and ff_hot (30 samples). At tt Q reads 0.986 at -20 C and 0.985 at 85 C, against 0.961 and 1.037 before (ac bench with --at temp=-20,85). The supply bench reads an idd of 23.86 uA at tt and the startup bench 142.8 us at ss_cold. The target stays 0.9% above the tone. Both ends of the temperature part still fall below the 27 C value, and the supply part at -20 C is about 2.4%, so from the trimmed value the held error spans about -2.7 to +0.7% over the three corners, and a trim aimed at the tone would leave ss_cold some 0.3% from the 3% stretch limit before quantisation.
 
 Loop bench at ff_hot with the IB1 temperature term
-   With the term of commit 3975e9f the loop bench's cold operating point at ff_hot fails every stepping method (``signoff sim signoff/tolquad.toml loop --corner ss_cold,ff_hot --samples 0``), so dvcc_pm and buffer_pm have no value there; at ss_cold they read 48.55 and 72.03 degrees. The same deck solves with the bias block of commit 1e39137, and with that block at N1 = 164. It still fails with the string as one device or removed, with the level diode at twice its width and length, with the diodes' bodies on vdd, with the taps' lvt cascode put back, and with the dumped share sunk by an nfet diode. The same nominal solve at 1.8 V and 85 C solves, and the 1.98 V solve started from it does too, so tolquad.seeded now finds every first solution at 1.8 V and then at the corner's own supply. The loop bench's solve with every pin flipped then failed at tt and ff_hot. The loop bench runs at the nominal codes only, so it is now seeded by the whole nominal solution (``--nominal-only``) and needs no flipped one. It then reads dvcc_pm 50.31 and 54.74 degrees and buffer_pm 63.22 and 61.58 degrees at tt and ff_hot (``signoff sim signoff/tolquad.toml loop --corner ff_hot,tt``, commit a60ace6).
+   With the term of commit 3975e9f the loop bench's cold operating point at ff_hot fails every stepping method (``signoff sim signoff/tolquad.toml loop --corner ss_cold,ff_hot --samples 0``), so dvcc_pm and buffer_pm have no value there; at ss_cold they read 48.55 and 72.03 degrees. The same deck solves with the bias block of commit 1e39137, and with that block at N1 = 164. It still fails with the string as one device or removed, with the level diode at twice its width and length, with the diodes' bodies on vdd, with the taps' lvt cascode put back, and with the dumped share sunk by an nfet diode. The same deck solves with the sparse solver in place of klu, so tolquad.seeded now tries the sparse solver where a cold start with klu fails (see the next entry). The loop bench's solve with every pin flipped then failed at tt and ff_hot. The loop bench runs at the nominal codes only, so it is now seeded by the whole nominal solution (``--nominal-only``) and needs no flipped one. It then reads dvcc_pm 50.31, 48.55 and 54.74 degrees and buffer_pm 63.22, 65.08 and 61.58 degrees at tt, ss_cold and ff_hot (``signoff sim signoff/tolquad.toml loop --corner ff_hot,ss_cold,tt``).
 
 Flipped seed solutions with the IB1 temperature term
-   In the first whole run with the term, the trim bench's solve with every pin flipped failed at ff, -20 C and 1.62 V, so f0_trimmed, f0_held and q_trimmed had no value at ff_hot, and the all-pass bench, then a plain deck, found no operating point for two of its 30 samples at tt. The flipped solve at 1.8 V, started from the 1.8 V solution, solves, so the flipped solution is now found at 1.8 V and the nodes that hold when the pins flip are judged there, while their seeds are taken from the corner's own supply. The trim bench at ff_hot then reads a held error of -1.182 to +1.695%. Sample 27 of the all-pass bench at tt still failed that flip, and flipping the pins one at a time failed at the last pin (ap), so the all-pass bench, which runs at one setting, is seeded like the loop bench by the whole solution of its own setting (``--one-setting``), and a flipped solve that fails is retried one pin at a time. All 30 samples then read ap_ripple_mismatch 1.301 dB at tt (``signoff sim signoff/tolquad.toml allpass --corner tt``).
+   In the first whole run with the term, the trim bench's solve with every pin flipped failed at ff, -20 C and 1.62 V, so f0_trimmed, f0_held and q_trimmed had no value at ff_hot, and the all-pass bench, then a plain deck, found no operating point for two of its 30 samples at tt. The all-pass bench runs at one setting, so it is now seeded like the loop bench by the whole solution of its own setting (``--one-setting``), and all 30 samples read ap_ripple_mismatch 1.301 dB at tt.
+
+   The first mend found every seed solution at 1.8 V through ``alterparam vdd`` and ``reset``. The CI run of commit 27eb49a then lost tt sample 27 of the ac and sweep benches, and ``make seeds-120`` lost 7 of 120 ac samples at ss_cold, because ``reset`` draws every mismatch parameter again, so each such solve belonged to another part. The solution at 1.8 V is now set by a later ``.param vdd``, which keeps the draw. The loop bench's nominal solve at ff_hot fails with klu at 1.98 V and solves with the sparse solver, so each seed solution is tried in a fixed order: a cold start with klu, then with the sparse solver, then from the part's own solution at 1.8 V. The flipped solution starts from the nominal one, then from the 1.8 V solution at 1.8 V (which solves the trim bench's case at ff, -20 C and 1.62 V), then with the pins flipped one at a time. A solve that falls back on a transient is refused at every step.
 
 All-pass ripple under mismatch with the IB1 temperature term
    With the term and Q centred at 0.987 at tt, ap_ripple reads 0.605, 0.464 and 0.715 dB at tt, ss_cold and ff_hot (against 0.536, 0.612 and 0.699), and the pending row ap_ripple_mismatch reads 1.294 dB at tt against 1.004 dB (allpass bench, 30 samples, commit 3975e9f). Not mended.

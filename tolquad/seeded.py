@@ -30,20 +30,19 @@ SEED_MOVE_V = 0.1
 NOMINAL_SUPPLY_V = 1.8
 
 
-def solve_nominal(name):
-    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + f"op\nwrnodev {name}.ic\n.endc\n"
+def solve_nominal(name, solver="klu"):
+    return f".control\noption {solver} rshunt=1e13\n" + NO_TRANSIENT_OP + f"op\nwrnodev {name}.ic\n.endc\n"
 
 
-def solve_at_nominal_supply(name):
-    return (".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + f"alterparam vdd={NOMINAL_SUPPLY_V}\nreset\n"
-            f"op\nwrnodev {name}.ic\n.endc\n")
+# a later .param wins, and unlike alterparam with reset it leaves the mismatch draw of the
+# sample as it is, since reset draws every mismatch parameter again
+AT_NOMINAL_SUPPLY = f".param vdd={NOMINAL_SUPPLY_V}\n"
 
 
 def solve_flipped(name, nominal, pins=PINS):
-    """`pins` at their other level, at the supply of `nominal`, which the deck is set to first."""
+    """`pins` at their other level, at the supply of `nominal`."""
     flips = "".join(f"alter v{pin} dc = {nominal['vdd'] - nominal[pin]:.9g}\n" for pin in pins)
-    supply = f"alterparam vdd={nominal['vdd']:.9g}\nreset\n"
-    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + supply + flips + f"op\nwrnodev {name}.ic\n.endc\n"
+    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + flips + f"op\nwrnodev {name}.ic\n.endc\n"
 
 
 # cells that the sign-off netlist and the session already give
@@ -100,6 +99,13 @@ def nodeset_lines(seeded):
     return "".join(f".nodeset v({name})={volts:.9g}\n" for name, volts in seeded.items())
 
 
+def solved(session, name, deck):
+    """Node voltages of one operating point, never one that fell back on a transient."""
+    (path,) = session.run(name, deck, [f"{name}.ic"])
+    refuse_transient_op(session, name)
+    return read_nodes(path)
+
+
 def nominal_nodesets(session, name, circuit, flip=True):
     """.nodeset lines from the operating point of `circuit`, which must set the nominal codes; with
     flip false every node is seeded, for a deck that never leaves the setting of `circuit`."""
@@ -107,53 +113,56 @@ def nominal_nodesets(session, name, circuit, flip=True):
     if name != name.lower():
         raise SimulationError(f"{name}: a seed run's name must be lower case")
 
-    # cold starts at 1.98 v failed in the loop bench at ff_hot with the ib1 temperature term, and at
-    # 1.8 v they solve, so the corner's own supply starts from that solution
-    supply_name = f"{name}_supply"
-    (path,) = session.run(supply_name, circuit + solve_at_nominal_supply(supply_name), [f"{supply_name}.ic"])
-    refuse_transient_op(session, supply_name)
-    supply = read_nodes(path)
-    start = nodeset_lines(supply)
-    (path,) = session.run(name, circuit + start + solve_nominal(name), [f"{name}.ic"])
-    refuse_transient_op(session, name)
-    nominal = read_nodes(path)
+    # a cold start with klu solves most parts; the loop bench at ff_hot solved only with the sparse
+    # solver, and a part that fails both starts from its own 1.8 v solution
+    supply = None
+    try:
+        nominal = solved(session, name, circuit + solve_nominal(name))
+    except SimulationError:
+        try:
+            nominal = solved(session, f"{name}_sparse", circuit + solve_nominal(f"{name}_sparse", "sparse"))
+        except SimulationError:
+            supply = solved(session, f"{name}_supply", circuit + AT_NOMINAL_SUPPLY + solve_nominal(f"{name}_supply"))
+            nominal = solved(session, f"{name}_from_supply",
+                             circuit + nodeset_lines(supply) + solve_nominal(f"{name}_from_supply"))
     missing = [pin for pin in PINS if pin not in nominal]
     if missing:
         raise SimulationError(f"{name}: no pin {', '.join(missing)} in the solution")
     if not flip:
         return nodeset_lines(nominal), len(nominal)
 
-    # a cold start with every pin flipped failed in the loop bench at ff_hot, and a flipped start
-    # from the nominal solution failed in the trim bench at ff, -20 c and 1.62 v, so the flipped
-    # solution is found at 1.8 v from the 1.8 v one, and those two tell which nodes follow the pins
-    flipped = flipped_solution(session, f"{name}_flipped", circuit, supply)
-    held = seeds(supply, flipped)
-    if supply.keys() != nominal.keys():
-        raise SimulationError(f"{name}: the solutions at 1.8 v and at the corner's supply name different nodes")
-    seeded = {node: nominal[node] for node in held}
+    held = held_nodes(session, f"{name}_flipped", circuit, nominal, supply)
+    seeded = {node: nominal[node] for node in nominal if node in held}
     return nodeset_lines(seeded), len(seeded)
 
 
-def flipped_solution(session, name, circuit, supply):
-    """The solution with every pin flipped, from `supply`; where flipping them all at once fails,
-    they are flipped one at a time, each step started from the one before."""
-    start = nodeset_lines({node: volts for node, volts in supply.items() if node not in PINS})
+def held_nodes(session, name, circuit, nominal, supply):
+    """Nodes that hold their voltage when every pin flips. The flipped solution starts from the
+    nominal one; where that fails it is found at 1.8 v from the 1.8 v solution, and then by flipping
+    the pins one at a time."""
+    start = nodeset_lines({node: volts for node, volts in nominal.items() if node not in PINS})
     try:
-        (path,) = session.run(name, circuit + start + solve_flipped(name, supply), [f"{name}.ic"])
-        refuse_transient_op(session, name)
-        return read_nodes(path)
+        return seeds(nominal, solved(session, name, circuit + start + solve_flipped(name, nominal)))
     except SimulationError:
         pass
 
-    # the q trim's ib2 level failed its direct flip from q code 8 to 7 in the allpass bench at tt
-    previous = supply
+    # the trim bench's flip at ff, -20 c and 1.62 v solves this way
+    try:
+        if supply is None:
+            supply = solved(session, f"{name}_supply", circuit + AT_NOMINAL_SUPPLY + solve_nominal(f"{name}_supply"))
+        at_supply = nodeset_lines({node: volts for node, volts in supply.items() if node not in PINS})
+        flipped = solved(session, f"{name}_at_supply",
+                         circuit + AT_NOMINAL_SUPPLY + at_supply + solve_flipped(f"{name}_at_supply", supply))
+        return seeds(supply, flipped)
+    except SimulationError:
+        pass
+
+    previous = nominal
     for count in range(1, len(PINS) + 1):
         step = f"{name}_{count}"
-        start = nodeset_lines({node: volts for node, volts in previous.items() if node not in PINS[:count]})
-        (path,) = session.run(step, circuit + start + solve_flipped(step, supply, PINS[:count]), [f"{step}.ic"])
-        refuse_transient_op(session, step)
-        previous = read_nodes(path)
-    return previous
+        start = nodeset_lines({node: volts for node, volts in previous.items() if node not in PINS})
+        previous = solved(session, step, circuit + start + solve_flipped(step, nominal, PINS[:count]))
+    return seeds(nominal, previous)
 
 
 def refuse_transient_op(session, name):

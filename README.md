@@ -2,7 +2,7 @@
 
 Tolquad is a resistorless gm-C universal biquad, delivered as a hard macro for an ultrasonic proximity sensor chip on SKY130 at 1.8 V. It filters the transducer preamp's output ahead of the chip's ADC. One differential voltage current controlled conveyor transconductance amplifier (DVCCCTA) and two grounded 20 pF MIM capacitors set a pole at 61.24 kHz with Q = 1, and a 6-bit production trim holds the pole within 2% of that frequency. The topology is the three-input, single-output voltage-mode filter of "Universal Biquadratic Filter Employing Single Differential Voltage Current Controlled Conveyor Transconductance Amplifier" (S. Maiti and R. R. Pal, Section III, equation 3), built here in weak-inversion CMOS.
 
-The DVCC's X stage is a translinear class-AB loop whose devices each have their body tied to their own source, so Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). Both bias currents come from one PTAT reference through two binary-weighted DACs in cascade, so f0 moves as the product of two linear functions of the trim code while Q, which rests on a current ratio, holds.
+The DVCC's X stage is a translinear class-AB loop whose devices each have their body tied to their own source, so Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). Both bias currents come from one PTAT reference through two binary-weighted DACs in cascade, so f0 moves as the product of two linear functions of the trim code while Q, which rests on a current ratio, holds. The X loop's slope factor falls with temperature (about 1.72 at -20 C and 1.49 at 85 C), so IB1 passes a weak-inversion pair in the bias block that keeps a share of it falling against PTAT by about the same law, which holds both f0 and Q over temperature. A kit res_high_po string sets that share; it sits in the bias block, not in the filter's signal path.
 
 ```
   lp ──► y1 ┌─────────── dvcccta ────────────┐
@@ -88,7 +88,7 @@ doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, s
 
 ## Trim
 
-The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset has two parts, both written to tolquad/design_phase.json by `make phase-offset`. The first is the phase at vout at the band-pass peak (buffer and loop lag), measured once at tt on the extracted core. The second is the band-pass phase that puts the trimmed pole 0.9% above the tone. With the code held, f0 falls about 4.8% at -20 C and 1.62 V and rises about 2.9% at 85 C and 1.98 V, so a pole trimmed onto 61.24 kHz would leave the cold end a few tenths of a percent from the specification's 5%, and `make population` on commit e8ad520 put 465 of 1,000 parts at tt beyond it (doc/failures.rst). Aiming 0.9% high splits the drift and leaves the trimmed error well within 2%. The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
+The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset has two parts, both written to tolquad/design_phase.json by `make phase-offset`. The first is the phase at vout at the band-pass peak (buffer and loop lag), measured once at tt on the extracted core. The second is the band-pass phase that puts the trimmed pole 0.9% above the tone. IB1 carries a temperature term that follows the X loop's slope factor, so f0 with the code held moves little with temperature, and most of what is left is the supply: in `make population` on commit 07dce07 f0 falls 2.63% from its trimmed value at -20 C and 1.62 V at ss_cold and rises about 0.7% at 85 C and 1.98 V at tt and ff_hot. Aiming 0.9% high centres that drift between the held limits and leaves the trimmed error within 2% (doc/failures.rst). The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
 
 The Q trim follows at the chosen f0 code, with the f0 code searched at Q code 8. Two tones of 7.5 mVpp each, at f_t/r and f_t r about the pole that the f0 trim aims at (f_t = 61.24 kHz x 1.009, r = sqrt(5/2)), are applied to vin3 in one transient and fitted together. Each tone's phase error is taken as in the f0 trim, less that tone's own design phase offset, and with t1 and t2 the tangents of the two errors a band-pass gives f0^2 = (t2 f1 - t1 f2)/(t2/f1 - t1/f2) and Q = -t1/(f1/f0 - f0/f1). r keeps 99.86% of the largest phase slope against Q, puts each tone near 43.5 degrees at Q = 1, and makes two periods of the low tone exactly five of the high one. The four Q bits are searched from the MSB on the sign of Q - 1, and of the two codes that bracket Q = 1 the nearer is kept. Every failure rule of the f0 reading holds at both tones, and a reading also fails when a tone is missing, when the pole lies outside the tones (as with the tones swapped), or when the pair solves to an f0 or Q that no live part gives. The tones' design phase offsets are the measured phase less the ideal phase of the f0 and Q fitted to the AC sweep on the extracted core at tt, f0 code 31 and Q code 8, without the target shift; `make phase-offset` writes them beside the f0 offset. The datasheet gives the procedure step by step.
 
@@ -117,7 +117,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 
 `make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model.fit are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its f0 and Q codes, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same searches and readings as the transistor filter, the f0 trim first and then the Q trim, many parts to one ngspice deck, and f0 and Q are read from AC sweeps at code 31, after the f0 trim, after both trims and with both codes held. The Q code's effect on IB1 and IB2 comes from a dc sweep of the nominal bias block over the Q codes. The nominal part is checked against the model filter and the transistor filter for f0, Q, the angle at f0 and the Q reading.
 
-`make population` on commit 9e72be3 (run folder build/population, 24 min at -j 2) trimmed all 3,000 parts with both trims, and no reading failed. No part lay beyond the specification's 2% trimmed limit (trimmed error -0.13% to +1.89% over the three corners). Beyond its 5% held limit lay 10 of the 1,000 parts at ss_cold, all at -20 C and 1.62 V, and none at tt or ff_hot. The worst held error was -4.67% at tt, -5.12% at ss_cold and +4.96% at ff_hot, and every part missed the 3% held stretch (doc/failures.rst). The Q trim chose Q codes 2 to 13. Q at code 31 spans 0.942 to 1.077, Q after the f0 trim 0.943 to 1.087 and Q after both trims 0.989 to 1.014, so every part lies within the project's 0.98 to 1.02. On the sweep at code 31 the population's nominal part reads Q at the Q tones 0.20% low, 0.11% high and 0.10% high at tt, ss_cold and ff_hot, against -0.01%, +0.29% and +0.37% on the transistor filter, whose own Q trim ends at 0.999 to 1.005 (q_trimmed in the results). doc/population.rst gives every corner and the checks of the nominal part against the model filter and the transistor filter. The Q trim of ideal parts is also covered by pytest (tests/test_population.py).
+`make population` on commit 07dce07 (run folder build/population, about 25 min at -j 2) trimmed all 3,000 parts with both trims, and no reading failed. No part lay beyond the specification's 2% trimmed limit (trimmed error -0.23% to +1.92% over the three corners, the top at ff_hot), and no part lay beyond its 5% held limit or the 3% held stretch. The worst held error spans -2.15% to +2.19% at tt, -2.80% to -1.57% at ss_cold and -1.53% to +2.59% at ff_hot. The trim still aims 0.9% above the tone: at ss_cold every part's worst held error falls at -20 C and 1.62 V and at ff_hot at 85 C and 1.98 V, so a lower aim would take ss_cold towards 3% and a higher one would take the trimmed error at ff_hot past 2%. The Q trim chose Q codes 3 to 14. Q at code 31 spans 0.919 to 1.078, Q after the f0 trim 0.925 to 1.084 and Q after both trims 0.990 to 1.013, so every part lies within the project's 0.98 to 1.02. doc/population.rst gives every corner and the checks of the nominal part against the model filter and the transistor filter. The Q trim of ideal parts is also covered by pytest (tests/test_population.py).
 
 ## Use
 
