@@ -29,3 +29,21 @@ def test_missing_crossing_fails():
 def test_garbled_figure_fails():
     with pytest.raises(CrossingsError, match="cannot read"):
         parse("buffer_block tt temp=-20.0 vdd=1.62: pm_deg=nan?, ugf_mhz=3")
+
+
+def test_cut_summary_line_is_read_from_the_run_log(tmp_path):
+    from tolquad.docs.crossings import from_folders
+
+    results = parse("bias_block tt temp=-20.0 vdd=1.62: ib1_ua_c31=0.1468, ib1_ua_1v98=0.14746 and 5 more")
+    folder = tmp_path / "bias_block" / "tt_temp_-20.0_vdd_1.62"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text("Doing analysis at TEMP = -20.000000\nib1_ua_c31 = 0.146762\nidd_ua = 4.379\n")
+    values = from_folders(results, tmp_path)[("bias_block", "tt", -20.0, 1.62)]
+    assert values == {"ib1_ua_c31": 0.146762, "idd_ua": 4.379}
+
+
+def test_missing_run_log_fails(tmp_path):
+    from tolquad.docs.crossings import from_folders
+
+    with pytest.raises(CrossingsError, match="missing"):
+        from_folders(parse("buffer_block tt temp=-20.0 vdd=1.62: pm_deg=61"), tmp_path)
