@@ -170,8 +170,8 @@ The plan for the Q trim and the all-pass mode was reviewed against the landed de
    * - T4
      - The stretch aims for offset and held drift did not add up to their limits.
      - medium
-     - Not part of this step: the stretch rows and margins are the next step of the plan. Both stretch rows are printed and gate nothing.
-     - offset_stretch and f0_held_stretch at every corner (whole run), printed as missed.
+     - IB1 passes a weak-inversion pair in the bias block that keeps a share of it falling against PTAT about as the X loop's slope factor falls, so held f0 and Q follow little of the temperature; the trim still aims 0.9% high. The offset budget was not reached: the DDA load, the OTA mirrors and the buffer each had attempts (doc/failures.rst), and only the buffer's larger pair was kept. Both stretch rows are printed and gate nothing.
+     - f0_held_stretch met at every corner (whole run, README); ``make population`` on commit 07dce07 put no part beyond the 3% held stretch. offset_stretch missed at every corner (whole run), with ``make seeds-120`` at ff_hot in the README.
    * - T5
      - Two separate Q tone transients for each trial would add about 12 transients a trim run, several minutes of CI.
      - low

@@ -226,6 +226,9 @@ Trim span widened for the term
 Systematic offset on the extracted core
    With no mismatch the LP offset is +1.21, +1.00 and +1.34 mV at tt, ss_cold and ff_hot on the extracted core, against the plan's 0.5 mV systematic budget. The dvcc block bench on the schematic gives a Z offset of -0.61 to +0.13 mV over the crossings (doc/crossings.rst), so the rest probably comes with the drawn core, where the fingers bin differently from the netlist's nf devices; the buffer adds about +0.4 mV of its own in its block bench. This was not traced device by device, and it is not mended: the offset row holds with the random part.
 
+Offset stretch after the attempts
+   The offset stretch is missed. Its best figure is the whole run of commit a4a4026 (-4.60 to +5.98 mV at 3 sigma over the three corners, sigma 1.58 to 1.64 mV with 30 samples), and ``make seeds-120`` on the same commit reads a sigma of 1.97 mV and -5.07 to +6.75 mV at ff_hot with 120 samples. The entries on the DDA share, the OTA mirrors, the OTA tail and the buffer pair record the attempts. A sigma of 1.0 mV needs about half of the random offset of the DVCC, the OTA and the buffer at once. The DDA load and the OTA mirrors lead it and run in weak inversion, and at ss_cold, 1.62 V and -20 C neither has the headroom for strong inversion (the DDA inputs keep 30 mV over 4 UT, the OTA pair about 60 mV). Larger devices load the DDA's mirror node or the OTA's outputs, which costs dvcc_pm or the all-pass ripple, and the best DDA load found (commit 8082b80) left 2 to 3 of 30 ac samples at ss_cold without an operating point. Only the buffer's larger pair was kept.
+
 OTA tail cascode against the supply
    On commit 1e39137 the OTA block bench at ss_cold (-20 C) gives gm at code 31 of 8.505 uS at 1.62 V and 8.706 uS at 1.98 V, 2.37% apart. xtail's drain follows the input common mode, so its VDS goes from 0.34 to 0.52 V while xdiode stays at 0.615 V. An lvt cascode over each of xdiode and xtail (8/1 and 9/1, gates on ib2) held both drains near 0.12 V and left the cascode 0.22 V at 1.62 V. gm then read 8.658 and 8.758 uS, 1.16% apart, and f0 at tt and -20 C moved 1.76% from 1.62 to 1.98 V (58.130 to 59.154 kHz) against 2.38% (57.709 to 59.080 kHz) on commit 1e39137 (signoff sim of the ota block bench on the schematic and of the ac bench with --samples 0 and --at on the extracted core, commit baf47e4). The rest of the gm term is the pair's output conductance, which falls from 0.104 to 0.069 uS as the drains rise and so shunts 1.8% and then 1.2% of the signal away from the 5.9 uS load diode. A 150/1.5 pair on top of the cascode left 1.18% and added 0.4 degrees of lag at f0, so it was not kept.
 

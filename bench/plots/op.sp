@@ -16,11 +16,12 @@ vs3 s3 0 dc {vcm}
 .control
 * no transient operating point: a failed one stops the run
 optran 1 1 1 0 10u 0
-* the bias block runs as schematic, so each output's cascode keeps its name
+* the bias block runs as schematic, so each output's cascode keeps its name; ib1 and ib2 are
+* read at the q trim levels' output cascodes, after ib1's temperature term
 option klu
 op
-let ib1_ua = 1e6*abs(@m.xdut.xbias.xib1c.msky130_fd_pr__pfet_01v8_lvt[id])
-let ib2_ua = 1e6*abs(@m.xdut.xbias.xib2c.msky130_fd_pr__pfet_01v8_lvt[id])
+let ib1_ua = 1e6*abs(@m.xdut.xbias.xqapoc.msky130_fd_pr__pfet_01v8_lvt[id])
+let ib2_ua = 1e6*abs(@m.xdut.xbias.xqbpoc.msky130_fd_pr__pfet_01v8_lvt[id])
 let ibd_ua = 1e6*abs(@m.xdut.xbias.xibdc.msky130_fd_pr__pfet_01v8_lvt[id])
 let ibuf_ua = 1e6*abs(@m.xdut.xbias.xibufc.msky130_fd_pr__pfet_01v8_lvt[id])
 let vref_v = v(xdut.vref)

@@ -19,48 +19,61 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two (117 of 171 at ss_cold, leaving out the logic levels and the switched DAC cells). With those seeds the sweep bench solves all 64 codes of every sample directly. Its 93 runs with 30 samples at every corner took 33 CPU-minutes, about 22 s a run against about 96 s before (`signoff sim` of the sweep bench on commit 1a892da; doc/failures.rst).
+The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two, leaving out the logic levels and the switched DAC cells. Each of those seed solutions is tried in a fixed order: a cold start with klu, then with the sparse solver, then from the part's own solution at 1.8 V; the flipped one starts from the nominal one, then is found at 1.8 V, then with the pins flipped one at a time. The loop and all-pass benches run at one setting each and are seeded by the whole solution of that setting (`--one-setting`). A solve at 1.8 V sets the supply by a later `.param`, since ngspice's `reset` would draw the sample's mismatch again (doc/failures.rst). With those seeds the sweep bench solves all 64 codes of every sample directly.
 
-The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core, with all 30 mismatch samples of the sweep bench measured at every corner, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch. That row stands in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. The startup row holds the worst of f0 code 31 and the two slowest settings of the start-up table (f0 code 0 with ap high, at Q code 15 and at Q code 0). A stretch row is printed and gates nothing; the two stretch rows, f0_held_stretch and offset_stretch, are missed.
+The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core, with all 30 mismatch samples of the sweep bench measured at every corner, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch. That row stands in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. The startup row holds the worst of f0 code 31 and the two slowest settings of the start-up table (f0 code 0 with ap high, at Q code 15 and at Q code 0). A stretch row is printed and gates nothing. f0_held_stretch is met at every corner since IB1 carries its temperature term, and offset_stretch is missed (see below).
 
 <!-- results: written by python3 -m tolquad.docs.results from the run named below -->
 
-Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 3923bb3 (.ci/run wall time 12 min 58 s and CPU time 97 min 55 s, 8 cores). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit a4a4026 (.ci/run wall time 21 min 04 s and CPU time 120 min 58 s, 8 cores shared with two 2-core runs outside CI). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at least -2, at most 2 | % | 0.827 | 0.77 | 1.176 | met |
-| f0_held | at least -5, at most 5 | % | -4.216 to 3.68 | -4.346 to 3.197 | -3.818 to 4.185 | met |
-| f0_held_stretch | at least -3, at most 3 | % | -4.216 to 3.68 | -4.346 to 3.197 | -3.818 to 4.185 | missed (stretch) |
-| trim_low | at most 46 | kHz | 45.85 |  |  | met |
-| trim_high | at least 77 | kHz | 77.34 |  |  | met |
-| trim_step | at most 1.1 | % | 0.9721 to 1.044 | 0.968 to 1.052 | 0.9807 to 1.043 | met |
-| trim_monotonic | at least 0 | % | 0.6569 to 0.7092 | 0.6384 to 0.6988 | 0.6681 to 0.713 | met |
-| q | at least 0.9, at most 1.1 |  | 1.004 | 0.9737 | 1.031 | met |
-| q_mismatch | at least 0.9, at most 1.1 |  | 0.9613 to 1.063 | 0.9207 to 1.047 | 0.9951 to 1.081 | met |
-| offset | at least -8, at most 8 | mV | -6.624 to 7.331 | -7.342 to 6.787 | -6.342 to 7.747 | met |
-| offset_stretch | at least -4, at most 4 | mV | -6.624 to 7.331 | -7.342 to 6.787 | -6.342 to 7.747 | missed (stretch) |
-| noise | at most 200 | uV | 75.31 | 64.94 | 88.14 | met |
-| thd | at most -40 | dB | -58.15 | -47.99 | -72.39 | met |
-| idd | at most 25 | uA | 23.42 |  |  | met |
-| model_agreement | at least -3, at most 3 | % | 0.0491 | 0.2081 | 0.0508 | met |
-| function_typ | at most -20 | dB | -26.51 |  |  | met |
-| function | at most -30 | dB | -39.4 | -64.41 | -35.23 | met |
-| buffer_pm | at least 45 | deg | 70.47 | 72.03 | 69.3 | met |
-| dvcc_pm | at least 45 | deg | 50.22 | 48.56 | 53.72 | met |
-| startup | at most 200 | us | 136 | 141.6 | 107.6 | met |
-| q_trimmed | at least 0.98, at most 1.02 |  | 1.005 | 0.9994 | 0.9992 | met |
-| x_loop_saturation | at least 0 | mV | 23.09 | 20.44 | 23.03 | met |
-| q_step | at most 1.6 | % | 1.447 | 1.438 | 1.462 | met |
-| q_monotonic | at least 0 | % | 1.304 | 1.296 | 1.314 | met |
-| q_f0_shift | at most 0.3 | % | 0.2159 | 0.2022 | 0.2504 | met |
-| ap_ripple | at most 1 | dB | 0.5363 | 0.6121 | 0.6988 | met |
-| ap_ripple_mismatch | at most 1 | dB | 0.3331 to 1.004 |  |  | missed, listed in signoff/pending |
-| ap_q | at least 1.8, at most 2.2 |  | 2.087 | 2.027 | 2.131 | met |
+| f0_trimmed | at least -2, at most 2 | % | 0.877 | 1.033 | 1.064 | met |
+| f0_held | at least -5, at most 5 | % | -1.609 to 1.563 | -1.7 to 1.464 | -1.182 to 1.695 | met |
+| f0_held_stretch | at least -3, at most 3 | % | -1.609 to 1.563 | -1.7 to 1.464 | -1.182 to 1.695 | met (stretch) |
+| trim_low | at most 46 | kHz | 45.43 |  |  | met |
+| trim_high | at least 77 | kHz | 77.83 |  |  | met |
+| trim_step | at most 1.1 | % | 1.007 to 1.087 | 0.9897 to 1.077 | 1.025 to 1.096 | met |
+| trim_monotonic | at least 0 | % | 0.6787 to 0.7333 | 0.6441 to 0.713 | 0.697 to 0.7443 | met |
+| q | at least 0.9, at most 1.1 |  | 0.9861 | 1.009 | 0.9677 | met |
+| q_mismatch | at least 0.9, at most 1.1 |  | 0.9281 to 1.037 | 0.9415 to 1.071 | 0.9176 to 1.012 | met |
+| offset | at least -8, at most 8 | mV | -4.042 to 5.509 | -4.597 to 4.886 | -3.855 to 5.979 | met |
+| offset_stretch | at least -4, at most 4 | mV | -4.042 to 5.509 | -4.597 to 4.886 | -3.855 to 5.979 | missed (stretch) |
+| noise | at most 200 | uV | 74.72 | 65.35 | 86.24 | met |
+| thd | at most -40 | dB | -58 | -48.96 | -72.1 | met |
+| idd | at most 25 | uA | 23.87 |  |  | met |
+| model_agreement | at least -3, at most 3 | % | 0.0487 | 0.2025 | 0.0486 | met |
+| function_typ | at most -20 | dB | -26.77 |  |  | met |
+| function | at most -30 | dB | -39.4 | -57.51 | -35.65 | met |
+| buffer_pm | at least 45 | deg | 63.22 | 65.08 | 61.57 | met |
+| dvcc_pm | at least 45 | deg | 50.31 | 48.55 | 54.74 | met |
+| startup | at most 200 | us | 139.8 | 148.9 | 113.6 | met |
+| q_trimmed | at least 0.98, at most 1.02 |  | 1 | 1.005 | 0.999 | met |
+| x_loop_saturation | at least 0 | mV | 23.07 | 20.58 | 22.82 | met |
+| q_step | at most 1.6 | % | 1.437 | 1.467 | 1.423 | met |
+| q_monotonic | at least 0 | % | 1.297 | 1.315 | 1.293 | met |
+| q_f0_shift | at most 0.3 | % | 0.2158 | 0.1625 | 0.2903 | met |
+| ap_ripple | at most 1 | dB | 0.5975 | 0.4493 | 0.7063 | met |
+| ap_ripple_mismatch | at most 1 | dB | 0.126 to 1.301 |  |  | missed, listed in signoff/pending |
+| ap_q | at least 1.8, at most 2.2 |  | 2.059 | 2.079 | 2.034 | met |
+
+The margin aims below are the project's own and gate nothing. Each figure comes from the same run: a sigma is a sixth of the row's 3 sigma span and a mean its centre.
+
+| Row | Aim | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| q_mismatch | mean less and plus 3 sigma within 0.93 to 1.07 | 0.9281 to 1.037 | 0.9415 to 1.071 | 0.9176 to 1.012 | short of the aim at tt, ss_cold, ff_hot |
+| q_mismatch | sigma at most 1.8% of the mean | 1.854 | 2.142 | 1.625 | short of the aim at tt, ss_cold |
+| offset_stretch | sigma at most 1.0 mV | 1.592 | 1.58 | 1.639 | short of the aim at tt, ss_cold, ff_hot |
+| offset_stretch | mean of the samples within 0.3 mV | 0.7332 | 0.1443 | 1.062 | short of the aim at tt, ff_hot |
+| dvcc_pm | at least 55 deg | 50.31 | 48.55 | 54.74 | short of the aim at tt, ss_cold, ff_hot |
+| x_loop_saturation | at least 50 mV | 23.07 | 20.58 | 22.82 | short of the aim at tt, ss_cold, ff_hot |
+| trim_low | at most 45.5 kHz | 45.43 |  |  | aim met |
+| trim_high | at least 77.8 kHz | 77.83 |  |  | aim met |
 
 <!-- end of results -->
 
-The long offset run, `make offset-300` on commit f3512c2 (extracted core, tt, 300 seeds), gives a mean of +1.05 mV and a sigma of 2.06 mV, so the mean less and plus 3 sigma spans -5.12 to +7.22 mV: within the specification's 8 mV, while its 4 mV stretch is missed. The 30-seed rows of the whole run read a sigma of 1.83 to 1.87 mV. With no mismatch the offset is +0.49, -0.13 and +0.82 mV at tt, ss_cold and ff_hot on the extracted core (the dc bench with `--samples 0` on commit 185899f), over the 0.5 mV systematic budget of the plan at ff_hot (doc/design_review.rst, L2).
+`make seeds-120` on commit a4a4026 (run folders build/seeds-120, extracted core) gives the two rows with least margin with 120 seeds at their worst corner. Q at ss_cold has a mean of 1.010 and a sigma of 2.59%, so the mean less and plus 3 sigma spans 0.933 to 1.088: within the specification's 0.9 to 1.1, and outside the project's aim of 0.93 to 1.07 with a sigma of 1.8%. The LP offset at ff_hot has a mean of +0.84 mV and a sigma of 1.97 mV, so it spans -5.07 to +6.75 mV: within the specification's 8 mV, and the 4 mV stretch is missed. The dc bench splits the offset at the buffer (sigma 0.45 mV) and at the OTA's o2 input (1.45 mV). The 30-seed rows of the whole run read an offset sigma of 1.58 to 1.64 mV, so they sit at the low end of that estimate's spread. doc/mismatch.rst gives each device's share and the systematic offset of each corner, and doc/failures.rst the attempts at the offset stretch and at the margins. The offset stretch needs about half of the random offset of the DVCC, the OTA and the buffer at once. Their largest shares are the DDA's pfet load, whose mismatch reaches the input at 1.3 mV/mV because it runs in weak inversion, and the OTA's o1 and o2 mirrors; at ss_cold, 1.62 V and -20 C neither load has the headroom to run in strong inversion, larger loads or a larger Miller capacitor cost dvcc_pm or the all-pass ripple, and the best DDA load found (commit 8082b80, offset sigma 1.79 against 2.33 mV at tt with 30 samples on each commit) left some ac samples at ss_cold without an operating point.
 
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
@@ -128,7 +141,7 @@ Two commands serve most uses:
 - `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason, and CI prints that list. It holds the project's own ap_ripple_mismatch (1.004 dB against 1 dB), the population's held misses at ss_cold (10 of 1,000 model parts beyond 5%), and the cells and layout faults of the macro that are not drawn yet (the buffer, the capacitor array, the bias block and the top cell). The whole of .ci/run took 12 min 58 s on 8 cores and 97 min 55 s of CPU time on a clean clone of commit 3923bb3, and prints both at its end.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason, and CI prints that list. It holds the project's own ap_ripple_mismatch (1.301 dB against 1 dB) and the cells and layout faults of the macro that are not drawn yet (the buffer, the capacitor array, the bias block and the top cell). The whole of .ci/run took 21 min 04 s on 8 cores and 120 min 58 s of CPU time on a clean clone of commit a4a4026, with two 2-core runs outside CI alongside, and prints both at its end.
 
 | Target | What it does |
 |---|---|
