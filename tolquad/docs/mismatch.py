@@ -106,12 +106,17 @@ def measure(folder, device, corner, step=STEP_MV):
 
 def measure_either_way(folder, device, corner, base):
     """Figures as if from the +2 mV step; where its operating point fails, from the -2 mV step,
-    mirrored about the nominal figures, and the device is marked."""
+    mirrored about the nominal figures, and the device is marked. Where both fail, None."""
     try:
         return measure(folder, device, corner), False
     except RuntimeError:
+        pass
+    try:
         figures = measure(folder, device, corner, -STEP_MV)
-        return {key: 2 * base[key] - value for key, value in figures.items() if key in base}, True
+    except RuntimeError as error:
+        print(f"mismatch: {device['block']} {device['name']} not measured: {str(error).splitlines()[1]}", file=sys.stderr)
+        return None, False
+    return {key: 2 * base[key] - value for key, value in figures.items() if key in base}, True
 
 
 def table(rows, base, corner, source):
@@ -137,7 +142,14 @@ def table(rows, base, corner, source):
               "f0 sigma %", "Offset mV/mV", "Offset sigma mV")
     body = []
     totals = {"q": 0.0, "f0": 0.0, "offset": 0.0}
+    unmeasured = [row for row in rows if row["figures"] is None]
+    if unmeasured:
+        names = ", ".join(f"{row['block']} {row['name']}" for row in unmeasured)
+        lines[-1:-1] = [f"Not measured, and left out of the totals, since the ac bench found no operating point "
+                        f"with either step: {names}.", ""]
     for row in rows:
+        if row["figures"] is None:
+            continue
         dq = 100 * change(row, "ac.q") / base["ac.q"]
         df = 100 * change(row, "ac.f0_khz") / base["ac.f0_khz"]
         doff = change(row, "dc.offset_mv")
