@@ -208,7 +208,7 @@ The landing of the Q trim was reviewed on a clean clone of commit e9d925f, with 
      - ``make population`` runs both trims on every part at every corner, and its report gives Q before and after the Q trim.
      - doc/population.rst, which names its run.
    * - V4
-     - ap_ripple_mismatch reads 1.004 dB against the project's 1 dB after three recorded attempts.
+     - ap_ripple_mismatch reads 1.004 dB against the project's 1 dB after three recorded attempts (1.301 dB in the whole run of commit a4a4026, with the IB1 temperature term, README).
      - low
      - None in this step. The row stays in signoff/pending with its best figure, and the mirror matching of the margins work is judged against it.
      - ap_ripple_mismatch with 30 samples at tt (whole run).
