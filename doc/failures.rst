@@ -333,11 +333,17 @@ Q tones too large
 Q trim read against vin3
    The Q tones' design phase offsets were first taken with the pole fitted to vout against vin3. The trim then read Q about 0.4% above the -3 dB Q of the AC sweep (1.0061 against 1.0018), because the 1 kOhm source into C1 moves the Q seen from vin3 by about 0.35%. The pole is fitted to vout against the fixture's source, whose -3 dB Q is what q_trimmed judges.
 
+Crossings table from cut summary lines
+   ``make crossings`` stopped with "cannot read 'ib1_ua_1v98=0.14746 and 5 more'": signoff cuts a bench's printed summary line short when the bench prints many figures, as the bias block bench does since the Q trim. The crossings table now reads each run's own log in its run folder.
+
+Operating point plot of a removed device
+   ``make datasheet-plots`` stopped at the operating point bench, which read IB1 at xib1c, the taps' cascode that the IB1 temperature term replaced. IB1 and IB2 are now read at the Q trim levels' output cascodes (xqapoc and xqbpoc), after the term.
+
 Tests that could not fail
    Two first cases of the Q trim's tests could not fail: a trial code beyond 15 went unnoticed by the search test, and the sweep-range refusal was never reached by its case. Each was rewritten until a planted slip in the code made it fail.
 
 Mismatch budget with a shifted o2 source
-   ``python3 -m tolquad.docs.mismatch --blocks ota,buffer`` on commit 1e39137 stopped with a Python error and wrote no table. With the 2 mV step on either o2 source unit (xsource2a or xsource2b) the ac bench's operating point failed every stepping method, and the bench printed no figures. The other OTA and buffer devices ran. The cause was not traced, and the mismatch budget still holds the table of commit b802666.
+   ``python3 -m tolquad.docs.mismatch --blocks ota,buffer`` on commit 1e39137 stopped with a Python error and wrote no table. With the 2 mV step on either o2 source unit (xsource2a or xsource2b) the ac bench's operating point failed every stepping method, and the bench printed no figures. The other OTA and buffer devices ran. The cause was not traced. The budget now takes the -2 mV step, marked, where the +2 mV step fails, and lists a device that neither step can measure (dvcc xmz3, whose ac deck fails its tightened operating point with either step) outside the totals, and the table was generated again on the result.
 
 Model
 -----
