@@ -343,7 +343,7 @@ Tests that could not fail
    Two first cases of the Q trim's tests could not fail: a trial code beyond 15 went unnoticed by the search test, and the sweep-range refusal was never reached by its case. Each was rewritten until a planted slip in the code made it fail.
 
 Mismatch budget with a shifted o2 source
-   ``python3 -m tolquad.docs.mismatch --blocks ota,buffer`` on commit 1e39137 stopped with a Python error and wrote no table. With the 2 mV step on either o2 source unit (xsource2a or xsource2b) the ac bench's operating point failed every stepping method, and the bench printed no figures. The other OTA and buffer devices ran. The cause was not traced. The budget now takes the -2 mV step, marked, where the +2 mV step fails, and lists a device that neither step can measure (dvcc xmz3, whose ac deck fails its tightened operating point with either step) outside the totals, and the table was generated again on the result.
+   ``python3 -m tolquad.docs.mismatch --blocks ota,buffer`` on commit 1e39137 stopped with a Python error and wrote no table. With the 2 mV step on either o2 source unit (xsource2a or xsource2b) the ac bench's operating point failed every stepping method, and the bench printed no figures. The other OTA and buffer devices ran. The cause was not traced. The budget now takes the -2 mV step, marked, where the +2 mV step fails, and lists a device that neither step can measure outside the totals. On commit 4225c84 those were dvcc xmz3 and both o2 source units (ota xsource2a and xsource2b), whose ac decks fail their tightened operating point with either step, so the table's totals leave out the o2 mirror, one of the larger offset shares. The bias block's rows cover the devices that set Q or vref before the IB1 temperature term, and the term's pair and diodes are not in the table.
 
 Model
 -----
