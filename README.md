@@ -73,7 +73,7 @@ The margin aims below are the project's own and gate nothing. Each figure comes 
 
 <!-- end of results -->
 
-`make seeds-120` on commit a4a4026 (run folders build/seeds-120, extracted core) gives the two rows with least margin with 120 seeds at their worst corner. Q at ss_cold has a mean of 1.010 and a sigma of 2.59%, so the mean less and plus 3 sigma spans 0.933 to 1.088: within the specification's 0.9 to 1.1, and outside the project's aim of 0.93 to 1.07 with a sigma of 1.8%. The LP offset at ff_hot has a mean of +0.84 mV and a sigma of 1.97 mV, so it spans -5.07 to +6.75 mV: within the specification's 8 mV, and the 4 mV stretch is missed. The dc bench splits the offset at the buffer (sigma 0.45 mV) and at the OTA's o2 input (1.45 mV). The 30-seed rows of the whole run read an offset sigma of 1.58 to 1.64 mV, so they sit at the low end of that estimate's spread. doc/mismatch.rst (`make mismatch` on commit 4225c84, schematic, tt) gives each device's share and the systematic offset of each corner. Three devices, the two o2 source units among them, could not be measured and are left out of its totals, so its offset total of 1.89 mV is low. doc/failures.rst gives the attempts at the offset stretch and at the margins. The offset stretch needs about half of the random offset of the DVCC, the OTA and the buffer at once. Their largest shares are the DDA's pfet load, whose mismatch reaches the input at 1.3 mV/mV because it runs in weak inversion, and the OTA's o1 and o2 mirrors; at ss_cold, 1.62 V and -20 C neither load has the headroom to run in strong inversion, larger loads or a larger Miller capacitor cost dvcc_pm or the all-pass ripple, and the best DDA load found (commit 8082b80, offset sigma 1.79 against 2.33 mV at tt with 30 samples on each commit) left some ac samples at ss_cold without an operating point.
+`make seeds-120` on commit a4a4026 (run folders build/seeds-120, extracted core) gives the two rows with least margin with 120 seeds at their worst corner. Q at ss_cold has a mean of 1.010 and a sigma of 2.59%, so the mean less and plus 3 sigma spans 0.933 to 1.088: within the specification's 0.9 to 1.1, and outside the project's aim of 0.93 to 1.07 with a sigma of 1.8%. The LP offset at ff_hot has a mean of +0.84 mV and a sigma of 1.97 mV, so it spans -5.07 to +6.75 mV: within the specification's 8 mV, and the 4 mV stretch is missed. The dc bench splits the offset at the buffer (sigma 0.45 mV) and at the OTA's o2 input (1.45 mV). With no mismatch the offset is +0.43, -0.16 and +0.75 mV at tt, ss_cold and ff_hot on the extracted core, over the project's 0.3 mV aim at tt and ff_hot, and the buffer gives +0.30, +0.20 and +0.59 mV of it (doc/mismatch.rst). The 30-seed rows of the whole run read an offset sigma of 1.58 to 1.64 mV, so they sit at the low end of that estimate's spread. doc/mismatch.rst (`make mismatch` on commit 4225c84, schematic, tt) gives each device's share and the systematic offset of each corner. Three devices, the two o2 source units among them, could not be measured and are left out of its totals, so its offset total of 1.89 mV is low. doc/failures.rst gives the attempts at the offset stretch and at the margins. The offset stretch needs about half of the random offset of the DVCC, the OTA and the buffer at once. Their largest shares are the DDA's pfet load, whose mismatch reaches the input at 1.3 mV/mV because it runs in weak inversion, and the OTA's o1 and o2 mirrors; at ss_cold, 1.62 V and -20 C neither load has the headroom to run in strong inversion, larger loads or a larger Miller capacitor cost dvcc_pm or the all-pass ripple, and the best DDA load found (commit 8082b80, offset sigma 1.79 against 2.33 mV at tt with 30 samples on each commit) left some ac samples at ss_cold without an operating point.
 
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
