@@ -55,10 +55,8 @@ def test_every_pin_flipped():
 
 
 def test_seed_run_without_pins_refused(tmp_path):
-    # the first solution at 1.8 v, then the corner's own
-    for name in ("nominal_supply", "nominal"):
-        (tmp_path / f"{name}.ic").write_text((CASES / "nodes.ic").read_text())
-        (tmp_path / f"{name}.log").write_text("Doing analysis at TEMP = 27\n")
+    (tmp_path / "nominal.ic").write_text((CASES / "nodes.ic").read_text())
+    (tmp_path / "nominal.log").write_text("Doing analysis at TEMP = 27\n")
     session = SimpleNamespace(folder=tmp_path, run=lambda name, deck, outputs: [tmp_path / outputs[0]])
     with pytest.raises(SimulationError):
         nominal_nodesets(session, "nominal", "")
@@ -98,3 +96,57 @@ def test_deck_without_control_refused(tmp_path):
     deck.write_text("title\nr1 a 0 1k\n.end\n")
     with pytest.raises(SimulationError):
         split_deck(deck)
+
+
+def solution(vdd, ap=0.0, node=0.5):
+    pins = "".join(f".ic v(trim{bit}) = {vdd}\n" for bit in range(6))
+    pins += "".join(f".ic v(qtrim{bit}) = 0\n" for bit in range(4))
+    return f".ic v(vdd) = {vdd}\n{pins}.ic v(ap) = {ap}\n.ic v(xdut.bus) = {node}\n.ic v(xdut.logic) = {ap}\n"
+
+
+class FailingSession:
+    """Answers each run with a written solution, except the runs named in `fails`."""
+
+    def __init__(self, folder, fails, answers):
+        self.folder, self.fails, self.answers, self.decks = folder, fails, answers, {}
+
+    def run(self, name, deck, outputs):
+        self.decks[name] = deck
+        (self.folder / f"{name}.log").write_text("Doing analysis at TEMP = 27\n")
+        if name in self.fails:
+            raise SimulationError(f"{name}: ngspice exited 1")
+        (self.folder / outputs[0]).write_text(self.answers(name))
+        return [self.folder / outputs[0]]
+
+
+def test_fallback_order_sparse_then_own_supply(tmp_path):
+    def answers(name):
+        if name.endswith("supply"):
+            return solution(1.8)
+        return solution(1.98, ap=1.98 if "flipped" in name else 0.0)
+
+    session = FailingSession(tmp_path, {"nominal", "nominal_sparse"}, answers)
+    lines, count = nominal_nodesets(session, "nominal", "")
+    assert "option sparse" in session.decks["nominal_sparse"]
+    supply_deck = session.decks["nominal_supply"]
+    assert ".param vdd=1.8" in supply_deck and "reset" not in supply_deck and "alterparam" not in supply_deck
+    assert ".nodeset v(xdut.bus)=0.5" in session.decks["nominal_from_supply"]
+    # the logic node follows ap, so it is no seed
+    assert "xdut.bus" in lines and "xdut.logic" not in lines
+
+
+def test_flip_falls_back_to_one_pin_at_a_time(tmp_path):
+    def answers(name):
+        return solution(1.8, ap=1.8 if name == "nominal_flipped_11" else 0.0)
+
+    session = FailingSession(tmp_path, {"nominal_flipped", "nominal_flipped_at_supply"}, answers)
+    lines, _ = nominal_nodesets(session, "nominal", "")
+    assert [name for name in session.decks if name.startswith("nominal_flipped_") and name[-1].isdigit()] == [
+        f"nominal_flipped_{count}" for count in range(1, 12)]
+    assert "xdut.logic" not in lines
+
+
+def test_every_fallback_failing_fails(tmp_path):
+    session = FailingSession(tmp_path, {"nominal", "nominal_sparse", "nominal_supply"}, lambda name: solution(1.8))
+    with pytest.raises(SimulationError):
+        nominal_nodesets(session, "nominal", "")

@@ -26,7 +26,7 @@ PINS = [f"trim{bit}" for bit in range(6)] + [f"qtrim{bit}" for bit in range(4)] 
 SEED_MOVE_V = 0.1
 
 
-# the supply that every corner's first solution is found at
+# the supply of the fallback solution for a part whose own supply fails a cold start
 NOMINAL_SUPPLY_V = 1.8
 
 
