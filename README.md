@@ -2,7 +2,7 @@
 
 Tolquad is a resistorless gm-C universal biquad, delivered as a hard macro for an ultrasonic proximity sensor chip on SKY130 at 1.8 V. It filters the transducer preamp's output ahead of the chip's ADC. One differential voltage current controlled conveyor transconductance amplifier (DVCCCTA) and two grounded 20 pF MIM capacitors set a pole at 61.24 kHz with Q = 1, and a 6-bit production trim holds the pole within 2% of that frequency. The topology is the three-input, single-output voltage-mode filter of "Universal Biquadratic Filter Employing Single Differential Voltage Current Controlled Conveyor Transconductance Amplifier" (S. Maiti and R. R. Pal, Section III, equation 3), built here in weak-inversion CMOS.
 
-The DVCC's X stage is a translinear class-AB loop whose devices each have their body tied to their own source, so Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). Both bias currents come from one PTAT reference through two binary-weighted DACs in cascade, so f0 moves as the product of two linear functions of the trim code while Q, which rests on a current ratio, holds. The X loop's slope factor falls with temperature (about 1.72 at -20 C and 1.49 at 85 C), so IB1 passes a weak-inversion pair in the bias block that keeps a share of it falling against PTAT by about the same law, which holds both f0 and Q over temperature. A kit res_high_po string sets that share; it sits in the bias block, not in the filter's signal path.
+The DVCC's X stage is a translinear class-AB loop whose devices each have their body tied to their own source, so Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). Both bias currents come from one PTAT reference through two binary-weighted DACs in cascade, so f0 moves as the product of two linear functions of the trim code while Q, which rests on a current ratio, holds. The X loop's slope factor falls with temperature (about 1.72 at -20 C and 1.49 at 85 C in the model fits of `make population` on commit e8ad520, doc/design_review.rst, P1), so IB1 passes a weak-inversion pair in the bias block that keeps a share of it falling against PTAT by about the same law, which holds both f0 and Q over temperature. A kit res_high_po string sets that share; it sits in the bias block, not in the filter's signal path.
 
 ```
   lp ──► y1 ┌─────────── dvcccta ────────────┐
@@ -19,7 +19,7 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two, leaving out the logic levels and the switched DAC cells. Each of those seed solutions is tried in a fixed order: a cold start with klu, then with the sparse solver, then from the part's own solution at 1.8 V; the flipped one starts from the nominal one, then is found at 1.8 V, then with the pins flipped one at a time. The loop and all-pass benches run at one setting each and are seeded by the whole solution of that setting (`--one-setting`). A solve at 1.8 V sets the supply by a later `.param`, since ngspice's `reset` would draw the sample's mismatch again (doc/failures.rst). With those seeds the sweep bench solves all 64 codes of every sample directly.
+The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop, allpass) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two, leaving out the logic levels and the switched DAC cells. Each of those seed solutions is tried in a fixed order: a cold start with klu, then with the sparse solver, then from the part's own solution at 1.8 V; the flipped one starts from the nominal one, then is found at 1.8 V, then with the pins flipped one at a time. The loop and all-pass benches run at one setting each and are seeded by the whole solution of that setting (`--one-setting`). A solve at 1.8 V sets the supply by a later `.param`, since ngspice's `reset` would draw the sample's mismatch again (doc/failures.rst). With those seeds the sweep bench solves all 64 codes of every sample directly.
 
 The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core, with all 30 mismatch samples of the sweep bench measured at every corner, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch. That row stands in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. The startup row holds the worst of f0 code 31 and the two slowest settings of the start-up table (f0 code 0 with ap high, at Q code 15 and at Q code 0). A stretch row is printed and gates nothing. f0_held_stretch is met at every corner since IB1 carries its temperature term, and offset_stretch is missed (see below).
 
