@@ -146,7 +146,42 @@ def test_flip_falls_back_to_one_pin_at_a_time(tmp_path):
     assert "xdut.logic" not in lines
 
 
+def test_start_up_transient_when_no_newton_start_solves(tmp_path):
+    def answers(name):
+        return solution(1.98, node=0.6 if name == "nominal_started_start" else 0.5)
+
+    session = FailingSession(tmp_path, {"nominal", "nominal_sparse", "nominal_supply"}, answers)
+    nominal_nodesets(session, "nominal", "")
+    assert "nominal_from_supply" not in session.decks
+    start = session.decks["nominal_started_start"]
+    assert "uic" in start and "tran " in start and "alter" not in start
+    # the operating point starts from the transient's end, never from the failed 1.8 v solution
+    assert ".nodeset v(xdut.bus)=0.6" in session.decks["nominal_started"]
+    assert "op\n" in session.decks["nominal_started"] and "optran 1 1 1 0" in session.decks["nominal_started"]
+
+
+def test_flip_from_a_start_up_transient_last(tmp_path):
+    def answers(name):
+        return solution(1.8, ap=1.8 if "started" in name else 0.0)
+
+    fails = {"nominal_flipped", "nominal_flipped_at_supply", "nominal_flipped_11"}
+    session = FailingSession(tmp_path, fails, answers)
+    lines, _ = nominal_nodesets(session, "nominal", "")
+    start = session.decks["nominal_flipped_started_start"]
+    assert "alter vap dc = 1.8" in start and "alter vtrim0 dc = 0" in start and "uic" in start
+    assert "alter vap dc = 1.8" in session.decks["nominal_flipped_started"]
+    assert "xdut.logic" not in lines and "xdut.bus" in lines
+
+
 def test_every_fallback_failing_fails(tmp_path):
-    session = FailingSession(tmp_path, {"nominal", "nominal_sparse", "nominal_supply"}, lambda name: solution(1.8))
+    fails = {"nominal", "nominal_sparse", "nominal_supply", "nominal_started_start"}
+    session = FailingSession(tmp_path, fails, lambda name: solution(1.8))
+    with pytest.raises(SimulationError):
+        nominal_nodesets(session, "nominal", "")
+
+
+def test_every_flip_failing_fails(tmp_path):
+    fails = {"nominal_flipped", "nominal_flipped_at_supply", "nominal_flipped_1", "nominal_flipped_started"}
+    session = FailingSession(tmp_path, fails, lambda name: solution(1.8))
     with pytest.raises(SimulationError):
         nominal_nodesets(session, "nominal", "")

@@ -39,10 +39,31 @@ def solve_nominal(name, solver="klu"):
 AT_NOMINAL_SUPPLY = f".param vdd={NOMINAL_SUPPLY_V}\n"
 
 
-def solve_flipped(name, nominal, pins=PINS):
+def flip_lines(nominal, pins=PINS):
     """`pins` at their other level, at the supply of `nominal`."""
-    flips = "".join(f"alter v{pin} dc = {nominal['vdd'] - nominal[pin]:.9g}\n" for pin in pins)
-    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + flips + f"op\nwrnodev {name}.ic\n.endc\n"
+    return "".join(f"alter v{pin} dc = {nominal['vdd'] - nominal[pin]:.9g}\n" for pin in pins)
+
+
+def solve_flipped(name, nominal, pins=PINS):
+    return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + flip_lines(nominal, pins) + f"op\nwrnodev {name}.ic\n.endc\n"
+
+
+# The slowest setting starts within 280 us even with its inputs held at their common mode from the
+# start (the start-up table), so a transient of 500 us from every node at zero ends near any
+# part's operating point, which Newton's method then finds from there.
+STARTUP_US = 500
+
+
+def started(session, name, circuit, flips=""):
+    """Node voltages of a part that no Newton start solves, found from the end of a start-up
+    transient at the setting of `circuit` with `flips` applied."""
+    control = ".control\noption klu rshunt=1e13\n" + flips
+    (path,) = session.run(
+        f"{name}_start", circuit + control + f"tran 1u {STARTUP_US}u 0 0.5u uic\nwrnodev {name}_start.ic\n.endc\n",
+        [f"{name}_start.ic"],
+    )
+    end = {node: volts for node, volts in read_nodes(path).items() if node not in PINS}
+    return solved(session, name, circuit + nodeset_lines(end) + control + NO_TRANSIENT_OP + f"op\nwrnodev {name}.ic\n.endc\n")
 
 
 # cells that the sign-off netlist and the session already give
@@ -114,7 +135,8 @@ def nominal_nodesets(session, name, circuit, flip=True):
         raise SimulationError(f"{name}: a seed run's name must be lower case")
 
     # a cold start with klu solves most parts; the loop bench at ff_hot solved only with the sparse
-    # solver, and a part that fails both starts from its own 1.8 v solution
+    # solver, a part that fails both starts from its own 1.8 v solution, and one that fails that
+    # too from the end of a start-up transient
     supply = None
     try:
         nominal = solved(session, name, circuit + solve_nominal(name))
@@ -122,9 +144,13 @@ def nominal_nodesets(session, name, circuit, flip=True):
         try:
             nominal = solved(session, f"{name}_sparse", circuit + solve_nominal(f"{name}_sparse", "sparse"))
         except SimulationError:
-            supply = solved(session, f"{name}_supply", circuit + AT_NOMINAL_SUPPLY + solve_nominal(f"{name}_supply"))
-            nominal = solved(session, f"{name}_from_supply",
-                             circuit + nodeset_lines(supply) + solve_nominal(f"{name}_from_supply"))
+            try:
+                supply = solved(session, f"{name}_supply", circuit + AT_NOMINAL_SUPPLY + solve_nominal(f"{name}_supply"))
+                nominal = solved(session, f"{name}_from_supply",
+                                 circuit + nodeset_lines(supply) + solve_nominal(f"{name}_from_supply"))
+            except SimulationError:
+                supply = None
+                nominal = started(session, f"{name}_started", circuit)
     missing = [pin for pin in PINS if pin not in nominal]
     if missing:
         raise SimulationError(f"{name}: no pin {', '.join(missing)} in the solution")
@@ -138,8 +164,8 @@ def nominal_nodesets(session, name, circuit, flip=True):
 
 def held_nodes(session, name, circuit, nominal, supply):
     """Nodes that hold their voltage when every pin flips. The flipped solution starts from the
-    nominal one; where that fails it is found at 1.8 v from the 1.8 v solution, and then by flipping
-    the pins one at a time."""
+    nominal one; where that fails it is found at 1.8 v from the 1.8 v solution, then by flipping
+    the pins one at a time, and last from the end of a start-up transient with every pin flipped."""
     start = nodeset_lines({node: volts for node, volts in nominal.items() if node not in PINS})
     try:
         return seeds(nominal, solved(session, name, circuit + start + solve_flipped(name, nominal)))
@@ -157,12 +183,18 @@ def held_nodes(session, name, circuit, nominal, supply):
     except SimulationError:
         pass
 
-    previous = nominal
-    for count in range(1, len(PINS) + 1):
-        step = f"{name}_{count}"
-        start = nodeset_lines({node: volts for node, volts in previous.items() if node not in PINS})
-        previous = solved(session, step, circuit + start + solve_flipped(step, nominal, PINS[:count]))
-    return seeds(nominal, previous)
+    try:
+        previous = nominal
+        for count in range(1, len(PINS) + 1):
+            step = f"{name}_{count}"
+            start = nodeset_lines({node: volts for node, volts in previous.items() if node not in PINS})
+            previous = solved(session, step, circuit + start + solve_flipped(step, nominal, PINS[:count]))
+        return seeds(nominal, previous)
+    except SimulationError:
+        pass
+
+    # tt sample 22 of the ac bench solved with every pin flipped but ap, and only this way with ap
+    return seeds(nominal, started(session, f"{name}_started", circuit, flip_lines(nominal)))
 
 
 def refuse_transient_op(session, name):
