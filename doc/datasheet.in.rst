@@ -19,6 +19,8 @@ Block diagram
 
 The X stage of the DVCC is a translinear class-AB loop whose devices each have their body tied to their own source, so its resistance Rx = nUT/(2 IB1) holds over supply. The OTA gives gm = IB2/(2 nUT). IB1 and IB2 come from the same trim DAC, so the code moves gX and gm together and f0 with them, while Q rests on the ratio of the two currents and holds.
 
+Each Z mirror closes its diode side through a source follower, which holds the mirror node where its cascodes need it at ss_cold. The nfet mirror's follower carries a 1.8 pF MIM capacitor from its gate to its source, which keeps that loop's phase margin near 60 degrees. The follower holds both plates together at the filter's frequencies, so the capacitor adds no lag at f0. Rows zsink_pm and zdrain_pm hold both loops to 45 degrees.
+
 Pins
 ----
 

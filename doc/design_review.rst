@@ -181,7 +181,7 @@ The plan for the Q trim and the all-pass mode was reviewed against the landed de
 Operating points, start-up and CI time
 --------------------------------------
 
-The landing of the Q trim was reviewed on a clean clone of commit e9d925f, with the whole CI run, the failing sweep sample run again by hand, and supply-ramp transients at the ends of the trim codes. Its findings V1 to V5 are below, with W4 of the whole-macro review, which is the same case as V2.
+The landing of the Q trim was reviewed on a clean clone of commit e9d925f, with the whole CI run, the failing sweep sample run again by hand, and supply-ramp transients at the ends of the trim codes. Its findings V1 to V5 are below, with W4 of the whole-macro review, which is the same case as V2, and M1 of a later review of the Z mirrors.
 
 .. list-table::
    :header-rows: 1
@@ -222,6 +222,11 @@ The landing of the Q trim was reviewed on a clean clone of commit e9d925f, with 
      - medium
      - As V2.
      - As V2.
+   * - M1
+     - The nfet Z mirror's follower loop had no phase margin near 5 MHz, so zsink oscillated after a supply step.
+     - high
+     - A 1.8 pF MIM capacitor across the follower.
+     - zsink_pm, zdrain_pm and their 12-sample rows (whole run).
 
 Whole macro
 -----------

@@ -137,6 +137,13 @@ Operating point of a new mismatch sample
 Floating Q pins in the model and population decks
    The model and population decks instantiate the bias block on its own and left qtrim0 to qtrim3 undriven once the Q trim was connected. They now drive the pins at the Q code they simulate (8 unless a Q trim runs).
 
+Z-sink mirror loop without phase margin
+   The nfet Z mirror's diode side is closed through the pfet follower xmf. zsink drives its gate, and its source ng drives the gates of the three 2.4/12 mirror units and their lvt cascodes, which return the current to zsink. The loop's gain is about 2,000 to 4,000 at dc with its dominant pole at zsink, and the follower's pole at ng, where 0.26 uA drives the three gates and the follower's own well, lay below the crossover near 5 MHz. No bench opened this loop, and every transient bench reads vout, where the oscillation is a few microvolts. The mirrors bench, run on commit a06c8e4 with only the bench added, read -0.68 to +2.42 degrees over f0 codes 0, 63 and the trimmed code at tt, ss_cold and ff_hot, and -1.67 to +0.72 degrees over 12 mismatch samples at tt and code 33. ``signoff sim bench/plots.toml supply_step --corner tt`` on the same commit left 104.6 mV p-p at zsink and 0.38 mV p-p at z 145 us after a 10 mV supply step at code 63. Each attempt below was run at tt and code 33 on the extracted core of that commit with the device added to its netlist by hand, the loop opened at xmf's gate.
+
+   1. Twice and four times the follower current (copies of xmb6): -8.5 and -16.5 degrees. The crossover moved up to 5.6 and 7.6 MHz, into the poles above the follower's.
+   2. A MIM capacitor from zsink to vss: 47.7 degrees with 15 um plates and 60.8 with 20 um. It slows the mirror itself, so at code 31 Q rose from 0.986 to 1.012, f0 fell 0.3% and the notch rose from -26.77 to -25.77 dB.
+   3. Held: a MIM capacitor from zsink to ng, across the follower, which holds both plates together below the crossover, so the mirror's lag at f0 does not change (Q 0.986 to 0.988 with 25 um plates). Plates of 10, 15, 20, 25, 30 and 35 um gave 19.6, 31.8, 42.5, 51.4, 58.4 and 63.9 degrees. xcz is the largest single unit, 30 um (1.8 pF). Drawn, the mirrors bench reads 57.8 to 62.0 degrees over the three codes at every corner and 57.6 to 61.5 over 12 samples at each corner's trimmed code, the pfet mirror's loop 53.8 to 58.7, and the supply step leaves 2 nV p-p at zsink (signoff sim of the mirrors benches and the supply step deck, on the commit that adds the capacitor). At tt and code 31 the ac bench reads Q 0.9891 against 0.9861, f0 60.754 against 60.734 kHz and a notch of -26.71 against -26.77 dB, and the design phase offset moved from -3.226 to -3.237 degrees.
+
 Corners and mismatch
 --------------------
 
@@ -344,6 +351,12 @@ Tests that could not fail
 
 Mismatch budget with a shifted o2 source
    ``python3 -m tolquad.docs.mismatch --blocks ota,buffer`` on commit 1e39137 stopped with a Python error and wrote no table. With the 2 mV step on either o2 source unit (xsource2a or xsource2b) the ac bench's operating point failed every stepping method, and the bench printed no figures. The other OTA and buffer devices ran. The cause was not traced. The budget now takes the -2 mV step, marked, where the +2 mV step fails, and lists a device that neither step can measure outside the totals. On commit 4225c84 those were dvcc xmz3 and both o2 source units (ota xsource2a and xsource2b), whose ac decks fail their tightened operating point with either step, so the table's totals leave out the o2 mirror, one of the larger offset shares. The bias block's rows cover the devices that set Q or vref before the IB1 temperature term, and the term's pair and diodes are not in the table.
+
+Mirror loop opened beside the capacitor's fringe
+   Drawn, xcz brings 86 fF of extracted capacitance between zsink and ng beside the device itself (6 fF before), from its plates' edges and wiring. Left on the mirror's side of the break, that capacitance reads as a path from ng straight into zsink and took 8 degrees off the margin (50.8 against 59.1 degrees at tt and code 63). The mirrors bench moves every capacitance between the node and the follower's output to the gate side of the break, with the capacitor that it belongs to.
+
+Flipped seed of a new mismatch sample
+   Adding xcz draws the mismatch of the core afresh. The ac bench's tt sample 22 then failed its flipped seed solution: with ap high, every Newton start failed, from the nominal solution, at 1.8 V and with the pins flipped one at a time. A 600 us transient of that part from every node at zero, pins flipped, settled with lp at 0.8977 V at 400 and 600 us, and Newton's method solved the operating point from its end in one run. tolquad.seeded now takes that path last, for the first solution and for the flipped one, with a 500 us transient, and the sample reads Q 0.9908 (python3 -m tolquad.seeded on that sample's netlist).
 
 Model
 -----

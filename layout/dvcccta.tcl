@@ -78,6 +78,7 @@ set tables(ota) {
 # mim capacitors: instance name w l top bottom
 set caps {
     xdvcc xcc 15 15 miller w
+    xdvcc xcz 30 30 zsink ng
 }
 
 # instances of dvcccta and their port maps
@@ -502,6 +503,31 @@ proc free_slot {x y1 y2} {
     error "no room for a spine near $x"
 }
 
+# a capacitor's top spine position: both spines clear and the plates clear of the
+# capacitors already placed, which share the strip below the lowest channel
+set capspans {}
+proc cap_slot {x w y1 y2} {
+    global spine_pitch capspans
+    set base [expr {round($x / $spine_pitch)}]
+    for {set step 0} {$step < 1000} {incr step} {
+        foreach sign {1 -1} {
+            set candidate [expr {($base + $sign * $step) * $spine_pitch}]
+            set left [expr {$candidate + 0.73 - $w / 2.0 - 3.0}]
+            set right [expr {$candidate + $w / 2.0 + 1.4 + 3.0}]
+            set apart 1
+            foreach span $capspans {
+                lassign $span x1 x2
+                if {$left < $x2 && $x1 < $right} {set apart 0}
+            }
+            if {$apart && [clear $candidate $y1 $y2] && [clear [expr {$candidate + $w / 2.0 + 1.4}] $y1 $y2]} {
+                lappend capspans [list $left $right]
+                return $candidate
+            }
+        }
+    }
+    error "no room for a capacitor near $x"
+}
+
 # capacitors below the lowest channel, their plates met by their spines
 set spines [dict create]
 set capnets {}
@@ -511,9 +537,8 @@ foreach {instance name w l top bottom} $caps {
     lappend capnets $topnet $bottomnet
     set cy [expr {$lowest - 4.0 - $l / 2.0}]
     set y2 [tcl::mathfunc::max {*}[dict get $nety $topnet] {*}[dict get $nety $bottomnet]]
-    set topx [free_slot [middle [dict get $netx $topnet]] $cy $y2]
+    set topx [cap_slot [middle [dict get $netx $topnet]] $w $cy $y2]
     set bottomx [expr {$topx + $w / 2.0 + 1.4}]
-    if {![clear $bottomx $cy $y2]} {error "capacitor $name has no room for its spines"}
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $l]
     box values 0 0 0 0
     getcell $cell child 0 0 parent [ongrid [expr {$topx + 0.73}]]um [ongrid $cy]um

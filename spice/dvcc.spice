@@ -61,6 +61,7 @@ xmz1b zdrain zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=9.6 nf=1 ad=0.696 as=
 xmz2 z zgate vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=9.6 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ one unit, 23 um2 for q and offset
 xmz3 vdd zdrain zgate vss sky130_fd_pr__nfet_01v8 w=0.84 l=8 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ follower sets zdrain a vgs above zgate at twice ib1, long for room over n2
 xmf vss zsink ng ng sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ follower holds zsink low enough for xpc2 at ss cold
+xcz zsink ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF across the follower, the largest unit, for 55 degrees in the z-sink mirror loop; the follower bootstraps it at f0, so it adds no lag there
 xnz4 zsink ng q4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one of two units of xnz5; lvt puts q4 a vth step below ng
 xnz4b zsink ng q4 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ second unit of xnz4
 xnz5 z ng q5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xnz4, so q5 follows q4 whatever z does

@@ -19,9 +19,9 @@ vin2 ──► y2 │ dvcc: DDA ─► w=wf ─► X stage   │        C2
 
 The DVCCCTA core (dvcc and ota) is drawn by layout/dvcccta.tcl, a table-driven Magic script that places the kit's device generators. `signoff run signoff/tolquad_core.toml` finds it DRC clean and LVS matched by netgen, extracts its capacitance and runs the core bench (core.q) on the extracted netlist with bias, buffer and capacitors as schematic. Every whole-filter bench of signoff/tolquad.toml, the trim bench included, simulates the extracted core in the same way, and the design phase offset in tolquad/design_phase.json is measured on that netlist by `make phase-offset`.
 
-The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop, allpass) run through `python3 -m tolquad.seeded`, and the trim bench does the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two, leaving out the logic levels and the switched DAC cells. Each of those seed solutions is tried in a fixed order: a cold start with klu, then with the sparse solver, then from the part's own solution at 1.8 V; the flipped one starts from the nominal one, then is found at 1.8 V, then with the pins flipped one at a time. The loop and all-pass benches run at one setting each and are seeded by the whole solution of that setting (`--one-setting`). A solve at 1.8 V sets the supply by a later `.param`, since ngspice's `reset` would draw the sample's mismatch again (doc/failures.rst). With those seeds the sweep bench solves all 64 codes of every sample directly.
+The filter's nA-level bias nodes carry up to 20 pF, and a cold operating point can fail Newton's method, after which ngspice would fall back on a short transient that ends unsettled. Every bench therefore deselects that fallback (`optran` with a step of 0), so a failed operating point fails the run. The benches that solve many operating points (sweep, qsweep, ac, loop, allpass) run through `python3 -m tolquad.seeded`, and the trim and mirrors benches do the same internally. Each run first solves its own part at the nominal codes and again with every trim and mode pin flipped (from a .nodeset of the first solution), and every later operating point starts from a .nodeset of the nodes that did not move between the two, leaving out the logic levels and the switched DAC cells. Each of those seed solutions is tried in a fixed order: a cold start with klu, then with the sparse solver, then from the part's own solution at 1.8 V; the flipped one starts from the nominal one, then is found at 1.8 V, then with the pins flipped one at a time. Where all of those fail, the solution starts from the end of a 500 us transient from every node at zero at the same setting, longer than the slowest start-up. The loop and all-pass benches run at one setting each and are seeded by the whole solution of that setting (`--one-setting`). A solve at 1.8 V sets the supply by a later `.param`, since ngspice's `reset` would draw the sample's mismatch again (doc/failures.rst). With those seeds the sweep bench solves all 64 codes of every sample directly.
 
-The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core, with all 30 mismatch samples of the sweep bench measured at every corner, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch. That row stands in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. The startup row holds the worst of f0 code 31 and the two slowest settings of the start-up table (f0 code 0 with ap high, at Q code 15 and at Q code 0). A stretch row is printed and gates nothing. f0_held_stretch is met at every corner since IB1 carries its temperature term, and offset_stretch is missed (see below).
+The table below is written by `python3 -m tolquad.docs.results` from one whole run of `signoff run signoff/tolquad.toml`, named in its first line, at the corners of the locked limits: tt (27 C, 1.8 V), ss_cold (ss, -20 C, 1.62 V, resistors and capacitors high) and ff_hot (ff, 85 C, 1.98 V, low). Every row of the specification is met on the extracted core, with all 30 mismatch samples of the sweep bench measured at every corner, and so is every row that the project adds for the Q trim and the all-pass mode (q_trimmed, q_step, q_monotonic, q_f0_shift, ap_ripple, ap_q) but ap_ripple_mismatch, and every row that it adds for the Z mirrors' own loops (zsink_pm, zdrain_pm and their mismatch rows). ap_ripple_mismatch stands in signoff/pending, so signoff/tolquad.toml ends SIGNOFF OPEN and signoff/tolquad_core.toml SIGNOFF PASS. The startup row holds the worst of f0 code 31 and the two slowest settings of the start-up table (f0 code 0 with ap high, at Q code 15 and at Q code 0). Each Z mirror closes its diode side through a source follower (xmf for the nfet mirror at zsink, xmz3 for the pfet mirror at zdrain). The mirrors bench (`python3 -m tolquad.mirrors`) opens each of those loops between the mirror's drains and what its node drives, the follower's gate and every capacitance from the node to the follower's output, and reads its phase margin by Tian's two injections at f0 codes 0 and 63 and at the code that the trim picks for the corner's process (33, 48 and 19 at tt, ss_cold and ff_hot). Its mismatch rows run 12 samples at that code at every corner. A stretch row is printed and gates nothing. f0_held_stretch is met at every corner since IB1 carries its temperature term, and offset_stretch is missed (see below).
 
 <!-- results: written by python3 -m tolquad.docs.results from the run named below -->
 
@@ -165,6 +165,7 @@ Every figure that is not yet met, and every part not yet built, is listed in sig
 | spice/ | one subcircuit a file: dvcc, ota, bias (typed out by spice/bias.py), buffer, dvcccta, tolquad |
 | bench/ | the filter benches, their fixture, and bench/blocks/ for the block benches |
 | model/ | the Verilog-A model of the DVCCCTA |
+| tolquad/ | the benches' own drivers: seeded operating points (seeded.py) and the Z mirror loops (mirrors.py) |
 | tolquad/tester/ | what runs on the tester: the f0 and Q trim readings and searches, record readers, the trim bench and the design phase offsets |
 | tolquad/model/ | the model fit and model bench, and the population's model parts and their trim |
 | tolquad/docs/ | the generators of the README results, the datasheet, its plots, the mismatch, crossings and population tables |
