@@ -12,8 +12,8 @@ xdut vin1 vin2 vin3 vout iref trim0 trim1 trim2 trim3 trim4 trim5 qtrim0 qtrim1 
 vs1 s1 0 dc {vcm}
 vs2 s2 0 dc {vcm} sin({vcm} 10m 5k)
 vs3 s3 0 dc {vcm}
-vs2b s2b 0 dc 0 sin(0 10m 500k)
-* the second tone rides on vin2 through its own 1 kohm
+vs2b s2b 0 dc {vcm} sin({vcm} 10m 500k)
+* the second tone rides on vin2 through its own 1 kohm, from the common mode so that vin2 stays at vdd/2
 rin2b s2b vin2 1k
 
 .control

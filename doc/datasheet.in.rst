@@ -118,7 +118,7 @@ The start-up table of this reference manual ("Start-up at every trim setting") r
 Trim
 ----
 
-The pole is trimmed at 27 C and 1.8 V in the inverted band-pass mode. A 61.24 kHz, 30 mVpp tone is applied to vin3 with vin1 and vin2 at the common mode, and the phase of vout against vin3 is read once the response has settled. A sine at the known frequency is fitted to vin3 and to vout, and the phase error is the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. The design phase offset is the lag of the buffer and the loop at the pole, measured on the extracted core at tt by ``make phase-offset``, plus the band-pass phase that puts the trimmed pole 0.9% above the tone. The trim aims high because f0, with the code held, falls about 4.8% at -20 C and 1.62 V and rises about 2.9% at 85 C and 1.98 V. Both parts are stored in tolquad/design_phase.json. A positive error means that the pole lies above the tone.
+The pole is trimmed at 27 C and 1.8 V in the inverted band-pass mode. A 61.24 kHz, 30 mVpp tone is applied to vin3 with vin1 and vin2 at the common mode, and the phase of vout against vin3 is read once the response has settled. A sine at the known frequency is fitted to vin3 and to vout, and the phase error is the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. The design phase offset is the lag of the buffer and the loop at the pole, measured on the extracted core at tt by ``make phase-offset``, plus the band-pass phase that puts the trimmed pole 0.9% above the tone. The trim aims high because f0, with the code held, falls 2.63% from its trimmed value at -20 C and 1.62 V at ss_cold and rises about 0.7% at 85 C and 1.98 V at tt and ff_hot (``make population`` on commit 07dce07). Both parts are stored in tolquad/design_phase.json. A positive error means that the pole lies above the tone.
 
 The six bits are searched from the MSB. A trial bit is kept when the error is negative and cleared when it is positive, and after the LSB the better of the two codes that bracket the crossing is kept, so the error left is within half a step. A search takes six or seven readings. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio of vout to vin3 implies a band-pass peak gain outside 0.5 to 2 (a live part gives about 0.97). A vout stuck at a level, a vout of noise alone or a vout 60 dB down therefore stops the trim with an error, and the part is rejected.
 
