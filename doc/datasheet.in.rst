@@ -113,7 +113,7 @@ Tolquad has no enable or reset pin and starts from the supply alone. The bias bl
 
 The specification's start-up limit of 200 us is held with the inputs rising with the supply at vdd/2, the condition of the startup bench that judges the row. The bench runs f0 code 31 with Q code 8 and ap low, and f0 code 0 with ap high at Q code 15 and at Q code 0, the two slowest settings of the start-up table, and holds the worst of the three. It reads 139.8, 148.9 and 113.6 us at tt, ss_cold and ff_hot in the whole run that the specification table names.
 
-The start-up table of this reference manual ("Start-up at every trim setting") runs both ends of the f0 code, of the Q code and of ap at every corner of the startup row, under two input conditions (``make startup-table`` on commit 157dc8d, run folder build/startup-table). With the inputs rising with the supply, every setting starts within 200 us, and the slowest is f0 code 0 with Q code 0 and ap high at 141.6 us at ss_cold. With the inputs already at their final common mode when the supply ramps, as from a preamp that is powered first, the specification's 200 us is not met. The slowest setting, f0 code 0 with Q code 15 and ap high, takes 276.6 us at ss_cold and 239.8 us at tt, and six of the 24 held readings exceed 200 us. Most of the held time is spent after the bias currents are up, while the core slews lp and z from 0 V up to the held inputs' common mode, so a system that powers the preamp first must allow for the longer start-up.
+The start-up table of this reference manual ("Start-up at every trim setting") runs both ends of the f0 code, of the Q code and of ap at every corner of the startup row, under two input conditions (``make startup-table`` on commit 7f7d426, run folder build/startup-table). With the inputs rising with the supply, every setting starts within 200 us, and the slowest is f0 code 0 with Q code 15 and ap high at 145.0 us at tt. With the inputs already at their final common mode when the supply ramps, as from a preamp that is powered first, the specification's 200 us is not met. The slowest setting, f0 code 0 with Q code 15 and ap high, takes 281.3 us at ss_cold and 243.2 us at tt, and seven of the 24 held readings exceed 200 us. Most of the held time is spent after the bias currents are up, while the core slews lp and z from 0 V up to the held inputs' common mode, so a system that powers the preamp first must allow for the longer start-up.
 
 Trim
 ----

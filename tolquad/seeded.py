@@ -48,7 +48,7 @@ def solve_flipped(name, nominal, pins=PINS):
     return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + flip_lines(nominal, pins) + f"op\nwrnodev {name}.ic\n.endc\n"
 
 
-# The slowest setting starts within 280 us even with its inputs held at their common mode from the
+# The slowest setting starts within 282 us even with its inputs held at their common mode from the
 # start (the start-up table), so a transient of 500 us from every node at zero ends near any
 # part's operating point, which Newton's method then finds from there.
 STARTUP_US = 500
