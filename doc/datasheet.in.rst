@@ -111,14 +111,14 @@ Start-up
 
 Tolquad has no enable or reset pin and starts from the supply alone. The bias block derives every current from iref as the supply comes up, with start-up kicks on the DAC buses and the Q trim levels, and the filter then settles on its own pole. The start-up time is taken from the start of a 10 us supply ramp until vout stays within 2 mV of its final level.
 
-The specification's start-up limit of 200 us is held with the inputs rising with the supply at vdd/2, the condition of the startup bench that judges the row. The bench runs f0 code 31 with Q code 8 and ap low, and f0 code 0 with ap high at Q code 15 and at Q code 0, the two slowest settings of the start-up table, and holds the worst of the three. It reads 139.8, 148.9 and 113.6 us at tt, ss_cold and ff_hot in the whole run that the specification table names.
+The specification's start-up limit of 200 us is held with the inputs rising with the supply at vdd/2, the condition of the startup bench that judges the row. The bench runs f0 code 31 with Q code 8 and ap low, and f0 code 0 with ap high at Q code 15 and at Q code 0, the two slowest settings of the start-up table, and holds the worst of the three. It reads 145.0, 131.9 and 119.7 us at tt, ss_cold and ff_hot in the whole run that the specification table names.
 
 The start-up table of this reference manual ("Start-up at every trim setting") runs both ends of the f0 code, of the Q code and of ap at every corner of the startup row, under two input conditions (``make startup-table`` on commit 7f7d426, run folder build/startup-table). With the inputs rising with the supply, every setting starts within 200 us, and the slowest is f0 code 0 with Q code 15 and ap high at 145.0 us at tt. With the inputs already at their final common mode when the supply ramps, as from a preamp that is powered first, the specification's 200 us is not met. The slowest setting, f0 code 0 with Q code 15 and ap high, takes 281.3 us at ss_cold and 243.2 us at tt, and seven of the 24 held readings exceed 200 us. Most of the held time is spent after the bias currents are up, while the core slews lp and z from 0 V up to the held inputs' common mode, so a system that powers the preamp first must allow for the longer start-up.
 
 Trim
 ----
 
-The pole is trimmed at 27 C and 1.8 V in the inverted band-pass mode. A 61.24 kHz, 30 mVpp tone is applied to vin3 with vin1 and vin2 at the common mode, and the phase of vout against vin3 is read once the response has settled. A sine at the known frequency is fitted to vin3 and to vout, and the phase error is the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. The design phase offset is the lag of the buffer and the loop at the pole, measured on the extracted core at tt by ``make phase-offset``, plus the band-pass phase that puts the trimmed pole 0.9% above the tone. The trim aims high because f0, with the code held, falls 2.63% from its trimmed value at -20 C and 1.62 V at ss_cold and rises about 0.7% at 85 C and 1.98 V at tt and ff_hot (``make population`` on commit 07dce07). Both parts are stored in tolquad/design_phase.json. A positive error means that the pole lies above the tone.
+The pole is trimmed at 27 C and 1.8 V in the inverted band-pass mode. A 61.24 kHz, 30 mVpp tone is applied to vin3 with vin1 and vin2 at the common mode, and the phase of vout against vin3 is read once the response has settled. A sine at the known frequency is fitted to vin3 and to vout, and the phase error is the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. The design phase offset is the lag of the buffer and the loop at the pole, measured on the extracted core at tt by ``make phase-offset``, plus the band-pass phase that puts the trimmed pole 0.9% above the tone. The trim aims high because f0, with the code held, falls 2.64% from its trimmed value at -20 C and 1.62 V at ss_cold and rises about 0.7% at 85 C and 1.98 V at tt and ff_hot (``make population`` on commit 7f7d426). Both parts are stored in tolquad/design_phase.json. A positive error means that the pole lies above the tone.
 
 The six bits are searched from the MSB. A trial bit is kept when the error is negative and cleared when it is positive, and after the LSB the better of the two codes that bracket the crossing is kept, so the error left is within half a step. A search takes six or seven readings. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio of vout to vin3 implies a band-pass peak gain outside 0.5 to 2 (a live part gives about 0.97). A vout stuck at a level, a vout of noise alone or a vout 60 dB down therefore stops the trim with an error, and the part is rejected.
 
@@ -164,7 +164,7 @@ Plots
 
 {{population}}
 
-The population run above is ``make population`` on commit 07dce07, with the f0 trim and then the Q trim on every part. No part exceeds the 2% trimmed limit, the 5% held limit or the 3% held stretch, since IB1 carries a temperature term that follows the X loop's slope factor. Its Q after both trims lies within 0.990 to 1.013 at every corner. The q_trimmed row of the specification table gives Q after the trim on the transistor filter.
+The population run above is ``make population`` on commit 7f7d426, with the f0 trim and then the Q trim on every part. No part exceeds the 2% trimmed limit, the 5% held limit or the 3% held stretch, since IB1 carries a temperature term that follows the X loop's slope factor. Its Q after both trims lies within 0.988 to 1.013 at every corner. The q_trimmed row of the specification table gives Q after the trim on the transistor filter.
 
 Verification scope
 ------------------

@@ -171,7 +171,7 @@ The plan for the Q trim and the all-pass mode was reviewed against the landed de
      - The stretch aims for offset and held drift did not add up to their limits.
      - medium
      - IB1 passes a weak-inversion pair in the bias block that keeps a share of it falling against PTAT about as the X loop's slope factor falls, so held f0 and Q follow little of the temperature; the trim still aims 0.9% high. The offset budget was not reached: the DDA load, the OTA mirrors and the buffer each had attempts (doc/failures.rst), and only the buffer's larger pair was kept. Both stretch rows are printed and gate nothing.
-     - f0_held_stretch met at every corner (whole run, README); ``make population`` on commit 07dce07 put no part beyond the 3% held stretch. offset_stretch missed at every corner (whole run), with ``make seeds-120`` at ff_hot in the README.
+     - f0_held_stretch met at every corner (whole run, README); ``make population`` on commit 7f7d426 put no part beyond the 3% held stretch. offset_stretch missed at every corner (whole run), with ``make seeds-120`` at ff_hot in the README.
    * - T5
      - Two separate Q tone transients for each trial would add about 12 transients a trim run, several minutes of CI.
      - low
@@ -208,7 +208,7 @@ The landing of the Q trim was reviewed on a clean clone of commit e9d925f, with 
      - ``make population`` runs both trims on every part at every corner, and its report gives Q before and after the Q trim.
      - doc/population.rst, which names its run.
    * - V4
-     - ap_ripple_mismatch reads 1.004 dB against the project's 1 dB after three recorded attempts (1.301 dB in the whole run of commit a4a4026, with the IB1 temperature term, README).
+     - ap_ripple_mismatch reads 1.004 dB against the project's 1 dB after three recorded attempts (1.216 dB in the whole run of commit 7f7d426, README).
      - low
      - None in this step. The row stays in signoff/pending with its best figure, and the mirror matching of the margins work is judged against it.
      - ap_ripple_mismatch with 30 samples at tt (whole run).

@@ -22,8 +22,8 @@ CORE_SCHEMATIC = CORE.with_name("dvcccta.schematic.spice")
 BP_VOUT = LOG.parent / "response_bp.txt"
 BP_VIN3 = LOG.parent / "response_bp_vin3.txt"
 
-# f0 held at the trimmed code falls 2.63% at -20 C and 1.62 V at ss_cold and rises about 0.7% at
-# 85 C and 1.98 V at tt and ff_hot (make population on commit 07dce07), so the trim aims 0.9%
+# f0 held at the trimmed code falls 2.64% at -20 C and 1.62 V at ss_cold and rises about 0.7% at
+# 85 C and 1.98 V at tt and ff_hot (make population on commit 7f7d426), so the trim aims 0.9%
 # above 61.24 kHz to split that drift
 TARGET_ABOVE_PCT = 0.9
 

@@ -25,59 +25,63 @@ The table below is written by `python3 -m tolquad.docs.results` from one whole r
 
 <!-- results: written by python3 -m tolquad.docs.results from the run named below -->
 
-Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit a4a4026 (.ci/run wall time 21 min 04 s and CPU time 120 min 58 s, 8 cores shared with two 2-core runs outside CI). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
+Run: signoff run signoff/tolquad.toml inside .ci/run on a clean clone of commit 7f7d426 (.ci/run wall time 68 min 02 s and CPU time 354 min 03 s, 8 cores shared with make population, make startup-table and make crossings outside CI). The DVCCCTA core ran as `dvcccta, extracted by Magic`; the bias block, buffer and capacitors ran as schematic. A mismatch row shows the mean less and plus 3 sigma of its 30 samples; a trim step row shows the range over every sample.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| f0_trimmed | at least -2, at most 2 | % | 0.877 | 1.033 | 1.064 | met |
-| f0_held | at least -5, at most 5 | % | -1.609 to 1.563 | -1.7 to 1.464 | -1.182 to 1.695 | met |
-| f0_held_stretch | at least -3, at most 3 | % | -1.609 to 1.563 | -1.7 to 1.464 | -1.182 to 1.695 | met (stretch) |
-| trim_low | at most 46 | kHz | 45.43 |  |  | met |
-| trim_high | at least 77 | kHz | 77.83 |  |  | met |
-| trim_step | at most 1.1 | % | 1.007 to 1.087 | 0.9897 to 1.077 | 1.025 to 1.096 | met |
-| trim_monotonic | at least 0 | % | 0.6787 to 0.7333 | 0.6441 to 0.713 | 0.697 to 0.7443 | met |
-| q | at least 0.9, at most 1.1 |  | 0.9861 | 1.009 | 0.9677 | met |
-| q_mismatch | at least 0.9, at most 1.1 |  | 0.9281 to 1.037 | 0.9415 to 1.071 | 0.9176 to 1.012 | met |
-| offset | at least -8, at most 8 | mV | -4.042 to 5.509 | -4.597 to 4.886 | -3.855 to 5.979 | met |
-| offset_stretch | at least -4, at most 4 | mV | -4.042 to 5.509 | -4.597 to 4.886 | -3.855 to 5.979 | missed (stretch) |
-| noise | at most 200 | uV | 74.72 | 65.35 | 86.24 | met |
-| thd | at most -40 | dB | -58 | -48.96 | -72.1 | met |
+| f0_trimmed | at least -2, at most 2 | % | 0.908 | 1.055 | 1.081 | met |
+| f0_held | at least -5, at most 5 | % | -1.587 to 1.599 | -1.688 to 1.489 | -1.167 to 1.707 | met |
+| f0_held_stretch | at least -3, at most 3 | % | -1.587 to 1.599 | -1.688 to 1.489 | -1.167 to 1.707 | met (stretch) |
+| trim_low | at most 46 | kHz | 45.45 |  |  | met |
+| trim_high | at least 77 | kHz | 77.85 |  |  | met |
+| trim_step | at most 1.1 | % | 1.007 to 1.085 | 0.991 to 1.08 | 1.025 to 1.094 | met |
+| trim_monotonic | at least 0 | % | 0.6773 to 0.7315 | 0.6439 to 0.7111 | 0.6959 to 0.7428 | met |
+| q | at least 0.9, at most 1.1 |  | 0.9891 | 1.012 | 0.9712 | met |
+| q_mismatch | at least 0.9, at most 1.1 |  | 0.9474 to 1.043 | 0.9605 to 1.079 | 0.9363 to 1.016 | met |
+| offset | at least -8, at most 8 | mV | -5.625 to 6.847 | -6.196 to 6.219 | -5.412 to 7.304 | met |
+| offset_stretch | at least -4, at most 4 | mV | -5.625 to 6.847 | -6.196 to 6.219 | -5.412 to 7.304 | missed (stretch) |
+| noise | at most 200 | uV | 74.93 | 65.5 | 86.54 | met |
+| thd | at most -40 | dB | -57.99 | -48.96 | -72.03 | met |
 | idd | at most 25 | uA | 23.87 |  |  | met |
-| model_agreement | at least -3, at most 3 | % | 0.0487 | 0.2025 | 0.0486 | met |
-| function_typ | at most -20 | dB | -26.77 |  |  | met |
-| function | at most -30 | dB | -39.4 | -57.51 | -35.65 | met |
+| model_agreement | at least -3, at most 3 | % | 0.0531 | 0.2047 | 0.0521 | met |
+| function_typ | at most -20 | dB | -26.71 |  |  | met |
+| function | at most -30 | dB | -35.5 | -37.3 | -33.92 | met |
 | buffer_pm | at least 45 | deg | 63.22 | 65.08 | 61.57 | met |
-| dvcc_pm | at least 45 | deg | 50.31 | 48.55 | 54.74 | met |
-| startup | at most 200 | us | 139.8 | 148.9 | 113.6 | met |
-| q_trimmed | at least 0.98, at most 1.02 |  | 1 | 1.005 | 0.999 | met |
+| dvcc_pm | at least 45 | deg | 50.32 | 48.55 | 54.76 | met |
+| startup | at most 200 | us | 145 | 131.9 | 119.7 | met |
+| q_trimmed | at least 0.98, at most 1.02 |  | 1.004 | 1.008 | 0.9888 | met |
 | x_loop_saturation | at least 0 | mV | 23.07 | 20.58 | 22.82 | met |
-| q_step | at most 1.6 | % | 1.437 | 1.467 | 1.423 | met |
-| q_monotonic | at least 0 | % | 1.297 | 1.315 | 1.293 | met |
-| q_f0_shift | at most 0.3 | % | 0.2158 | 0.1625 | 0.2903 | met |
-| ap_ripple | at most 1 | dB | 0.5975 | 0.4493 | 0.7063 | met |
-| ap_ripple_mismatch | at most 1 | dB | 0.126 to 1.301 |  |  | missed, listed in signoff/pending |
-| ap_q | at least 1.8, at most 2.2 |  | 2.059 | 2.079 | 2.034 | met |
+| q_step | at most 1.6 | % | 1.44 | 1.469 | 1.427 | met |
+| q_monotonic | at least 0 | % | 1.3 | 1.317 | 1.295 | met |
+| q_f0_shift | at most 0.3 | % | 0.202 | 0.1527 | 0.2725 | met |
+| zsink_pm | at least 45 | deg | 59.13 | 60.48 | 57.81 | met |
+| zsink_pm_mismatch | at least 45 | deg | 58.44 to 60.68 | 59.28 to 61.54 | 57.62 to 59.84 | met |
+| zdrain_pm | at least 45 | deg | 53.82 | 54.41 | 54.63 | met |
+| zdrain_pm_mismatch | at least 45 | deg | 56.23 to 58.68 | 54.38 to 56.3 | 55.08 to 56.93 | met |
+| ap_ripple | at most 1 | dB | 0.5372 | 0.5112 | 0.6218 | met |
+| ap_ripple_mismatch | at most 1 | dB | 0.07114 to 1.216 |  |  | missed, listed in signoff/pending |
+| ap_q | at least 1.8, at most 2.2 |  | 2.059 | 2.079 | 2.033 | met |
 
 The margin aims below are the project's own and gate nothing. Each figure comes from the same run: a sigma is a sixth of the row's 3 sigma span and a mean its centre.
 
 | Row | Aim | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| q_mismatch | mean less and plus 3 sigma within 0.93 to 1.07 | 0.9281 to 1.037 | 0.9415 to 1.071 | 0.9176 to 1.012 | short of the aim at tt, ss_cold, ff_hot |
-| q_mismatch | sigma at most 1.8% of the mean | 1.854 | 2.142 | 1.625 | short of the aim at tt, ss_cold |
-| offset_stretch | sigma at most 1.0 mV | 1.592 | 1.58 | 1.639 | short of the aim at tt, ss_cold, ff_hot |
-| offset_stretch | mean of the samples within 0.3 mV | 0.7332 | 0.1443 | 1.062 | short of the aim at tt, ff_hot |
-| dvcc_pm | at least 55 deg | 50.31 | 48.55 | 54.74 | short of the aim at tt, ss_cold, ff_hot |
+| q_mismatch | mean less and plus 3 sigma within 0.93 to 1.07 | 0.9474 to 1.043 | 0.9605 to 1.079 | 0.9363 to 1.016 | short of the aim at ss_cold |
+| q_mismatch | sigma at most 1.8% of the mean | 1.596 | 1.934 | 1.354 | short of the aim at ss_cold |
+| offset_stretch | sigma at most 1.0 mV | 2.079 | 2.069 | 2.119 | short of the aim at tt, ss_cold, ff_hot |
+| offset_stretch | mean of the samples within 0.3 mV | 0.6112 | 0.01148 | 0.9458 | short of the aim at tt, ff_hot |
+| dvcc_pm | at least 55 deg | 50.32 | 48.55 | 54.76 | short of the aim at tt, ss_cold, ff_hot |
 | x_loop_saturation | at least 50 mV | 23.07 | 20.58 | 22.82 | short of the aim at tt, ss_cold, ff_hot |
-| trim_low | at most 45.5 kHz | 45.43 |  |  | aim met |
-| trim_high | at least 77.8 kHz | 77.83 |  |  | aim met |
+| trim_low | at most 45.5 kHz | 45.45 |  |  | aim met |
+| trim_high | at least 77.8 kHz | 77.85 |  |  | aim met |
 
 <!-- end of results -->
 
-`make seeds-120` on commit a4a4026 (run folders build/seeds-120, extracted core) gives the two rows with least margin with 120 seeds at their worst corner. Q at ss_cold has a mean of 1.010 and a sigma of 2.59%, so the mean less and plus 3 sigma spans 0.933 to 1.088: within the specification's 0.9 to 1.1, and outside the project's aim of 0.93 to 1.07 with a sigma of 1.8%. The LP offset at ff_hot has a mean of +0.84 mV and a sigma of 1.97 mV, so it spans -5.07 to +6.75 mV: within the specification's 8 mV, and the 4 mV stretch is missed. The dc bench splits the offset at the buffer (sigma 0.45 mV) and at the OTA's o2 input (1.45 mV). With no mismatch the offset is +0.43, -0.16 and +0.75 mV at tt, ss_cold and ff_hot on the extracted core, over the project's 0.3 mV aim at tt and ff_hot, and the buffer gives +0.30, +0.20 and +0.59 mV of it (doc/mismatch.rst). The 30-seed rows of the whole run read an offset sigma of 1.58 to 1.64 mV, so they sit at the low end of that estimate's spread. doc/mismatch.rst (`make mismatch` on commit 4225c84, schematic, tt) gives each device's share and the systematic offset of each corner. Three devices, the two o2 source units among them, could not be measured and are left out of its totals, so its offset total of 1.89 mV is low. doc/failures.rst gives the attempts at the offset stretch and at the margins. The offset stretch needs about half of the random offset of the DVCC, the OTA and the buffer at once. Their largest shares are the DDA's pfet load, whose mismatch reaches the input at 1.3 mV/mV because it runs in weak inversion, and the OTA's o1 and o2 mirrors; at ss_cold, 1.62 V and -20 C neither load has the headroom to run in strong inversion, larger loads or a larger Miller capacitor cost dvcc_pm or the all-pass ripple, and the best DDA load found (commit 8082b80, offset sigma 1.79 against 2.33 mV at tt with 30 samples on each commit) left some ac samples at ss_cold without an operating point.
+`make seeds-120` on commit a4a4026 (run folders build/seeds-120, extracted core) gives the two rows with least margin with 120 seeds at their worst corner. Q at ss_cold has a mean of 1.010 and a sigma of 2.59%, so the mean less and plus 3 sigma spans 0.933 to 1.088: within the specification's 0.9 to 1.1, and outside the project's aim of 0.93 to 1.07 with a sigma of 1.8%. The LP offset at ff_hot has a mean of +0.84 mV and a sigma of 1.97 mV, so it spans -5.07 to +6.75 mV: within the specification's 8 mV, and the 4 mV stretch is missed. The dc bench splits the offset at the buffer (sigma 0.45 mV) and at the OTA's o2 input (1.45 mV). With no mismatch the offset is +0.43, -0.16 and +0.75 mV at tt, ss_cold and ff_hot on the extracted core, over the project's 0.3 mV aim at tt and ff_hot, and the buffer gives +0.30, +0.20 and +0.59 mV of it (doc/mismatch.rst). The 30-seed rows of the whole run, whose redrawn core draws its mismatch afresh, read an offset sigma of 2.07 to 2.12 mV, near that estimate. doc/mismatch.rst (`make mismatch` on commit 4225c84, schematic, tt) gives each device's share and the systematic offset of each corner. Three devices, the two o2 source units among them, could not be measured and are left out of its totals, so its offset total of 1.89 mV is low. doc/failures.rst gives the attempts at the offset stretch and at the margins. The offset stretch needs about half of the random offset of the DVCC, the OTA and the buffer at once. Their largest shares are the DDA's pfet load, whose mismatch reaches the input at 1.3 mV/mV because it runs in weak inversion, and the OTA's o1 and o2 mirrors; at ss_cold, 1.62 V and -20 C neither load has the headroom to run in strong inversion, larger loads or a larger Miller capacitor cost dvcc_pm or the all-pass ripple, and the best DDA load found (commit 8082b80, offset sigma 1.79 against 2.33 mV at tt with 30 samples on each commit) left some ac samples at ss_cold without an operating point.
 
 ![DVCCCTA core layout](doc/dvcccta_layout.png)
 
-doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, source and run, generated from the run named in the results table and from `make population`. The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/startup.rst the start-up time at both ends of each trim under both input conditions, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt on the extracted core, redrawn on commit 25022b6).
+doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, source and run, generated from the run named in the results table and from `make population`. The layout picture comes from `make layout-plot`. doc/mismatch.rst gives each device's share of the Q, f0 and offset sigma, doc/crossings.rst the block benches at the four supply and temperature crossings of every corner, doc/trim_dac.rst the trim DAC, doc/startup.rst the start-up time at both ends of each trim under both input conditions, doc/design_review.rst the review findings with the test or run that covers each, and doc/failures.rst every design failure with its cause and fix. The response plot is doc/responses.png, from `make plots` (the ac bench at tt on the extracted core, redrawn on commit 9393d44).
 
 ## Ports
 
@@ -101,7 +105,7 @@ doc/datasheet.rst is the datasheet, with every figure's limit, margin, corner, s
 
 ## Trim
 
-The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset has two parts, both written to tolquad/design_phase.json by `make phase-offset`. The first is the phase at vout at the band-pass peak (buffer and loop lag), measured once at tt on the extracted core. The second is the band-pass phase that puts the trimmed pole 0.9% above the tone. IB1 carries a temperature term that follows the X loop's slope factor, so f0 with the code held moves little with temperature, and most of what is left is the supply: in `make population` on commit 07dce07 f0 falls 2.63% from its trimmed value at -20 C and 1.62 V at ss_cold and rises about 0.7% at 85 C and 1.98 V at tt and ff_hot. Aiming 0.9% high centres that drift between the held limits and leaves the trimmed error within 2% (doc/failures.rst). The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
+The production trim applies a 61.24 kHz, 30 mVpp tone to vin3 in the inverted band-pass mode, fits a sine at the known frequency to vin3 and vout, and takes the phase error as the angle of -Vout conj(Vin3) less the design phase offset, wrapped to (-180, 180]. A positive error means the pole lies above the tone. The six bits are searched from the MSB on the sign of the error, and the better of the two codes that bracket the crossing is kept, so the quantisation error stays within half a step. A reading is a failed measurement, never a decision, when the error is over 90 degrees, when the fit leaves a residual over 10% of the tone's rms at vin3 or vout, or when the amplitude ratio at vout against vin3 is not one that a live band-pass gives at that phase. A second-order band-pass gives G cos(error), and the implied peak gain G must lie between 0.5 and 2 (it is about 0.97). A vout stuck at a level, a vout of noise alone and a vout 60 dB down therefore stop the trim with an error. The design phase offset has two parts, both written to tolquad/design_phase.json by `make phase-offset`. The first is the phase at vout at the band-pass peak (buffer and loop lag), measured once at tt on the extracted core. The second is the band-pass phase that puts the trimmed pole 0.9% above the tone. IB1 carries a temperature term that follows the X loop's slope factor, so f0 with the code held moves little with temperature, and most of what is left is the supply: in `make population` on commit 7f7d426 f0 falls 2.64% from its trimmed value at -20 C and 1.62 V at ss_cold and rises about 0.7% at 85 C and 1.98 V at tt and ff_hot. Aiming 0.9% high centres that drift between the held limits and leaves the trimmed error within 2% (doc/failures.rst). The same code reads tester records (CSV with time, vin3 and vout) and ngspice output.
 
 The Q trim follows at the chosen f0 code, with the f0 code searched at Q code 8. Two tones of 7.5 mVpp each, at f_t/r and f_t r about the pole that the f0 trim aims at (f_t = 61.24 kHz x 1.009, r = sqrt(5/2)), are applied to vin3 in one transient and fitted together. Each tone's phase error is taken as in the f0 trim, less that tone's own design phase offset, and with t1 and t2 the tangents of the two errors a band-pass gives f0^2 = (t2 f1 - t1 f2)/(t2/f1 - t1/f2) and Q = -t1/(f1/f0 - f0/f1). r keeps 99.86% of the largest phase slope against Q, puts each tone near 43.5 degrees at Q = 1, and makes two periods of the low tone exactly five of the high one. The four Q bits are searched from the MSB on the sign of Q - 1, and of the two codes that bracket Q = 1 the nearer is kept. Every failure rule of the f0 reading holds at both tones, and a reading also fails when a tone is missing, when the pole lies outside the tones (as with the tones swapped), or when the pair solves to an f0 or Q that no live part gives. The tones' design phase offsets are the measured phase less the ideal phase of the f0 and Q fitted to the AC sweep on the extracted core at tt, f0 code 31 and Q code 8, without the target shift; `make phase-offset` writes them beside the f0 offset. The datasheet gives the procedure step by step.
 
@@ -130,7 +134,7 @@ Each planted fault is a patch under tests/faults/ that signoff applies to a copy
 
 `make population` runs the production trim on 1,000 model parts at each of tt, ss_cold and ff_hot, outside CI. The block benches of tolquad.model.fit are run on the extracted core with 30 mismatch samples at the corner and without mismatch at the trim condition and the four held crossings. Each part is the Verilog-A model with its parameters drawn from the spread of the samples, fed by the bias currents of its f0 and Q codes, with C1 and C2 as measured and a one-pole follower fitted to the transistor buffer. The parts are trimmed by the same searches and readings as the transistor filter, the f0 trim first and then the Q trim, many parts to one ngspice deck, and f0 and Q are read from AC sweeps at code 31, after the f0 trim, after both trims and with both codes held. The Q code's effect on IB1 and IB2 comes from a dc sweep of the nominal bias block over the Q codes. The nominal part is checked against the model filter and the transistor filter for f0, Q, the angle at f0 and the Q reading.
 
-`make population` on commit 07dce07 (run folder build/population, about 25 min at -j 2) trimmed all 3,000 parts with both trims, and no reading failed. No part lay beyond the specification's 2% trimmed limit (trimmed error -0.23% to +1.92% over the three corners, the top at ff_hot), and no part lay beyond its 5% held limit or the 3% held stretch. The worst held error spans -2.15% to +2.19% at tt, -2.80% to -1.57% at ss_cold and -1.53% to +2.59% at ff_hot. The trim still aims 0.9% above the tone: at ss_cold every part's worst held error falls at -20 C and 1.62 V and at ff_hot at 85 C and 1.98 V, so a lower aim would take ss_cold towards 3% and a higher one would take the trimmed error at ff_hot past 2%. The Q trim chose Q codes 3 to 14. Q at code 31 spans 0.919 to 1.078, Q after the f0 trim 0.925 to 1.084 and Q after both trims 0.990 to 1.013, so every part lies within the project's 0.98 to 1.02. doc/population.rst gives every corner and the checks of the nominal part against the model filter and the transistor filter. The Q trim of ideal parts is also covered by pytest (tests/test_population.py).
+`make population` on commit 7f7d426 (run folder build/population, about 100 min at -j 2 beside a CI run) trimmed all 3,000 parts with both trims, and no reading failed. No part lay beyond the specification's 2% trimmed limit (trimmed error -0.15% to +1.89% over the three corners, the top at ff_hot), and no part lay beyond its 5% held limit or the 3% held stretch. The worst held error spans -2.21% to +2.19% at tt, -2.82% to -1.58% at ss_cold and -1.52% to +2.57% at ff_hot. The trim still aims 0.9% above the tone: at ss_cold every part's worst held error falls at -20 C and 1.62 V and at ff_hot at 85 C and 1.98 V, so a lower aim would take ss_cold towards 3% and a higher one would take the trimmed error at ff_hot past 2%. The Q trim chose Q codes 2 to 14. Q at code 31 spans 0.919 to 1.084, Q after the f0 trim 0.930 to 1.093 and Q after both trims 0.988 to 1.013, so every part lies within the project's 0.98 to 1.02. doc/population.rst gives every corner and the checks of the nominal part against the model filter and the transistor filter. The Q trim of ideal parts is also covered by pytest (tests/test_population.py).
 
 ## Use
 
@@ -141,7 +145,7 @@ Two commands serve most uses:
 - `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason, and CI prints that list. It holds the project's own ap_ripple_mismatch (1.301 dB against 1 dB) and the cells and layout faults of the macro that are not drawn yet (the buffer, the capacitor array, the bias block and the top cell). The whole of .ci/run took 21 min 04 s on 8 cores and 120 min 58 s of CPU time on a clean clone of commit a4a4026, with two 2-core runs outside CI alongside, and prints both at its end.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason, and CI prints that list. It holds the project's own ap_ripple_mismatch (1.216 dB against 1 dB) and the cells and layout faults of the macro that are not drawn yet (the buffer, the capacitor array, the bias block and the top cell). The whole of .ci/run took 21 min 04 s on 8 cores and 120 min 58 s of CPU time on a clean clone of commit a4a4026, with two 2-core runs outside CI alongside, and prints both at its end.
 
 | Target | What it does |
 |---|---|
