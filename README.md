@@ -145,7 +145,7 @@ Two commands serve most uses:
 - `make trim` draws the core if it is not drawn yet, runs the production trim (f0, then Q) at tt on the extracted core and prints, for each supply and temperature at which the codes are held, the chosen f0 and Q codes, the untrimmed f0, the trimmed error, the Q before and after the Q trim, the held error, and the worst held drift.
 - `make check` builds the model, runs the tests, draws the layout and then runs `signoff run` on every configuration in signoff/, as CI does.
 
-Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason, and CI prints that list. It holds the project's own ap_ripple_mismatch (1.216 dB against 1 dB) and the cells and layout faults of the macro that are not drawn yet (the buffer, the capacitor array, the bias block and the top cell). The whole of .ci/run took 21 min 04 s on 8 cores and 120 min 58 s of CPU time on a clean clone of commit a4a4026, with two 2-core runs outside CI alongside, and prints both at its end.
+Every figure that is not yet met, and every part not yet built, is listed in signoff/pending with its best figure and reason, and CI prints that list. It holds the project's own ap_ripple_mismatch (1.216 dB against 1 dB) and the cells and layout faults of the macro that are not drawn yet (the buffer, the capacitor array, the bias block and the top cell). The whole of .ci/run took 47 min 11 s on 8 cores and 357 min 38 s of CPU time on a clean clone of commit d43c354 with nothing else running, and prints both at its end. That misses the specification's 30-minute aim and stands in signoff/pending (ci_wall_time). The benches of commit a06c8e4, whose run took 16 min 28 s on an earlier machine, take as long a run on this one as today's, and the mirrors benches add about 13 CPU-minutes.
 
 | Target | What it does |
 |---|---|
