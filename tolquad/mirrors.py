@@ -10,8 +10,9 @@ from .seeded import nominal_nodesets, refuse_transient_op
 from .spice import ROOT, Session, SimulationError
 from .tester.record import RecordError, read_wrdata
 
-# the f0 code that the trim bench picks for the nominal part of each process at 27 C and 1.8 V,
-# held here at the corner's own supply and temperature
+# the f0 code that the trim bench picks for the nominal part of each process at 27 C and 1.8 V
+# (whole run of commit 7f7d426), held here at the corner's own supply and temperature; a change
+# that moves the trimmed code must move it here too
 TRIMMED_CODE = {"tt": 33, "ss_cold": 48, "ff_hot": 19}
 
 # each z mirror's diode side is closed by a follower: the mirror node that drives the follower's

@@ -48,9 +48,10 @@ def solve_flipped(name, nominal, pins=PINS):
     return ".control\noption klu rshunt=1e13\n" + NO_TRANSIENT_OP + flip_lines(nominal, pins) + f"op\nwrnodev {name}.ic\n.endc\n"
 
 
-# The slowest setting starts within 282 us even with its inputs held at their common mode from the
-# start (the start-up table), so a transient of 500 us from every node at zero ends near any
-# part's operating point, which Newton's method then finds from there.
+# The slowest setting starts from a supply ramp within 282 us even with its inputs held at their
+# common mode (the start-up table), so a transient of 500 us from every node at zero, with the
+# supply up from the start, ends near the part's operating point, which Newton's method then finds
+# from there. The ac bench's tt sample 22 had settled by 400 us.
 STARTUP_US = 500
 
 
